@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# sizes.tcl  Device sizes of aartil_ota
+# ----------------------------------------------------------------------------
+# Hand-set first cut of the plan, with a tail ratio of 6, until the gm/ID
+# sizing script writes this file. Widths and lengths are in um, counts are
+# whole unit devices.
+
+# input pair M1, M2
+set pair_w          7.5
+set pair_l          2
+set pair_units      8
+
+# pmos loads M3, M4 and mirrors M5, M6 (ratio B)
+set load_w          4
+set load_l          2
+set load_units      1
+set mirror_ratio    2
+
+# nmos mirror M7, M8
+set sink_w          4
+set sink_l          2
+set sink_units      1
+
+# bias diode M9 and tail M10
+set bias_w          2
+set bias_l          2
+set bias_units      1
+set tail_units      6
