@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# route.tcl  Met2 tracks, met3 trunks and vias
+# ----------------------------------------------------------------------------
+# Blocks are routed in two layers: each net has one vertical met3 trunk in a
+# channel beside the devices, and every met2 track of that net runs
+# horizontally into its trunk and drops a via2 there.
+
+namespace eval aartil {
+    variable trunk_width 400
+    variable trunk_pitch 800
+}
+
+# Vertical trunks, left to right in the order of nets; returns a dict of
+# net to {x1 y1 x2 y2}.
+proc aartil::trunks {nets x0 y1 y2} {
+    variable trunk_width
+    variable trunk_pitch
+    set placed [dict create]
+    set x $x0
+    foreach net $nets {
+        dict set placed $net [list $x $y1 [expr {$x + $trunk_width}] $y2]
+        incr x $trunk_pitch
+    }
+    return $placed
+}
+
+proc aartil::trunk_shapes {placed} {
+    set shapes {}
+    dict for {net box} $placed {
+        lappend shapes [rect metal3 {*}$box]
+    }
+    return $shapes
+}
+
+# Square via centred on a point.
+proc aartil::via_at {layer size cx cy} {
+    set half [expr {$size / 2}]
+    return [rect $layer [expr {$cx - $half}] [expr {$cy - $half}] \
+                [expr {$cx + $half}] [expr {$cy + $half}]]
+}
+
+# Extends a met2 track to the far edge of its trunk and joins them with via2.
+proc aartil::track_to_trunk {track trunk} {
+    variable rule
+    lassign $track tx1 ty1 tx2 ty2
+    lassign $trunk kx1 ky1 kx2 ky2
+    if {$ty1 < $ky1 || $ty2 > $ky2} {
+        error "aartil::track_to_trunk: track at [um $ty1] to [um $ty2] lies beyond its trunk"
+    }
+    if {$tx1 > $kx1} {
+        error "aartil::track_to_trunk: track starts at [um $tx1], right of its trunk at [um $kx1]"
+    }
+    set shapes [list [rect metal2 $tx1 $ty1 $kx2 $ty2]]
+    set cx [expr {($kx1 + $kx2) / 2}]
+    set cy [expr {($ty1 + $ty2) / 2}]
+    lappend shapes [via_at via2 $rule(via2_size) $cx $cy]
+    return $shapes
+}
+
+# A met2 stub from a via1 on a ring's met1 band to a trunk.
+proc aartil::ring_tie {plan side trunk} {
+    variable rule
+    lassign [dict get $plan band] x1 y1 x2 y2
+    set band $rule(tap_width)
+    # on the band short of the corner, so met1 runs on past both via ends
+    set cx [expr {$x2 - $band - $rule(via1_size)}]
+    if {$side eq "bottom"} {
+        set cy [expr {$y1 + $band / 2}]
+    } elseif {$side eq "top"} {
+        set cy [expr {$y2 - $band / 2}]
+    } else {
+        error "aartil::ring_tie: side must be bottom or top, not '$side'"
+    }
+    set half [expr {300 / 2}]
+    set shapes [list [via_at via1 $rule(via1_size) $cx $cy]]
+    set stub [list [expr {$cx - $half - 50}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+    return [concat $shapes [track_to_trunk $stub $trunk]]
+}

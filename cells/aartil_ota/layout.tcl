@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# layout.tcl  Layout of aartil_ota from the aartil rows
+# ----------------------------------------------------------------------------
+# Run in Magic from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       cells/aartil_ota/layout.tcl
+# Writes build/gds/aartil_ota.gds and build/layout/aartil_ota.mag.
+
+set root [pwd]
+lappend auto_path [file join $root aartil]
+package require aartil
+source [file join $root cells aartil_ota sizes.tcl]
+
+proc repeat_each {count items} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        set out [concat $out $items]
+    }
+    return $out
+}
+
+proc finger_width {total fingers} {
+    return [expr {$total / double($fingers)}]
+}
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+# Units are drawn as adjacent finger pairs sharing a drain, so a unit of
+# *_fingers fingers keeps its drain in one region.
+proc unit {device fingers} {
+    return [lrepeat $fingers $device]
+}
+
+# pmos loads and mirrors: M5 M6 M3 M4 M6 M5, halves of M5 and M6 outside
+set half_mirror [expr {$load_units * $mirror_ratio / 2}]
+set p_fingers [concat \
+    [repeat_each $half_mirror [unit M5 $load_fingers]] \
+    [repeat_each $half_mirror [unit M6 $load_fingers]] \
+    [repeat_each $load_units [unit M3 $load_fingers]] \
+    [repeat_each $load_units [unit M4 $load_fingers]] \
+    [repeat_each $half_mirror [unit M6 $load_fingers]] \
+    [repeat_each $half_mirror [unit M5 $load_fingers]]]
+set p_row [aartil::mos_plan -type pfet \
+    -w [finger_width $load_w $load_fingers] -l $load_l \
+    -fingers $p_fingers \
+    -devices {M3 {gate n1 drain n1} M4 {gate n2 drain n2}
+              M5 {gate n1 drain n5} M6 {gate n2 drain out}} \
+    -source vdd -dummies 1 -tracks {vdd n1 n2 n5 out}]
+
+# input pair, ABBA by finger pairs
+set pair_total [expr {$pair_units * $pair_fingers}]
+if {$pair_total % 4} {
+    error "layout: the pair needs a multiple of 4 fingers per side, not $pair_total"
+}
+set pair_fingers_list {}
+for {set i 0} {$i < $pair_total / 4} {incr i} {
+    lappend pair_fingers_list {*}[lrepeat 2 A] {*}[lrepeat 4 B] {*}[lrepeat 2 A]
+}
+set pair_row [aartil::mos_plan -type nfet \
+    -w [finger_width $pair_w $pair_fingers] -l $pair_l \
+    -fingers $pair_fingers_list \
+    -devices {A {gate inn drain n1} B {gate inp drain n2}} \
+    -source tail -dummies 1 -tracks {tail n1 n2}]
+
+# nmos mirror
+set n1_row [aartil::mos_plan -type nfet \
+    -w [finger_width $sink_w $sink_fingers] -l $sink_l \
+    -fingers [concat [repeat_each $sink_units [unit M7 $sink_fingers]] \
+                     [repeat_each $sink_units [unit M8 $sink_fingers]]] \
+    -devices {M7 {gate n5 drain n5} M8 {gate n5 drain out}} \
+    -source vss -dummies 1 -tracks {vss n5 out}]
+
+# bias diode in the middle of the tail
+set half_tail [expr {$tail_units / 2}]
+set n2_row [aartil::mos_plan -type nfet \
+    -w [finger_width $bias_w $bias_fingers] -l $bias_l \
+    -fingers [concat [repeat_each $half_tail [unit M10 $bias_fingers]] \
+                     [repeat_each $bias_units [unit M9 $bias_fingers]] \
+                     [repeat_each $half_tail [unit M10 $bias_fingers]]] \
+    -devices {M9 {gate ibias drain ibias} M10 {gate ibias drain tail}} \
+    -source vss -dummies 1 -tracks {vss ibias tail}]
+
+# ----------------------------------------------------------------------------
+# Placement, bottom to top, each row in its own ring
+# ----------------------------------------------------------------------------
+
+set ring_space 1000
+set stack [list $n2_row p $pair_row p $p_row n $n1_row p]
+set shapes {}
+set tracks [dict create]
+set rings {}
+set y_next 0
+foreach {plan ring_type} $stack {
+    set inner [aartil::bbox [dict get $plan shapes] \
+                   {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}]
+    lassign $inner ix1 iy1 ix2 iy2
+    set trial [aartil::ring_plan $ring_type $inner]
+    lassign [dict get $trial outer] ox1 oy1 ox2 oy2
+    set dx [expr {-$ox1}]
+    set dy [expr {$y_next - $oy1}]
+    set placed [aartil::shift [dict get $plan shapes] $dx $dy]
+    set box [list [expr {$ix1 + $dx}] [expr {$iy1 + $dy}] [expr {$ix2 + $dx}] [expr {$iy2 + $dy}]]
+    set ring [aartil::ring_plan $ring_type $box]
+    set shapes [concat $shapes $placed [dict get $ring shapes]]
+    lappend rings $ring
+    dict for {net rects} [dict get $plan terminals] {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            dict lappend tracks $net [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                                         [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    set y_next [expr {[lindex [dict get $ring outer] 3] + $ring_space}]
+}
+
+# ----------------------------------------------------------------------------
+# Trunks and ties
+# ----------------------------------------------------------------------------
+
+set trunk_order {n1 n2 n5 out tail ibias inp inn vdd vss}
+set ring_net {p vss n vdd}
+
+set channel 0
+foreach ring $rings {
+    set channel [expr {max($channel, [lindex [dict get $ring outer] 2])}]
+}
+incr channel $ring_space
+
+# each trunk spans only the tracks and ties it joins
+set extent [dict create]
+proc widen {net y1 y2} {
+    global extent
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] a b
+        set y1 [expr {min($a, $y1)}]
+        set y2 [expr {max($b, $y2)}]
+    }
+    dict set extent $net [list $y1 $y2]
+}
+dict for {net rects} $tracks {
+    if {$net ni $trunk_order} { error "layout: net $net has no trunk" }
+    foreach rect $rects { widen $net [lindex $rect 1] [lindex $rect 3] }
+}
+foreach ring $rings {
+    set net [dict get $ring_net [dict get $ring type]]
+    lassign [dict get $ring band] - y1
+    widen $net $y1 [expr {$y1 + $aartil::rule(tap_width)}]
+}
+
+set x $channel
+set trunk [dict create]
+foreach net $trunk_order {
+    lassign [dict get $extent $net] y1 y2
+    # met3.6 asks 0.24 um2, more than a trunk that meets a single track
+    if {$y2 - $y1 < 600} {
+        set y2 [expr {$y1 + 600}]
+    }
+    dict set trunk $net [list $x [expr {$y1 - 100}] [expr {$x + $aartil::trunk_width}] [expr {$y2 + 100}]]
+    incr x $aartil::trunk_pitch
+}
+set shapes [concat $shapes [aartil::trunk_shapes $trunk]]
+
+dict for {net rects} $tracks {
+    foreach rect $rects {
+        set shapes [concat $shapes [aartil::track_to_trunk $rect [dict get $trunk $net]]]
+    }
+}
+foreach ring $rings {
+    set net [dict get $ring_net [dict get $ring type]]
+    set shapes [concat $shapes [aartil::ring_tie $ring bottom [dict get $trunk $net]]]
+}
+
+# ----------------------------------------------------------------------------
+# Labels: ports in the symbol's order, then inner nets for probing
+# ----------------------------------------------------------------------------
+
+set labels {}
+set index 0
+foreach net {inp inn out ibias vdd vss} {
+    incr index
+    lappend labels [list $net metal3 {*}[dict get $trunk $net] $index]
+}
+foreach net {n1 n2 n5 tail} {
+    lappend labels [list $net metal3 {*}[dict get $trunk $net] 0]
+}
+
+# ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+
+file mkdir [file join $root build gds] [file join $root build layout]
+aartil::new_cell aartil_ota
+aartil::paint $shapes
+aartil::label_all $labels
+select top cell
+set bbox [box values]
+puts "aartil_ota: [llength $shapes] shapes, box $bbox"
+cd [file join $root build layout]
+save aartil_ota
+cd $root
+gds write [file join $root build gds aartil_ota.gds]
+
+if {![info exists ::aartil_no_quit]} {
+    quit -noprompt
+}
