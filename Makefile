@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, sign-off and tests of aartil
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LIBRARY   = $(wildcard aartil/*.tcl)
+SIZES     = cells/aartil_ota/sizes.tcl
+NETLIST   = build/netlist/aartil_ota.spice
+BENCHES   = build/benches/ac.spice
+GDS       = build/gds/aartil_ota.gds
+
+.PHONY: all netlist layout signoff test unit magic-test loopgain-test clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLIST) $(BENCHES)
+
+$(NETLIST): cells/aartil_ota/aartil_ota.sch $(SIZES) scripts/netlist.sh
+	scripts/netlist.sh $< $@ --subckt
+
+build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SIZES) scripts/netlist.sh
+	scripts/netlist.sh $< $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(LIBRARY) scripts/magic_batch.tcl
+	@mkdir -p build/gds
+	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep "^aartil_ota:" build/layout.log
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: netlist layout
+	signoff run signoff/ota.toml
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+unit:
+	tclsh tests/test_aartil.tcl
+
+magic-test:
+	@mkdir -p build/tests
+	AARTIL_SCRIPT=tests/test_mos_magic.tcl $(MAGIC) scripts/magic_batch.tcl > build/tests/magic.log 2>&1 || { cat build/tests/magic.log; exit 1; }
+	@grep -E "^(ok|FAIL)|passed," build/tests/magic.log
+
+loopgain-test:
+	bash tests/test_loopgain.sh
+
+test: unit magic-test loopgain-test signoff
+
+clean:
+	rm -rf build
