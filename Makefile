@@ -12,7 +12,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout signoff test unit magic-test loopgain-test clean
+.PHONY: all netlist layout signoff test unit magic-test caps-test loopgain-test caps clean
 
 all: signoff
 
@@ -61,7 +61,21 @@ magic-test:
 loopgain-test:
 	bash tests/test_loopgain.sh
 
-test: unit magic-test loopgain-test signoff
+caps-test:
+	bash tests/test_net_caps.sh
+
+test: unit magic-test caps-test loopgain-test signoff caps
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+# per-net wiring capacitance of the netlist that the last sign-off run simulated
+caps:
+	@mkdir -p build/reports
+	python3 scripts/net_caps.py build/signoff/ota/netlists/aartil_ota.spice n1 n2 n5 out tail \
+	    --total-ff "$$(python3 -c 'import json; print(json.load(open("build/signoff/ota/report.json"))["figures"]["aartil_ota.wiring_fF"])')" \
+	    > build/reports/net_caps.md && cat build/reports/net_caps.md
