@@ -1,0 +1,65 @@
+# Benches of aartil_ota
+
+## 1 ac bench
+
+The ac bench (benches/ac.sch) holds aartil_ota in unity gain with its 2 pF load and measures the operating point, the loop gain, the supply rejection and the input noise in one ngspice deck. It is netlisted with the cell as below, and signoff runs the deck with its own models, temperature, seed and corner parameters.
+
+    scripts/netlist.sh cells/aartil_ota/aartil_ota.sch build/netlist/aartil_ota.spice --subckt
+    scripts/netlist.sh benches/ac.sch build/benches/ac.spice
+    signoff sim signoff/ota.toml ac --schematic --corner tt
+
+The deck sets no model, temperature or corner parameter. The bench elements are listed in the table below.
+
+| Element | Nodes | Value |
+|---|---|---|
+| Vdd | vdd, ground | {vdd}, AC 1 in the supply run only |
+| Vinp | inp, ground | {vcm} |
+| Ibias | from vdd into ibias | 2 µA |
+| Cload | out, ground | {cload} |
+| Vinj | inn (+), out (−) | 0 V, AC 1 in the voltage-injection run only |
+| Iinj | from ground into inn | AC 1 in the current-injection run only |
+
+The bias current is drawn from vdd, so the supply current read at Vdd includes it.
+
+## 2 Loop probe
+
+The loop is broken at inn by Middlebrook's double injection, with Vinj in series between out and inn and Iinj into inn. Two AC runs are made, one for each source, and the load capacitor stays at out in both.
+
+The voltage run gives Tv = −v(out)/v(inn). The current run gives Ti = −i1/i2, where i1 = −i(Vinj) is the current from out into inn through the probe and i2 = i1 + 1 is the current into the gate of M1. The loop gain is
+
+    T = (Tv Ti − 1) / (Tv + Ti + 2)
+
+A voltage probe alone returns Tv. Its source supplies the current into inn, so out no longer carries the input capacitance of inn (0.23 pF at tt), and the phase margin reads about 4 degrees high (Section 4).
+
+The unity-gain frequency is the first frequency where |T| falls through 0 dB, interpolated in dB against log f. The phase of T is taken continuous from 1 Hz, the phase margin is 180 degrees plus that phase, and a margin above 180 degrees is reduced by 360. When |T| has no such crossing, the deck prints 0 for both figures instead of failing a measure, so a latched buffer fails its rows and does not void the run.
+
+## 3 Printed figures
+
+Each figure is printed as `name = number` on its own line. The figures are listed in the table below.
+
+| Figure | Unit | Analysis | Definition |
+|---|---|---|---|
+| idd_ua | µA | operating point | current drawn from Vdd, bias included |
+| gain_db | dB | AC, 1 Hz to 1 GHz, 40 points a decade | \|T\| at 10 Hz |
+| ugf_mhz | MHz | same | first 0 dB crossing of \|T\| |
+| pm_deg | degrees | same | 180 + phase of T at ugf_mhz |
+| psrr_db | dB | AC at 10 kHz, AC 1 on Vdd | −20 log10 \|v(out)/v(vdd)\| |
+| vn_nv | nV/√Hz | noise at 10 kHz | output noise referred to Vinp |
+
+## 4 Checks of the probe
+
+tests/test_loopgain.sh runs tests/cases/loopgain_toy.spice, a two-pole loop of ideal transconductors with 0.2 pF at the probe node, whose loop gain is written out in the deck. The injection result must match it within 0.5 degrees of phase margin and 1 % of unity-gain frequency, and the voltage probe must miss it by more than 0.5 degrees. The script also runs the control block of benches/ac.sch on the toy and on a copy whose loop gain never reaches 0 dB, which must print zeros without an ngspice error.
+
+benches/checks/run_loopgain.sh compares the probe methods on the OTA netlist at tt and ss_3v0_m40 in plain ngspice. The reference is an open loop with its loading kept. A copy of the OTA has inn driven through 1 F and its DC loop closed through 1 GH, so the operating point is that of the buffer while the AC loop is open. Its output carries the load capacitor and the inn of a biased replica OTA, which is loaded in turn by a second replica. The script prints every figure and fails when the injection differs from the two-replica open loop by more than 0.5 degrees or 1 %. The runs need the hsa compatibility mode of ngspice, so the script writes a .spiceinit into each run folder.
+
+The results for the first-cut sizes are given in the table below.
+
+| Method | UGF at tt (MHz) | PM at tt (deg) | UGF at ss_3v0_m40 (MHz) | PM at ss_3v0_m40 (deg) |
+|---|---|---|---|---|
+| double injection | 15.34 | 68.86 | 19.40 | 67.02 |
+| voltage probe | 16.48 | 73.21 | 20.80 | 71.34 |
+| open loop, two replicas | 15.34 | 68.86 | 19.40 | 67.02 |
+| open loop, one replica | 15.34 | 68.86 | 19.40 | 67.02 |
+| open loop, no replica | 17.00 | 66.31 | 21.53 | 64.21 |
+
+The double injection agrees with the loaded open loop within 0.0001 degrees. The open loop without a replica leaves out the inn load, so it reads the margin low.
