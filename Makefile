@@ -12,7 +12,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout signoff test unit magic-test caps-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test loopgain-test caps clean
 
 all: signoff
 
@@ -40,10 +40,25 @@ $(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(LIBRARY) scripts/magic_batch.tcl
 	@grep "^aartil_ota:" build/layout.log
 
 # ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+# Built views go to build/views; make adopt-views copies them into views/,
+# which CI never writes.
+views: build/views/aartil_ota.lef
+
+build/views/aartil_ota.lef: $(GDS) scripts/lef.tcl
+	@mkdir -p build/views
+	AARTIL_SCRIPT=scripts/lef.tcl $(MAGIC) scripts/magic_batch.tcl > build/views/lef.log 2>&1 || { tail -20 build/views/lef.log; exit 1; }
+
+adopt-views: views
+	cp build/views/aartil_ota.lef views/aartil_ota.lef
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: netlist layout views
 	signoff run signoff/ota.toml
 
 # ----------------------------------------------------------------------------

@@ -148,7 +148,9 @@ proc aartil::mos_plan {args} {
     set top_strap [list [expr {$w + $strap_gap}] [expr {$w + $strap_gap + $strap_height}]]
     set bottom_strap [list [expr {-$strap_gap - $strap_height}] [expr {-$strap_gap}]]
     set track_width 300
-    set track_pitch 500
+    # Tracks are spaced 0.5 um apart, well over the 0.14 um of m2.2, because
+    # coupling between the tracks of a mirror's nodes costs phase margin.
+    set track_pitch 800
     set first_track [expr {[lindex $top_strap 1] + 130}]
 
     set gate_nets {}
@@ -214,8 +216,10 @@ proc aartil::mos_plan {args} {
         lappend shapes [rect locali $sx1 $sy1 $sx2 $sy2]
         lappend shapes [rect pc [expr {$sx1 + $rule(pc_poly_end)}] [expr {$sy1 + $rule(pc_poly_end)}] \
                             [expr {$sx2 - $rule(pc_poly_end)}] [expr {$sy2 - $rule(pc_poly_end)}]]
-        set middle [lindex $fingers_on [expr {[llength $fingers_on] / 2}]]
-        set cx [expr {([lindex $middle 0] + [lindex $middle 1]) / 2}]
+        # the pad sits on the last finger, so the gate track is no longer
+        # than the way out to the right
+        set last [lindex $fingers_on end]
+        set cx [expr {([lindex $last 0] + [lindex $last 1]) / 2}]
         set half [expr {$rule(via1_size) / 2}]
         set cy [expr {($sy1 + $sy2) / 2}]
         lappend shapes [rect metal1 [expr {$cx - $half}] $sy1 [expr {$cx + $half}] $sy2]

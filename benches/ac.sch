@@ -98,6 +98,13 @@ end
 if pm_deg gt 180
   let pm_deg = pm_deg - 360
 end
+* A loop that feeds back in phase at 1 Hz is latched, or balanced on an
+* unstable point, so none of its figures stands.
+if real(loopgain[0]) le 0
+  let gain_db = 0
+  let ugf_mhz = 0
+  let pm_deg = 0
+end
 print gain_db
 print ugf_mhz
 print pm_deg

@@ -111,4 +111,11 @@ clean_run flat_runs flat.spice flat.log
 check flat_ugf "$(value ugf_mhz flat.log)" 0 0
 check flat_pm "$(value pm_deg flat.log)" 0 0
 
+# The same loop with its sign turned feeds back in phase and must print zeros.
+splice | sed 's/^\(G2 .*\) 200u$/\1 -200u/' > inverted.spice
+clean_run inverted_runs inverted.spice inverted.log
+check inverted_gain "$(value gain_db inverted.log)" 0 0
+check inverted_ugf "$(value ugf_mhz inverted.log)" 0 0
+check inverted_pm "$(value pm_deg inverted.log)" 0 0
+
 [ "$failures" -eq 0 ]

@@ -47,7 +47,7 @@ set p_row [aartil::mos_plan -type pfet \
     -fingers $p_fingers \
     -devices {M3 {gate n1 drain n1} M4 {gate n2 drain n2}
               M5 {gate n1 drain n5} M6 {gate n2 drain out}} \
-    -source vdd -dummies 1 -tracks {vdd n1 n2 n5 out}]
+    -source vdd -dummies 1 -tracks {out n1 vdd n2 n5}]
 
 # input pair, ABBA by finger pairs
 set pair_total [expr {$pair_units * $pair_fingers}]
@@ -62,7 +62,7 @@ set pair_row [aartil::mos_plan -type nfet \
     -w [finger_width $pair_w $pair_fingers] -l $pair_l \
     -fingers $pair_fingers_list \
     -devices {A {gate inn drain n1} B {gate inp drain n2}} \
-    -source tail -dummies 1 -tracks {tail n1 n2}]
+    -source tail -dummies 1 -tracks {n2 tail n1}]
 
 # nmos mirror
 set n1_row [aartil::mos_plan -type nfet \
@@ -70,15 +70,16 @@ set n1_row [aartil::mos_plan -type nfet \
     -fingers [concat [repeat_each $sink_units [unit M7 $sink_fingers]] \
                      [repeat_each $sink_units [unit M8 $sink_fingers]]] \
     -devices {M7 {gate n5 drain n5} M8 {gate n5 drain out}} \
-    -source vss -dummies 1 -tracks {vss n5 out}]
+    -source vss -dummies 1 -tracks {n5 vss out}]
 
 # bias diode in the middle of the tail
-set half_tail [expr {$tail_units / 2}]
+set tail_left [expr {$tail_units / 2}]
+set tail_right [expr {$tail_units - $tail_left}]
 set n2_row [aartil::mos_plan -type nfet \
     -w [finger_width $bias_w $bias_fingers] -l $bias_l \
-    -fingers [concat [repeat_each $half_tail [unit M10 $bias_fingers]] \
+    -fingers [concat [repeat_each $tail_left [unit M10 $bias_fingers]] \
                      [repeat_each $bias_units [unit M9 $bias_fingers]] \
-                     [repeat_each $half_tail [unit M10 $bias_fingers]]] \
+                     [repeat_each $tail_right [unit M10 $bias_fingers]]] \
     -devices {M9 {gate ibias drain ibias} M10 {gate ibias drain tail}} \
     -source vss -dummies 1 -tracks {vss ibias tail}]
 
@@ -119,7 +120,12 @@ foreach {plan ring_type} $stack {
 # Trunks and ties
 # ----------------------------------------------------------------------------
 
-set trunk_order {n1 n2 n5 out tail ibias inp inn vdd vss}
+# Track and trunk orders keep n1 and n2 apart, with a quiet net between them,
+# and set side by side only nets that move in phase (out with n1, n5 with
+# n2, inn with n2), since coupling between nodes in opposite phase is
+# multiplied by the gain between them.
+
+set trunk_order {n1 vdd n2 tail n5 vss out ibias inp inn}
 set ring_net {p vss n vdd}
 
 set channel 0
