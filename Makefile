@@ -2,7 +2,9 @@
 # Makefile  Build, sign-off and tests of aartil
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 export PDK_ROOT
 
 MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

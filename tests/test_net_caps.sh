@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------------------
 # test_net_caps.sh  Cases of the per-net capacitance reading
 # ----------------------------------------------------------------------------
-# small.spice by hand: n1 has 10 fF to vss and 5 fF to n2 (its 3 fF to its
-# own piece is not counted), n2 has 2 fF to vdd; all four capacitors add to
-# 20 fF.
+# Hand calculation for small.spice: n1 has 10 fF to vss and 5 fF to n2 (its
+# 3 fF to its own piece is not counted), n2 has 2 fF to vdd, and all four
+# capacitors add to 20 fF.
 set -u
 cd "$(dirname "$0")/.."
 cases=tests/cases/net_caps

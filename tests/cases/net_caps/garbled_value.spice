@@ -1,4 +1,4 @@
-* small extracted netlist with capacitances worked by hand
+* small extracted netlist with capacitances from a hand calculation
 .subckt small n1 n2 vdd vss
 Cw0 n1 vss 10f
 Cw1 n1__a1 n2 5e-15

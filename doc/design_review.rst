@@ -1,0 +1,148 @@
+==========================================
+aartil_ota design review findings
+==========================================
+
+1 Findings of the first review
+==============================
+
+The plan of aartil_ota had one review before design work started. Its eleven
+findings are held in the table below with the failing case, the severity, the
+fix or the reason there is none, what covers the finding in this project, and
+whether that cover is built. "Run" means the sign-off run of the first layout,
+``signoff run signoff/ota.toml``, whose figures README.md gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 25 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - With inp and inn swapped the buffer latches at a rail. The step bench
+       read a flat output as settled, and the loop bench could void its run
+       when the loop gain has no 0 dB crossing.
+     - high
+     - The ac bench prints ugf_mhz = 0 and pm_deg = 0 with no crossing, and
+       gain_db, ugf_mhz and pm_deg = 0 when the loop feeds back in phase at
+       1 Hz. The large bench is to print the full window when the output
+       ends more than 30 mV from the input.
+     - Fault inputs_swapped_gain (spec:gain, caught at all 21 corners in the
+       run); tests/test_loopgain.sh (no crossing, wrong sign).
+     - ac part built. The large bench, the fault inputs_swapped_settling and
+       the flat-waveform test are not built yet and stand in signoff/pending.
+   * - 2
+     - The locked pending list could not hold the rows during the
+       schematic-only period.
+     - high
+     - ROW/schematic rows were added to the locked list. The next-release
+       rows keep the list from emptying, on purpose.
+     - The lock check of every signoff run. The /schematic rows of gain, ugf,
+       pm, idd, offset and settling were dropped once the layout existed.
+     - built
+   * - 3
+     - The offset budget was checked at 27 °C while the row is judged at
+       tt_3v0_m40 and tt_3v0_125, and at 125 °C sigma comes to about 2.97 mV.
+     - high
+     - Size with the per-device coefficients for 2.5 mV at tt_3v0_125.
+     - The sizing report against the mc bench, and make mc200.
+     - not built yet (sizing and mc bench); ota:spec:offset is pending.
+   * - 4
+     - Junctions and wiring on n1 and n2 take the phase margin at ss_3v0_m40
+       below 60 degrees, and more bias current does not buy it back.
+     - high
+     - The layout keeps n1, n2 and n5 short, spaces the met2 tracks 0.5 µm
+       apart, keeps n1 and n2 on separate tracks and trunks with a quiet net
+       between them, and reports their capacitance. The first extraction
+       gave 58.67 degrees; with these changes the run gives 60.75 degrees.
+     - spec:pm on the RC netlist at 21 corners (met in the run, by 0.75
+       degrees); make caps (n1 32.0 fF, n2 28.9 fF, n5 17.1 fF of wiring,
+       coupling included). The sizing with a 20 fF allowance is not built.
+     - layout part built. n1 and n2 exceed the 20 fF allowance that the
+       sizing is to use; the sizing issue must take the extracted figures.
+   * - 5
+     - The OTA would have been signed off on a C-only netlist.
+     - medium
+     - parasitics = "rc" on aartil_ota.
+     - Every spec row of the run is measured on the RC netlist.
+     - built for aartil_ota. The test pair and test mirror are not built yet.
+   * - 6
+     - The views could not be built in the planned order, and the LEF would
+       have been compared with itself.
+     - medium
+     - The LEF is built into build/views before signoff; views/ holds the
+       committed copy, which CI never writes.
+     - [[rebuilt]] on views/aartil_ota.lef, and the lef check (both pass in
+       the run).
+     - LEF built. Symbol, Verilog-A model and datasheet are not built yet.
+   * - 7
+     - A plain rewrite of CACE placeholders broke the signoff decks.
+     - medium
+     - A translator with an explicit map.
+     - Its unit tests.
+     - not built yet (aartil:cace is pending).
+   * - 8
+     - The crossings at 1 pF and 4 pF were certain misses.
+     - medium
+     - The crossings stay inside the specification; the load and bias sweeps
+       move to the datasheet.
+     - The datasheet's sweep tables.
+     - not built yet (aartil:crossings, aartil:views:datasheet).
+   * - 9
+     - Supply current and unity-gain frequency margins vanished over the
+       bias range.
+     - medium
+     - Tail ratio 6, held in sizes.tcl.
+     - spec:idd and spec:ugf at 21 corners (39.47 µA and 11.33 MHz in the
+       run); fault tail_half_width (spec:ugf, caught in the run).
+     - built. The datasheet bias sweep is not built yet.
+   * - 10
+     - 40 or 200 samples cannot support a 99 % yield claim.
+     - medium
+     - make mc200 prints the count with its one-sided 95 % bound.
+     - Unit tests of the bound.
+     - not built yet (aartil:mc200, aartil:stretch:yield).
+   * - 11
+     - The CI time budget had no 2-core figure.
+     - medium
+     - The benches are merged into three decks, and the budget is checked
+       under ``taskset -c 0,1``.
+     - doc/ci_time.md.
+     - built for the parts that exist.
+
+2 Cases of the second review
+============================
+
+Two more cases were raised by reading the plan. Each was run or placed as
+the table below says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Run
+     - State
+   * - 1
+     - A voltage-only loop probe reads the phase margin high, because the
+       probe source feeds the gate capacitance of inn (0.23 pF at tt)
+       instead of out.
+     - benches/checks/run_loopgain.sh on the schematic: the voltage probe
+       read 73.21 and 71.34 degrees at tt and ss_3v0_m40, where double
+       injection and a loaded open loop both read 68.86 and 67.02.
+     - Fixed. The ac bench uses Middlebrook's double injection with the load
+       kept at out. The case stays as tests/test_loopgain.sh, whose toy loop
+       the voltage probe must miss.
+   * - 2
+     - A Verilog-A model with an internal pole and a stiff output can match
+       gain and unity-gain frequency at 2 pF while missing the load response
+       at 4 pF, the recovery from a charge kick and the slew rate.
+     - Not run: the model and the large bench are not built.
+     - Not built yet. The rule is held in the reason of the pending row
+       aartil:views:verilog_a: a current-limited transconductor with its own
+       output conductance and capacitance, compared with the extracted
+       netlist at 1, 2 and 4 pF and in slew on both edges.
