@@ -14,7 +14,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test caps clean
 
 all: signoff
 
@@ -81,7 +81,10 @@ loopgain-test:
 caps-test:
 	bash tests/test_net_caps.sh
 
-test: unit magic-test caps-test loopgain-test signoff caps
+netlist-test:
+	bash tests/test_netlist.sh
+
+test: unit magic-test caps-test netlist-test loopgain-test signoff caps
 
 clean:
 	rm -rf build

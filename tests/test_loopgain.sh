@@ -23,9 +23,12 @@ light_pm=65.854
 
 failures=0
 
+passed=0
+
 report() {
     if [ "$2" -eq 0 ]; then
         echo "ok $1"
+        passed=$((passed + 1))
     else
         echo "FAIL $1"
         failures=$((failures + 1))
@@ -118,4 +121,5 @@ check inverted_gain "$(value gain_db inverted.log)" 0 0
 check inverted_ugf "$(value ugf_mhz inverted.log)" 0 0
 check inverted_pm "$(value pm_deg inverted.log)" 0 0
 
+echo "$passed passed, $failures failed"
 [ "$failures" -eq 0 ]

@@ -52,7 +52,17 @@ The figures below come from `signoff run signoff/ota.toml` on the layout of this
 | noise (stretch) | at most 50 nV/√Hz | 99.6 nV/√Hz, unmet | ff_3v6_125 |
 | area (stretch) | at most 3000 µm² | 1929 µm² | |
 
-The phase margin at ss_3v0_m40 is 67.0 degrees on the schematic and 60.75 degrees after extraction, so it holds by less than a degree. The extracted wiring capacitance of the inner nets is written by `make caps` into build/reports/net_caps.md.
+The phase margin at ss_3v0_m40 is 67.0 degrees on the schematic and 60.75 degrees after extraction, so it holds by less than a degree. The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
+
+| Net | Wiring capacitance |
+|---|---|
+| n1 | 32.0 fF |
+| n2 | 28.9 fF |
+| n5 | 17.1 fF |
+| out | 14.5 fF |
+| tail | 35.0 fF |
+
+n1 and n2 exceed the 20 fF wiring allowance that the sizing method is to assume, so the sizing must take the extracted figures.
 
 ## 2 Use
 
@@ -85,6 +95,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name. A w
 |---|---|
 | tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins |
 | tests/test_mos_magic.tcl | rows of both types drawn in Magic are clean in its full DRC and extract with the requested W, L and count; a planted poly spacing error is found |
+| tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
 | tests/test_loopgain.sh | the loop-gain probe of the ac bench against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign |
 
