@@ -5,8 +5,9 @@
 # alternate source and drain, so fingers 2k and 2k+1 share a drain. Gates of
 # the first gate net are strapped above the diffusion, those of the second
 # below it. Each source or drain net gets a met2 track above the top strap,
-# reached from its met1 strips through via1. Gate straps end in a met1 pad
-# with via1 under a met2 track that runs along the strap.
+# reached from its met1 strips through via1. Each gate strap has a met1 pad
+# with via1 over its last finger, from which a met2 track runs out to the
+# right.
 
 namespace eval aartil {
     variable device_layers {
