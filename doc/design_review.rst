@@ -56,10 +56,11 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - high
      - The layout keeps n1, n2 and n5 short, spaces the met2 tracks 0.5 µm
        apart, keeps n1 and n2 on separate tracks and trunks with a quiet net
-       between them, and reports their capacitance. The first extraction
-       gave 58.67 degrees; with these changes the run gives 60.75 degrees.
-     - spec:pm on the RC netlist at 21 corners (met in the run, by 0.75
-       degrees); make caps (n1 32.0 fF, n2 28.9 fF, n5 17.1 fF of wiring,
+       between them, aligns the rows on the trunk side, and reports the
+       capacitance. The first extraction gave 58.67 degrees at ss_3v0_m40;
+       with these changes the run gives 61.14 degrees.
+     - spec:pm on the RC netlist at 21 corners (met in the run, by 1.14
+       degrees); make caps (n1 29.5 fF, n2 26.8 fF, n5 13.0 fF of wiring,
        coupling included). The sizing with a 20 fF allowance is not built.
      - layout part built. n1 and n2 exceed the 20 fF allowance that the
        sizing is to use; the sizing issue must take the extracted figures.
@@ -96,7 +97,7 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
        bias range.
      - medium
      - Tail ratio 6, held in sizes.tcl.
-     - spec:idd and spec:ugf at 21 corners (39.47 µA and 11.33 MHz in the
+     - spec:idd and spec:ugf at 21 corners (39.47 µA and 11.37 MHz in the
        run); fault tail_half_width (spec:ugf, caught in the run).
      - built. The datasheet bias sweep is not built yet.
    * - 10
