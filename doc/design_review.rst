@@ -136,8 +136,9 @@ the table below says.
        read 73.21 and 71.34 degrees at tt and ss_3v0_m40, where double
        injection and a loaded open loop both read 68.86 and 67.02.
      - Fixed. The ac bench uses Middlebrook's double injection with the load
-       kept at out. The case stays as tests/test_loopgain.sh, whose toy loop
-       the voltage probe must miss.
+       kept at out. The case stays in signoff/ota.toml as the fault
+       voltage_probe_only, which puts the voltage probe back into the bench
+       and must be caught by tests/test_loopgain.sh on its toy loop.
    * - 2
      - A Verilog-A model with an internal pole and a stiff output can match
        gain and unity-gain frequency at 2 pF while missing the load response

@@ -99,4 +99,13 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name. A w
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
 | tests/test_loopgain.sh | the loop-gain probe of the ac bench against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign |
 
-The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml.
+The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml. They are listed in the table below.
+
+| Fault | Change | Must fail |
+|---|---|---|
+| output_mirror_open | the drain track of M8 left off the out trunk | lvs |
+| pair_length | M1 and M2 drawn at L = 2.025 µm | lvs |
+| poly_spacing | gate straps 0.15 µm from the fingers, under poly.2 | drc |
+| inputs_swapped_gain | inp and inn labels exchanged on the layout | spec:gain |
+| tail_half_width | M10 at three units in place of six | spec:ugf |
+| voltage_probe_only | the ac bench reads the loop gain from the voltage probe alone | tests/test_loopgain.sh |
