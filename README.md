@@ -105,7 +105,7 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 |---|---|---|
 | output_mirror_open | the drain track of M8 left off the out trunk | lvs |
 | pair_length | M1 and M2 drawn at L = 2.025 µm | lvs |
-| poly_spacing | gate straps 0.15 µm from the fingers, under poly.2 | drc |
+| poly_spacing | rows drawn to a poly spacing of 0.15 µm, under the 0.21 µm of poly.2 | drc |
 | inputs_swapped_gain | inp and inn labels exchanged on the layout | spec:gain |
 | tail_half_width | M10 at three units in place of six | spec:ugf |
 | voltage_probe_only | the ac bench reads the loop gain from the voltage probe alone | tests/test_loopgain.sh |
