@@ -1,9 +1,7 @@
 # ----------------------------------------------------------------------------
 # layout.tcl  Layout of aartil_ota from the aartil rows
 # ----------------------------------------------------------------------------
-# Run in Magic from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       cells/aartil_ota/layout.tcl
+# Run by make layout, from the project's root, through scripts/magic_batch.tcl.
 # Writes build/gds/aartil_ota.gds and build/layout/aartil_ota.mag.
 
 set root [pwd]
@@ -34,6 +32,9 @@ proc unit {device fingers} {
 }
 
 # pmos loads and mirrors: M5 M6 M3 M4 M6 M5, halves of M5 and M6 outside
+if {($load_units * $mirror_ratio) % 2} {
+    error "layout: M5 and M6 need an even unit count to sit on both ends, not [expr {$load_units * $mirror_ratio}]"
+}
 set half_mirror [expr {$load_units * $mirror_ratio / 2}]
 set p_fingers [concat \
     [repeat_each $half_mirror [unit M5 $load_fingers]] \
