@@ -18,6 +18,8 @@ The times below come from two clean clones of commit f62ac7e on this machine (8 
 | capacitance report | make caps | 0.3 s | 0.4 s |
 | whole CI | bash .ci/run | 93.6 s | 70.9 s |
 
+The sixth fault, voltage_probe_only, came after these runs. With it, `bash .ci/run` on a clean clone of commit 50028ad with an empty HOME took 83 s under `taskset -c 0,1` and 57 s on all cores, both green.
+
 ## 2 Budget
 
-The sign-off run takes nearly all of the time. It makes 21 ac runs on the RC netlist and, for the faults, 42 more (tail_half_width and inputs_swapped_gain each at 21 corners), with a DRC or LVS run for each of the three layout faults. The plan's budget of 42 minutes on two cores holds the large and mc benches, the capacitor array, the primitive cells and the CACE smoke run as well, none of which is built yet. The whole run stays far under the 60-minute limit on two cores.
+The sign-off run takes nearly all of the time. It makes 21 ac runs on the RC netlist and, for the faults, 42 more (tail_half_width and inputs_swapped_gain each at 21 corners), with a DRC or LVS run for each of the three layout faults and one run of tests/test_loopgain.sh for voltage_probe_only. The plan's budget of 42 minutes on two cores holds the large and mc benches, the capacitor array, the primitive cells and the CACE smoke run as well, none of which is built yet. The whole run stays far under the 60-minute limit on two cores.
