@@ -231,10 +231,14 @@ proc aartil::label_all {labels} {
     }
 }
 
-# Start a new cell for a generator, replacing any earlier copy.
+# Start a new cell for a generator, replacing any earlier copy. The cell is
+# created in memory before it is loaded, because load alone would read a
+# stale copy left on disk by an earlier run and the new shapes would land
+# on top of it.
 proc aartil::new_cell {name} {
     if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
         magic::cellname delete $name
     }
+    magic::cellname create $name
     magic::load $name -silent
 }

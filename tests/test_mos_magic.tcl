@@ -28,12 +28,9 @@ set results [dict create]
 # Every row is extracted before the full DRC style is set: once this Magic
 # has switched to drc(full), it extracts no nfet_g5v0d10v5 inside a p ring.
 foreach {name type w l nf dummies ring} $cases {
-    set plan [aartil::mos_plan -type $type -w $w -l $l -nf $nf -dummies $dummies -source s]
-    aartil::new_cell $name
-    set shapes [dict get $plan shapes]
-    set inner [aartil::bbox $shapes {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}]
-    set rim [aartil::ring_plan $ring $inner]
-    aartil::paint [concat $shapes [dict get $rim shapes]]
+    set plan [aartil::mos $name -type $type -w $w -l $l -nf $nf -dummies $dummies -source s]
+    set inner [aartil::bbox [dict get $plan shapes] {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}]
+    aartil::ring $ring $inner
     save $name
 
     extract all
