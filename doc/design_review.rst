@@ -40,8 +40,11 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - high
      - ROW/schematic rows were added to the locked list. The next-release
        rows keep the list from emptying, on purpose.
-     - The lock check of every signoff run. The /schematic rows of gain, ugf,
-       pm, idd, offset and settling were dropped once the layout existed.
+     - The lock check of signoff run, which compares the pending list with
+       the locked one where ../shared/lock is present (a clean clone for CI
+       has none, and there the check is N/A). The /schematic rows of gain,
+       ugf, pm, idd, offset and settling were dropped once the layout
+       existed.
      - built
    * - 3
      - The offset budget was checked at 27 °C while the row is judged at
