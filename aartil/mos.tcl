@@ -130,6 +130,7 @@ proc aartil::finger_gates {row} {
 proc aartil::mos_plan {args} {
     variable rule
     variable device_layers
+    variable track_width
     set row [mos_options $args]
     set w [dict get $row w]
     set l [dict get $row l]
@@ -148,7 +149,6 @@ proc aartil::mos_plan {args} {
     set strap_height [expr {$rule(licon_size) + 2 * $rule(pc_poly_end)}]
     set top_strap [list [expr {$w + $strap_gap}] [expr {$w + $strap_gap + $strap_height}]]
     set bottom_strap [list [expr {-$strap_gap - $strap_height}] [expr {-$strap_gap}]]
-    set track_width 300
     # Tracks are spaced 0.5 um apart, well over the 0.14 um of m2.2, because
     # coupling between the tracks of a mirror's nodes costs phase margin.
     set track_pitch 800
@@ -163,6 +163,11 @@ proc aartil::mos_plan {args} {
         error "aartil::mos: a row straps at most two gate nets, not $gate_nets"
     }
     set track_nets [dict get $row tracks]
+    foreach net $track_nets {
+        if {$net ni $regions} {
+            error "aartil::mos: track $net in -tracks is no source or drain net of the row"
+        }
+    }
     foreach net $regions {
         if {$net ni $track_nets} { lappend track_nets $net }
     }
@@ -261,7 +266,6 @@ proc aartil::mos_plan {args} {
         dict lappend reach $net $mx1
     }
     foreach net $track_nets {
-        if {![dict exists $reach $net]} continue
         set ty1 [dict get $track_low $net]
         set tx1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 50}]
         set track [list $tx1 $ty1 [expr {$right + 300}] [expr {$ty1 + $track_width}]]
@@ -287,6 +291,12 @@ proc aartil::mos_plan {args} {
     return [dict create shapes $shapes labels $labels terminals $terminals \
                 devices $summary type [dict get $row type] w $w l $l \
                 fingers $count pitch $pitch regions $regions]
+}
+
+# Box of the shapes that a ring around the row must enclose: everything but
+# the met2 tracks, which run out over the ring.
+proc aartil::row_box {plan} {
+    return [bbox [dict get $plan shapes] {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}]
 }
 
 # Draws a row into a new cell and returns its plan, terminals included.

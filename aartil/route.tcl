@@ -6,6 +6,7 @@
 # horizontally into its trunk and drops a via2 there.
 
 namespace eval aartil {
+    variable track_width 300
     variable trunk_width 400
     variable trunk_pitch 800
 }
@@ -60,6 +61,7 @@ proc aartil::track_to_trunk {track trunk} {
 # A met2 stub from a via1 on a ring's met1 band to a trunk.
 proc aartil::ring_tie {plan side trunk} {
     variable rule
+    variable track_width
     lassign [dict get $plan band] x1 y1 x2 y2
     set band $rule(tap_width)
     # on the band short of the corner, so met1 runs on past both via ends
@@ -71,7 +73,7 @@ proc aartil::ring_tie {plan side trunk} {
     } else {
         error "aartil::ring_tie: side must be bottom or top, not '$side'"
     }
-    set half [expr {300 / 2}]
+    set half [expr {$track_width / 2}]
     set shapes [list [via_at via1 $rule(via1_size) $cx $cy]]
     set stub [list [expr {$cx - $half - 50}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
     return [concat $shapes [track_to_trunk $stub $trunk]]

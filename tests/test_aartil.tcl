@@ -68,6 +68,13 @@ test regions-mismatch "a shared drain of two nets stops" -body {
     error_of {aartil::mos_plan -type nfet -w 1 -l 1 -fingers {A B} \
                   -devices {A {gate g drain d1} B {gate g drain d2}}}
 } -result "aartil::mos: fingers 0 and 1 share a drain but drive d1 and d2"
+test regions-unknown-track "a track for a net the row lacks stops" -body {
+    error_of {aartil::mos_plan -type nfet -w 1 -l 1 -nf 2 -source s -tracks {s dd}}
+} -result "aartil::mos: track dd in -tracks is no source or drain net of the row"
+test regions-track-order "tracks follow -tracks, then the remaining nets" -body {
+    set plan [aartil::mos_plan -type nfet -w 1 -l 1 -nf 2 -source s -tracks {d}]
+    lmap net {d s} { lindex [lsearch -inline -index 0 [dict get $plan labels] $net] 3 }
+} -result {1810 2610}
 test regions-three-gates "a row straps at most two gate nets" -body {
     error_of {aartil::mos_plan -type nfet -w 1 -l 1 -fingers {A A B B C C} \
                   -devices {A {gate a drain d} B {gate b drain d} C {gate c drain d}}}

@@ -29,7 +29,7 @@ set results [dict create]
 # has switched to drc(full), it extracts no nfet_g5v0d10v5 inside a p ring.
 foreach {name type w l nf dummies ring} $cases {
     set plan [aartil::mos $name -type $type -w $w -l $l -nf $nf -dummies $dummies -source s]
-    set inner [aartil::bbox [dict get $plan shapes] {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}]
+    set inner [aartil::row_box $plan]
     aartil::ring $ring $inner
     save $name
 

@@ -93,20 +93,18 @@ set stack [list $n2_row p $pair_row p $p_row n $n1_row p]
 set shapes {}
 set tracks [dict create]
 set rings {}
-set inside {mvndiff mvpdiff poly locali metal1 mcon via1 pc mvndc mvpdc}
-
 # Rows are aligned on the right, next to the trunks, so that no track runs
 # further than its row needs.
 set widest 0
 foreach {plan ring_type} $stack {
-    set trial [aartil::ring_plan $ring_type [aartil::bbox [dict get $plan shapes] $inside]]
+    set trial [aartil::ring_plan $ring_type [aartil::row_box $plan]]
     lassign [dict get $trial outer] ox1 - ox2
     set widest [expr {max($widest, $ox2 - $ox1)}]
 }
 
 set y_next 0
 foreach {plan ring_type} $stack {
-    set inner [aartil::bbox [dict get $plan shapes] $inside]
+    set inner [aartil::row_box $plan]
     lassign $inner ix1 iy1 ix2 iy2
     set trial [aartil::ring_plan $ring_type $inner]
     lassign [dict get $trial outer] ox1 oy1 ox2 oy2
