@@ -10,11 +10,12 @@ export PDK_ROOT
 MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY   = $(wildcard aartil/*.tcl)
 SIZES     = cells/aartil_ota/sizes.tcl
+PORTS     = cells/aartil_ota/ports.tcl
 NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test lef-test caps clean
 
 all: signoff
 
@@ -36,7 +37,7 @@ build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SIZES) sc
 
 layout: $(GDS)
 
-$(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(LIBRARY) scripts/magic_batch.tcl
+$(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(PORTS) $(LIBRARY) scripts/magic_batch.tcl
 	@mkdir -p build/gds
 	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep "^aartil_ota:" build/layout.log
@@ -49,7 +50,7 @@ $(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(LIBRARY) scripts/magic_batch.tcl
 # which CI never writes.
 views: build/views/aartil_ota.lef
 
-build/views/aartil_ota.lef: $(GDS) scripts/lef.tcl
+build/views/aartil_ota.lef: $(GDS) scripts/lef.tcl $(LIBRARY)
 	@mkdir -p build/views
 	AARTIL_SCRIPT=scripts/lef.tcl $(MAGIC) scripts/magic_batch.tcl > build/views/lef.log 2>&1 || { tail -20 build/views/lef.log; exit 1; }
 
@@ -60,8 +61,14 @@ adopt-views: views
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: netlist layout views
+# The configuration takes the port order from build/ports.toml, written
+# from the port table.
+signoff: netlist layout views build/ports.toml
 	signoff run signoff/ota.toml
+
+build/ports.toml: $(PORTS)
+	@mkdir -p build
+	echo 'source $(PORTS); puts "# written by make from $(PORTS)\n\[vars\]\nports = \"[join [lmap {name direction use} $$ports {set name}]]\""' | tclsh > $@
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -84,7 +91,10 @@ caps-test:
 netlist-test:
 	bash tests/test_netlist.sh
 
-test: unit magic-test caps-test netlist-test loopgain-test signoff caps
+lef-test: layout
+	bash tests/test_lef.sh
+
+test: unit magic-test caps-test netlist-test loopgain-test lef-test signoff caps
 
 clean:
 	rm -rf build

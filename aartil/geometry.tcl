@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # geometry.tcl  Shape lists, boxes and painting
 # ----------------------------------------------------------------------------
-# A plan is a list of shapes {layer x1 y1 x2 y2} in nm. Plans are built in
-# plain Tcl so that they can be tested outside Magic, and painted into the
-# edit cell by paint.
 
 namespace eval aartil {
     # painting order: a contact is painted over the layers it joins
@@ -14,6 +11,8 @@ namespace eval aartil {
     }
 }
 
+# A shape is {layer x1 y1 x2 y2} in nm, and a plan is a list of shapes, so
+# plans can be tested in plain Tcl and painted into Magic afterwards.
 proc aartil::rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
@@ -217,18 +216,48 @@ proc aartil::paint {shapes} {
     }
 }
 
-# Labels are {text layer x1 y1 x2 y2 port}; port is 0 or a port index.
+# Labels are {text layer x1 y1 x2 y2 port ?direction use?}; port is 0 or a
+# port index, direction is input, output or inout, and use is signal, power
+# or ground.
 proc aartil::label_all {labels} {
     foreach item $labels {
-        lassign $item text layer x1 y1 x2 y2 port
+        lassign $item text layer x1 y1 x2 y2 port direction use
         magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
         magic::label $text FreeSans 0.2um 0 0 0 c $layer
-        if {$port} {
-            magic::select area label
-            magic::port make $port
-            magic::select clear
+        if {!$port} continue
+        magic::port $text make $port
+        if {$direction ne ""} {
+            if {$direction ni {input output inout}} {
+                error "aartil::label_all: port $text has direction '$direction', not input, output or inout"
+            }
+            if {$use ni {signal power ground}} {
+                error "aartil::label_all: port $text has use '$use', not signal, power or ground"
+            }
+            magic::port $text class $direction
+            magic::port $text use $use
         }
     }
+}
+
+# The LEF writer takes FIXED_BBOX as the size of a cell. Magic saves that
+# property without rescaling it to the grid of the file, so a cell keeps its
+# outline {x1 y1 x2 y2} in nm in a property of its own, and FIXED_BBOX is set
+# from it, in lambda, in the session that writes the LEF.
+proc aartil::keep_outline {outline} {
+    magic::property aartil_outline $outline
+}
+
+proc aartil::fix_outline {} {
+    set outline [magic::property aartil_outline]
+    if {[llength $outline] != 4} {
+        error "aartil::fix_outline: the cell holds no outline"
+    }
+    lassign $outline x1 y1 x2 y2
+    magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
+    set units [magic::units]
+    magic::units lambda
+    magic::property FIXED_BBOX [magic::box values]
+    magic::units {*}$units
 }
 
 # Start a new cell for a generator, replacing any earlier copy. The cell is

@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------------
 # mos.tcl  Rows of thick-oxide MOS fingers
 # ----------------------------------------------------------------------------
-# A row is one diffusion crossed by vertical gates. Regions between gates
-# alternate source and drain, so fingers 2k and 2k+1 share a drain. Gates of
-# the first gate net are strapped above the diffusion, those of the second
-# below it. Each source or drain net gets a met2 track above the top strap,
-# reached from its met1 strips through via1. Each gate strap has a met1 pad
-# with via1 over its last finger, from which a met2 track runs out to the
-# right.
 
 namespace eval aartil {
     variable device_layers {
@@ -89,6 +82,7 @@ proc aartil::mos_options {arguments} {
 }
 
 # Net of each source and drain region, left to right, dummy regions included.
+# Regions alternate source and drain, so fingers 2k and 2k+1 share a drain.
 proc aartil::region_nets {row} {
     set fingers [dict get $row fingers]
     set devices [dict get $row devices]
@@ -129,8 +123,8 @@ proc aartil::finger_gates {row} {
 # Plan of a row: returns a dict with shapes, labels, terminals and devices.
 proc aartil::mos_plan {args} {
     variable rule
+    variable margin
     variable device_layers
-    variable track_width
     set row [mos_options $args]
     set w [dict get $row w]
     set l [dict get $row l]
@@ -145,14 +139,15 @@ proc aartil::mos_plan {args} {
     set right [expr {$count * $pitch + $sd}]
 
     # straps and tracks, measured from the diffusion edges
-    set strap_gap [expr {$rule(poly_endcap) + $rule(poly_space) + 10}]
+    set strap_gap [expr {$rule(poly_endcap) + $rule(poly_space) + $margin(strap_clearance)}]
     set strap_height [expr {$rule(licon_size) + 2 * $rule(pc_poly_end)}]
     set top_strap [list [expr {$w + $strap_gap}] [expr {$w + $strap_gap + $strap_height}]]
     set bottom_strap [list [expr {-$strap_gap - $strap_height}] [expr {-$strap_gap}]]
     # Tracks are spaced 0.5 um apart, well over the 0.14 um of m2.2, because
     # coupling between the tracks of a mirror's nodes costs phase margin.
-    set track_pitch 800
-    set first_track [expr {[lindex $top_strap 1] + 130}]
+    set track_pitch $margin(track_pitch)
+    set first_track [expr {[lindex $top_strap 1] + $margin(track_clearance)}]
+    set track_end [expr {$right + $margin(track_overhang)}]
 
     set gate_nets {}
     foreach gate $gates {
@@ -176,7 +171,7 @@ proc aartil::mos_plan {args} {
     set labels {}
     lappend shapes [rect $diff 0 0 $right $w]
 
-    # gates
+    # gates, the first gate net strapped above the diffusion and the second below
     set spans [dict create]
     for {set p 0} {$p < $count} {incr p} {
         lassign [lindex $gates $p] net device
@@ -232,8 +227,8 @@ proc aartil::mos_plan {args} {
         lappend shapes [rect mcon [expr {$cx - $rule(mcon_size) / 2}] [expr {$sy1 + $rule(pc_poly_end)}] \
                             [expr {$cx + $rule(mcon_size) / 2}] [expr {$sy2 - $rule(pc_poly_end)}]]
         lappend shapes [rect via1 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
-        set track [list [expr {$cx - $half - 50}] [expr {$cy - $track_width / 2}] \
-                       [expr {$right + 300}] [expr {$cy + $track_width / 2}]]
+        set track [list [expr {$cx - $half - $margin(track_lead)}] [expr {$cy - $margin(track_width) / 2}] \
+                       $track_end [expr {$cy + $margin(track_width) / 2}]]
         lappend shapes [rect metal2 {*}$track]
         lappend labels [list $net metal2 {*}$track 0]
         dict lappend terminals $net $track
@@ -257,18 +252,18 @@ proc aartil::mos_plan {args} {
         lappend shapes [rect $contact $cx1 $rule(licon_diff_end) $cx2 [expr {$w - $rule(licon_diff_end)}]]
         lappend shapes [rect mcon $cx1 $rule(m1_mcon_end) $cx2 [expr {$w - $rule(m1_mcon_end)}]]
         set ty1 [dict get $track_low $net]
-        set cy [expr {$ty1 + $track_width / 2}]
+        set cy [expr {$ty1 + $margin(track_width) / 2}]
         set half [expr {$rule(via1_size) / 2}]
-        set mx1 [expr {$x0 + 20}]
+        set mx1 [expr {$x0 + $margin(strip_inset)}]
         set mx2 [expr {$mx1 + $rule(via1_size)}]
-        lappend shapes [rect metal1 $mx1 0 $mx2 [expr {$cy + $half + $rule(m1_via1_end) + 10}]]
+        lappend shapes [rect metal1 $mx1 0 $mx2 [expr {$cy + $half + $rule(m1_via1_end) + $margin(strip_overhang)}]]
         lappend shapes [rect via1 $mx1 [expr {$cy - $half}] $mx2 [expr {$cy + $half}]]
         dict lappend reach $net $mx1
     }
     foreach net $track_nets {
         set ty1 [dict get $track_low $net]
-        set tx1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 50}]
-        set track [list $tx1 $ty1 [expr {$right + 300}] [expr {$ty1 + $track_width}]]
+        set tx1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - $margin(track_lead)}]
+        set track [list $tx1 $ty1 $track_end [expr {$ty1 + $margin(track_width)}]]
         lappend shapes [rect metal2 {*}$track]
         lappend labels [list $net metal2 {*}$track 0]
         dict lappend terminals $net $track

@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # ring.tcl  Guard rings of substrate and well taps
 # ----------------------------------------------------------------------------
-# A p ring is thick-oxide p+ tap on the substrate, tied to vss. An n ring is
-# thick-oxide n+ tap inside an n-well that also covers everything the ring
-# encloses, tied to vdd. Both carry li and met1 over the whole band, so the
-# tie can be made anywhere.
 
 namespace eval aartil {
     variable ring_layers {
@@ -13,10 +9,16 @@ namespace eval aartil {
     }
 }
 
-# Plan of a ring around box (the enclosed shapes, in nm).
-proc aartil::ring_plan {type box {gap 500}} {
+# Plan of a ring around box (the enclosed shapes, in nm). A p ring ties the
+# substrate to vss. An n ring sits in an n-well that covers everything it
+# encloses, tied to vdd.
+proc aartil::ring_plan {type box {gap ""}} {
     variable rule
+    variable margin
     variable ring_layers
+    if {$gap eq ""} {
+        set gap $margin(ring_gap)
+    }
     if {![dict exists $ring_layers $type]} {
         error "aartil::ring: ring type must be p or n, not '$type'"
     }
@@ -46,7 +48,7 @@ proc aartil::ring_plan {type box {gap 500}} {
     # sides keep licon.2 and mcon.2 spacing.
     foreach {layer size} [list $contact $rule(licon_size) mcon $rule(mcon_size)] {
         set across [expr {($band - $size) / 2}]
-        set end [expr {$band + 200}]
+        set end [expr {$band + $margin(ring_contact_stop)}]
         set a [expr {$x1 + $end}]
         set c [expr {$x2 - $end}]
         set b [expr {$y1 + $end}]
@@ -80,7 +82,7 @@ proc aartil::ring_check {plan box} {
 }
 
 # Draws a ring around box into the edit cell and returns its plan.
-proc aartil::ring {type box {gap 500}} {
+proc aartil::ring {type box {gap ""}} {
     set plan [ring_plan $type $box $gap]
     paint [dict get $plan shapes]
     return $plan

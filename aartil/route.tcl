@@ -1,26 +1,16 @@
 # ----------------------------------------------------------------------------
 # route.tcl  Met2 tracks, met3 trunks and vias
 # ----------------------------------------------------------------------------
-# Blocks are routed in two layers: each net has one vertical met3 trunk in a
-# channel beside the devices, and every met2 track of that net runs
-# horizontally into its trunk and drops a via2 there.
 
-namespace eval aartil {
-    variable track_width 300
-    variable trunk_width 400
-    variable trunk_pitch 800
-}
-
-# Vertical trunks, left to right in the order of nets; returns a dict of
-# net to {x1 y1 x2 y2}.
+# Vertical met3 trunks, one for each net, left to right in the order of
+# nets; returns a dict of net to {x1 y1 x2 y2}.
 proc aartil::trunks {nets x0 y1 y2} {
-    variable trunk_width
-    variable trunk_pitch
+    variable margin
     set placed [dict create]
     set x $x0
     foreach net $nets {
-        dict set placed $net [list $x $y1 [expr {$x + $trunk_width}] $y2]
-        incr x $trunk_pitch
+        dict set placed $net [list $x $y1 [expr {$x + $margin(trunk_width)}] $y2]
+        incr x $margin(trunk_pitch)
     }
     return $placed
 }
@@ -61,7 +51,7 @@ proc aartil::track_to_trunk {track trunk} {
 # A met2 stub from a via1 on a ring's met1 band to a trunk.
 proc aartil::ring_tie {plan side trunk} {
     variable rule
-    variable track_width
+    variable margin
     lassign [dict get $plan band] x1 y1 x2 y2
     set band $rule(tap_width)
     # on the band short of the corner, so met1 runs on past both via ends
@@ -73,8 +63,8 @@ proc aartil::ring_tie {plan side trunk} {
     } else {
         error "aartil::ring_tie: side must be bottom or top, not '$side'"
     }
-    set half [expr {$track_width / 2}]
+    set half [expr {$margin(track_width) / 2}]
     set shapes [list [via_at via1 $rule(via1_size) $cx $cy]]
-    set stub [list [expr {$cx - $half - 50}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+    set stub [list [expr {$cx - $half - $margin(track_lead)}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
     return [concat $shapes [track_to_trunk $stub $trunk]]
 }

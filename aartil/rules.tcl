@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # rules.tcl  SKY130 layout rules drawn to by the generators
 # ----------------------------------------------------------------------------
-# Values are in nm. The last column gives the rule's own minimum where the
-# generators draw wider than it.
+# Values are in nm, areas in nm2. The last column gives the rule's own
+# minimum where the generators draw wider than it.
 
 namespace eval aartil {
     variable rule
     variable rule_name
     variable rule_minimum
+    variable margin
+    variable margin_note
 
     proc define {key value name {minimum ""}} {
         variable rule
@@ -18,6 +20,13 @@ namespace eval aartil {
         if {$minimum ne ""} {
             set rule_minimum($key) $minimum
         }
+    }
+
+    proc define_margin {key value what} {
+        variable margin
+        variable margin_note
+        set margin($key) $value
+        set margin_note($key) $what
     }
 
     # grid and device limits
@@ -58,10 +67,34 @@ namespace eval aartil {
     define m3_via2_side       25    m3.4
     define m3_width           300   m3.1
     define m3_space           300   m3.2
+    define m3_area            240000  m3.6
 
     # taps and wells
     define mvdiff_tap_space   370   difftap.15b
     define tap_width          290   difftap.1     150
     define nwell_tap_enclose  330   difftap.19
     define nwell_width        840   nwell.1
+
+    # ------------------------------------------------------------------------
+    # Drawing margins
+    # ------------------------------------------------------------------------
+
+    # rows
+    define_margin track_width        300   "met2 tracks, over m2.1"
+    define_margin strap_clearance    10    "gate strap beyond poly.8 and poly.2"
+    define_margin track_pitch        800   "met2 tracks of a row, 0.5 um apart"
+    define_margin track_clearance    130   "first track above the top strap"
+    define_margin track_lead         50    "track start before its first via1"
+    define_margin track_overhang     300   "tracks past the right end of the row"
+    define_margin strip_inset        20    "met1 strip from its region's left edge"
+    define_margin strip_overhang     10    "met1 strip past its via1 enclosure"
+
+    # rings, trunks and the block
+    define_margin ring_gap           500   "ring band to the enclosed shapes"
+    define_margin ring_contact_stop  200   "ring contacts short of each corner"
+    define_margin row_space          1000  "between rings, and rings to the channel"
+    define_margin trunk_width        400   "met3 trunks"
+    define_margin trunk_pitch        800   "trunk to trunk, left edges"
+    define_margin trunk_end          100   "trunk past its last track"
+    define_margin outline            300   "outline past the drawn shapes"
 }

@@ -5,7 +5,7 @@ aartil_ota design review findings
 1 Findings of the first review
 ==============================
 
-The plan of aartil_ota had one review before design work started. Its eleven
+The design description of aartil_ota had one review before design work started. Its eleven
 findings are held in the table below with the failing case, the severity, the
 fix or the reason there is none, what covers the finding in this project, and
 whether that cover is built. "Run" means the sign-off run of the first layout,
@@ -120,7 +120,7 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
 2 Cases of the second review
 ============================
 
-Two more cases were raised by reading the plan. Each was run or placed as
+Two more cases were raised by reading the design description. Each was run or placed as
 the table below says.
 
 .. list-table::

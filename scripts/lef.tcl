@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # lef.tcl  Abstract view of aartil_ota for the level above
 # ----------------------------------------------------------------------------
-# Run through scripts/magic_batch.tcl from the project's root, after the
-# layout. Pins are the labelled met3 trunks; everything else is obstruction.
+# Pins are the labelled met3 trunks, and everything else is obstruction.
 
 set root [pwd]
+lappend auto_path [file join $root aartil]
+package require aartil
+
 file mkdir [file join $root build views]
 cd [file join $root build layout]
 load aartil_ota
+aartil::fix_outline
 lef write [file join $root build views aartil_ota.lef] -hide
 cd $root
 

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # layout.tcl  Layout of aartil_ota from the aartil rows
 # ----------------------------------------------------------------------------
-# Run by make layout, from the project's root, through scripts/magic_batch.tcl.
-# Writes build/gds/aartil_ota.gds and build/layout/aartil_ota.mag.
 
 set root [pwd]
 lappend auto_path [file join $root aartil]
 package require aartil
 source [file join $root cells aartil_ota sizes.tcl]
+source [file join $root cells aartil_ota ports.tcl]
 
 proc repeat_each {count items} {
     set out {}
@@ -36,16 +35,16 @@ if {($load_units * $mirror_ratio) % 2} {
     error "layout: M5 and M6 need an even unit count to sit on both ends, not [expr {$load_units * $mirror_ratio}]"
 }
 set half_mirror [expr {$load_units * $mirror_ratio / 2}]
-set p_fingers [concat \
+set load_fingers_list [concat \
     [repeat_each $half_mirror [unit M5 $load_fingers]] \
     [repeat_each $half_mirror [unit M6 $load_fingers]] \
     [repeat_each $load_units [unit M3 $load_fingers]] \
     [repeat_each $load_units [unit M4 $load_fingers]] \
     [repeat_each $half_mirror [unit M6 $load_fingers]] \
     [repeat_each $half_mirror [unit M5 $load_fingers]]]
-set p_row [aartil::mos_plan -type pfet \
+set load_row [aartil::mos_plan -type pfet \
     -w [finger_width $load_w $load_fingers] -l $load_l \
-    -fingers $p_fingers \
+    -fingers $load_fingers_list \
     -devices {M3 {gate n1 drain n1} M4 {gate n2 drain n2}
               M5 {gate n1 drain n5} M6 {gate n2 drain out}} \
     -source vdd -dummies 1 -tracks {out n1 vdd n2 n5}]
@@ -66,7 +65,7 @@ set pair_row [aartil::mos_plan -type nfet \
     -source tail -dummies 1 -tracks {n2 tail n1}]
 
 # nmos mirror
-set n1_row [aartil::mos_plan -type nfet \
+set sink_row [aartil::mos_plan -type nfet \
     -w [finger_width $sink_w $sink_fingers] -l $sink_l \
     -fingers [concat [repeat_each $sink_units [unit M7 $sink_fingers]] \
                      [repeat_each $sink_units [unit M8 $sink_fingers]]] \
@@ -76,7 +75,7 @@ set n1_row [aartil::mos_plan -type nfet \
 # bias diode in the middle of the tail
 set tail_left [expr {$tail_units / 2}]
 set tail_right [expr {$tail_units - $tail_left}]
-set n2_row [aartil::mos_plan -type nfet \
+set bias_row [aartil::mos_plan -type nfet \
     -w [finger_width $bias_w $bias_fingers] -l $bias_l \
     -fingers [concat [repeat_each $tail_left [unit M10 $bias_fingers]] \
                      [repeat_each $bias_units [unit M9 $bias_fingers]] \
@@ -88,8 +87,8 @@ set n2_row [aartil::mos_plan -type nfet \
 # Placement, bottom to top, each row in its own ring
 # ----------------------------------------------------------------------------
 
-set ring_space 1000
-set stack [list $n2_row p $pair_row p $p_row n $n1_row p]
+set row_space $aartil::margin(row_space)
+set stack [list $bias_row p $pair_row p $load_row n $sink_row p]
 set shapes {}
 set tracks [dict create]
 set rings {}
@@ -122,7 +121,7 @@ foreach {plan ring_type} $stack {
                                          [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
     }
-    set y_next [expr {[lindex [dict get $ring outer] 3] + $ring_space}]
+    set y_next [expr {[lindex [dict get $ring outer] 3] + $row_space}]
 }
 
 # ----------------------------------------------------------------------------
@@ -141,7 +140,7 @@ set channel 0
 foreach ring $rings {
     set channel [expr {max($channel, [lindex [dict get $ring outer] 2])}]
 }
-incr channel $ring_space
+incr channel $row_space
 
 # each trunk spans only the tracks and ties it joins
 set extent [dict create]
@@ -164,16 +163,17 @@ foreach ring $rings {
     widen $net $y1 [expr {$y1 + $aartil::rule(tap_width)}]
 }
 
+# A trunk that meets a single track is short of the area of met3.6.
+set trunk_width $aartil::margin(trunk_width)
+set trunk_end $aartil::margin(trunk_end)
+set trunk_least [expr {$aartil::rule(m3_area) / $trunk_width}]
 set x $channel
 set trunk [dict create]
 foreach net $trunk_order {
     lassign [dict get $extent $net] y1 y2
-    # met3.6 asks 0.24 um2, more than a trunk that meets a single track
-    if {$y2 - $y1 < 600} {
-        set y2 [expr {$y1 + 600}]
-    }
-    dict set trunk $net [list $x [expr {$y1 - 100}] [expr {$x + $aartil::trunk_width}] [expr {$y2 + 100}]]
-    incr x $aartil::trunk_pitch
+    set y2 [expr {max($y2, $y1 + $trunk_least)}]
+    dict set trunk $net [list $x [expr {$y1 - $trunk_end}] [expr {$x + $trunk_width}] [expr {$y2 + $trunk_end}]]
+    incr x $aartil::margin(trunk_pitch)
 }
 set shapes [concat $shapes [aartil::trunk_shapes $trunk]]
 
@@ -188,18 +188,35 @@ foreach ring $rings {
 }
 
 # ----------------------------------------------------------------------------
-# Labels: ports in the symbol's order, then inner nets for probing
+# Labels and outline
 # ----------------------------------------------------------------------------
 
 set labels {}
 set index 0
-foreach net {inp inn out ibias vdd vss} {
+foreach {net direction use} $ports {
     incr index
-    lappend labels [list $net metal3 {*}[dict get $trunk $net] $index]
+    lappend labels [list $net metal3 {*}[dict get $trunk $net] $index $direction $use]
 }
 foreach net {n1 n2 n5 tail} {
     lappend labels [list $net metal3 {*}[dict get $trunk $net] 0]
 }
+
+# The GDS writer grows hvi and the implants up to 0.275 um past the drawn
+# taps, so the outline keeps a margin around every shape. The block is moved
+# to put the outline's lower left corner at the origin.
+lassign [aartil::bbox $shapes] x1 y1 x2 y2
+set grow $aartil::margin(outline)
+set dx [expr {$grow - $x1}]
+set dy [expr {$grow - $y1}]
+set outline [list 0 0 [expr {$x2 - $x1 + 2 * $grow}] [expr {$y2 - $y1 + 2 * $grow}]]
+set shapes [aartil::shift $shapes $dx $dy]
+set moved {}
+foreach label $labels {
+    lassign $label text layer lx1 ly1 lx2 ly2
+    lappend moved [lreplace $label 2 5 [expr {$lx1 + $dx}] [expr {$ly1 + $dy}] \
+                                       [expr {$lx2 + $dx}] [expr {$ly2 + $dy}]]
+}
+set labels $moved
 
 # ----------------------------------------------------------------------------
 # Write
@@ -209,9 +226,8 @@ file mkdir [file join $root build gds] [file join $root build layout]
 aartil::new_cell aartil_ota
 aartil::paint $shapes
 aartil::label_all $labels
-select top cell
-set bbox [box values]
-puts "aartil_ota: [llength $shapes] shapes, box $bbox"
+aartil::keep_outline $outline
+puts "aartil_ota: [llength $shapes] shapes, outline [lmap value $outline {aartil::um $value}]"
 cd [file join $root build layout]
 save aartil_ota
 cd $root

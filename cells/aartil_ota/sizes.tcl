@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # sizes.tcl  Device sizes of aartil_ota
 # ----------------------------------------------------------------------------
-# Hand-set first cut of the plan, with a tail ratio of 6, until the gm/ID
-# sizing script writes this file. Widths and lengths are in um, counts are
-# whole unit devices. A unit is drawn as *_fingers fingers of equal width,
-# and the schematic gives each device nf = units x fingers.
+# Hand-set first cut, with a tail ratio of 6, until the gm/ID sizing script
+# writes this file. Widths and lengths are in um, counts are whole unit
+# devices. A unit is drawn as *_fingers fingers of equal width, and the
+# schematic gives each device nf = units x fingers.
 
 # input pair M1, M2
 set pair_w          7.5
