@@ -14,7 +14,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test acfig-test caps clean
 
 all: signoff
 
@@ -83,6 +83,9 @@ caps-test:
 
 netlist-test:
 	bash tests/test_netlist.sh
+
+acfig-test:
+	bash tests/test_ac_figures.sh
 
 test: unit magic-test caps-test netlist-test loopgain-test signoff caps
 

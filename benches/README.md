@@ -50,6 +50,16 @@ Each figure is printed as `name = number` on its own line. The figures are liste
 
 tests/test_loopgain.sh runs tests/cases/loopgain_toy.spice, a two-pole loop of ideal transconductors with 0.2 pF at the probe node, whose loop gain is written out in the deck. The injection result must match it within 0.5 degrees of phase margin and 1 % of unity-gain frequency, and the voltage probe must miss it by more than 0.5 degrees. The script also runs the control block of benches/ac.sch on the toy and on a copy whose loop gain never reaches 0 dB, which must print zeros without an ngspice error.
 
+tests/test_ac_figures.sh runs the same control block on tests/cases/ac_toy.spice, a buffer of one ideal transconductor in unity gain. A 100 kΩ resistor is placed across the 3.3 V supply, a source of 0.01 v(vdd) is placed in series with the non-inverting input, and a 10 kΩ source resistor is the only element with noise. The closed-loop pole is at 15.9 kHz, so the rejection at 10 kHz differs from that at 1 kHz by 1.4 dB. The closed-form values and the limits are given in the table below. tests/cases/ac_toy_equivalent.spice draws the same closed loop as one stage without feedback and must give the same values.
+
+| Figure | Closed form | Value | Limit |
+|---|---|---|---|
+| idd_ua | 3.3 V / 100 kΩ | 33.000 µA | 0.5 % |
+| psrr_db | −20 log10 \|0.01 T/(1 + T)\| at 10 kHz | 41.451 dB | 0.1 dB |
+| vn_nv | √(4kTR) of 10 kΩ at 27 °C | 12.8748 nV/√Hz | 0.5 % |
+
+The script also runs copies of the control block with one defect each, and every copy must run clean and read its figure outside the limit. The defects are a turned sign of idd_ua, a turned sign of psrr_db, psrr_db 6 dB low, vn_nv doubled, the rejection read at 1 kHz and the noise read at the output. A figure that is missing or not a number and an ngspice error fail the comparison.
+
 benches/checks/run_loopgain.sh compares the probe methods on the OTA netlist at tt and ss_3v0_m40 in plain ngspice. The reference is an open loop with its loading kept. A copy of the OTA has inn driven through 1 F and its DC loop closed through 1 GH, so the operating point is that of the buffer while the AC loop is open. Its output carries the load capacitor and the inn of a biased replica OTA, which is loaded in turn by a second replica. The script prints every figure and fails when the injection differs from the two-replica open loop by more than 0.5 degrees or 1 %. The runs need the hsa compatibility mode of ngspice, so the script writes a .spiceinit into each run folder.
 
 The results for the first-cut sizes are given in the table below.
