@@ -15,7 +15,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test lef-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test caps clean
 
 all: signoff
 
@@ -91,10 +91,13 @@ caps-test:
 netlist-test:
 	bash tests/test_netlist.sh
 
+acfig-test:
+	bash tests/test_ac_figures.sh
+
 lef-test: layout
 	bash tests/test_lef.sh
 
-test: unit magic-test caps-test netlist-test loopgain-test lef-test signoff caps
+test: unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test signoff caps
 
 clean:
 	rm -rf build
