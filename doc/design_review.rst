@@ -151,3 +151,70 @@ the table below says.
        aartil:views:verilog_a: a current-limited transconductor with its own
        output conductance and capacitance, compared with the extracted
        netlist at 1, 2 and 4 pF and in slew on both edges.
+
+3 Cases of the first layout
+===========================
+
+The first layout's views were tried in the tools a user of the block has,
+and a random draw of 24 mutations was run against CI (a score, not a gate).
+Five cases came out of it. Each is held in the table below with its failing
+case, the severity, the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A testbench that places cells/aartil_ota/aartil_ota.sym, netlisted
+       with the kit's xschemrc, gets every device as ``L=?``. xschem exits
+       0, and ngspice stops on ``unknown subckt: x1.xw={?}``.
+     - high
+     - The project's xschemrc sources the kit's, puts cells/ on the library
+       path and sources the sizes. scripts/netlist.sh uses it and fails on
+       any unresolved value with the device named.
+     - tests/test_symbol.sh: a testbench in tests/cases that places the
+       symbol, netlisted with the README's command and run at tt, holds out
+       within 30 mV of inp; a copy without the sizes file fails with the
+       device named.
+   * - 2
+     - views/aartil_ota.lef had no DIRECTION or USE, so OpenROAD read all six
+       pins as INPUT SIGNAL. The GDS reached past the outline (hvi by up to
+       0.275 µm, nsdm by 0.125 µm).
+     - medium
+     - The port table cells/aartil_ota/ports.tcl gives each port its
+       direction and use, which the layout sets on its labels. The outline
+       lies 0.3 µm beyond every drawn shape and is the LEF's size.
+     - tests/test_lef.sh: the LEF placed with place_inst in OpenROAD with
+       the kit's technology LEF, each pin against the README's port table
+       (a copy with out as INPUT must fail), and every GDS layer inside the
+       outline (an outline 5 nm short on any side must fail).
+   * - 3
+     - README.md did not give the block's sign-off state and described the
+       pair as AABBBBAA by finger pairs.
+     - low
+     - The README gives the verdict and the pending count of the run under
+       its figures, the pattern as AABBBBAA by fingers (ABBA by finger
+       pairs), a map of the documents, and how to open the layout.
+     - Reading; no test.
+   * - 4
+     - With ``let idd_ua = i(vdd)*1e6`` in benches/ac.sch idd reads
+       -39.5 µA, so the idd row can never fail.
+     - high
+     - The ac bench's operating-point, supply-rejection and noise figures
+       are held to a toy with closed-form values.
+     - tests/test_ac_figures.sh; the fault idd_sign in signoff's fault run.
+   * - 5
+     - With M9's nf doubled on the schematic only (W kept), lvs passes
+       because parallel fingers are merged, every signed figure is
+       unchanged, and the schematic simulates 12 % low in supply current and
+       unity-gain frequency.
+     - high
+     - A finger check compares each device's finger count and finger width
+       between the schematic netlist and the extracted layout.
+     - tests/test_fingers.sh and make finger-check; the fault
+       schematic_fingers in signoff's fault run.
