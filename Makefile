@@ -14,7 +14,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test loopgain-test finger-test caps clean
 
 all: signoff
 
@@ -64,6 +64,18 @@ signoff: netlist layout views
 	signoff run signoff/ota.toml
 
 # ----------------------------------------------------------------------------
+# Finger check
+# ----------------------------------------------------------------------------
+
+# lvs compares W and L after parallel fingers are merged, so a finger count
+# or finger width that differs between schematic and layout passes it. The
+# old extraction is removed first, so that a failed one is never read.
+finger-check: $(NETLIST) $(GDS)
+	rm -f build/extracted/aartil_ota.spice
+	signoff extract signoff/ota.toml aartil_ota
+	python3 scripts/fingers.py $(NETLIST) build/extracted/aartil_ota.spice
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -83,6 +95,9 @@ caps-test:
 
 netlist-test:
 	bash tests/test_netlist.sh
+
+finger-test:
+	bash tests/test_fingers.sh
 
 test: unit magic-test caps-test netlist-test loopgain-test signoff caps
 

@@ -1,0 +1,114 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# test_fingers.sh  Cases of the finger check
+# ----------------------------------------------------------------------------
+set -u
+cd "$(dirname "$0")/.."
+cases=tests/cases/fingers
+passed=0
+failed=0
+
+record() {
+    if [ "$1" = ok ]; then
+        echo "ok $2"
+        passed=$((passed + 1))
+    else
+        echo "FAIL $2"
+        failed=$((failed + 1))
+    fi
+}
+
+# NAME pass|fail TEXT SCHEMATIC LAYOUT, where TEXT must be in the output
+expect() {
+    local name=$1 want=$2 text=$3 output status
+    output=$(python3 scripts/fingers.py "$4" "$5" 2>&1)
+    status=$?
+    if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -eq 1 ]; }; then
+        if grep -qF -- "$text" <<<"$output"; then
+            record ok "$name"
+        else
+            record FAIL "$name (no '$text' in: $output)"
+        fi
+    else
+        record FAIL "$name (status $status): $output"
+    fi
+}
+
+# passing pairs
+expect equal            pass "fingers: PASS, 4 devices" $cases/sch_equal.spice  $cases/lay_equal.spice
+expect swapped          pass "fingers: PASS, 4 devices" $cases/sch_equal.spice  $cases/lay_swapped.spice
+expect shorted-dummy    pass "fingers: PASS, 4 devices" $cases/sch_equal.spice  $cases/lay_dummy.spice
+expect within-wide      pass "fingers: PASS"            $cases/sch_equal.spice  $cases/lay_within_wide.spice
+expect within-narrow    pass "fingers: PASS"            $cases/sch_equal.spice  $cases/lay_within_narrow.spice
+expect suffix           pass "fingers: PASS"            $cases/sch_suffix.spice $cases/lay_equal.spice
+expect multiplier       pass "fingers: PASS"            $cases/sch_multiplier.spice $cases/lay_equal.spice
+
+# finger width
+expect wide-first       fail "M3: schematic nf=3 finger w=1 um, layout nf=3 finger w=1/1.005 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_wide_first.spice
+expect wide-last        fail "M3: schematic nf=3 finger w=1 um, layout nf=3 finger w=1/1.005 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_wide_last.spice
+expect narrow-first     fail "M3: schematic nf=3 finger w=1 um, layout nf=3 finger w=0.995/1 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_narrow_first.spice
+expect narrow-last      fail "M3: schematic nf=3 finger w=1 um, layout nf=3 finger w=0.995/1 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_narrow_last.spice
+expect past-wide        fail "M3:"                      $cases/sch_equal.spice  $cases/lay_past_wide.spice
+expect past-narrow      fail "M3:"                      $cases/sch_equal.spice  $cases/lay_past_narrow.spice
+expect schematic-wide   fail "M3: schematic nf=3 finger w=1.005 um, layout nf=3 finger w=1 um" \
+                                                        $cases/sch_wide.spice   $cases/lay_equal.spice
+expect schematic-narrow fail "M3: schematic nf=3 finger w=0.995 um, layout nf=3 finger w=1 um" \
+                                                        $cases/sch_narrow.spice $cases/lay_equal.spice
+expect suffix-si        fail "M3:"                      $cases/sch_suffix_si.spice $cases/lay_equal.spice
+
+# finger count
+expect nf-layout-more   fail "M1: schematic nf=2 finger w=2 um, layout nf=3 finger w=2 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_nf_more.spice
+expect nf-layout-fewer  fail "M3: schematic nf=3 finger w=1 um, layout nf=2 finger w=1 um" \
+                                                        $cases/sch_equal.spice  $cases/lay_nf_fewer.spice
+expect nf-sch-more      fail "M1: schematic nf=3 finger w=2 um, layout nf=2 finger w=2 um" \
+                                                        $cases/sch_nf_more.spice $cases/lay_equal.spice
+expect nf-sch-fewer     fail "M3: schematic nf=2 finger w=1 um, layout nf=3 finger w=1 um" \
+                                                        $cases/sch_nf_fewer.spice $cases/lay_equal.spice
+
+# unmatched
+expect no-layout-group  fail "M5: schematic nf=1 finger w=2 um, no layout fingers" \
+                                                        $cases/sch_extra.spice  $cases/lay_equal.spice
+expect no-schematic     fail "layout X10, X11: nf=2"    $cases/sch_equal.spice  $cases/lay_extra.spice
+
+# unreadable input
+expect sch-garbled      fail "M3 w: '3..0' is not a number" $cases/sch_garbled.spice $cases/lay_equal.spice
+expect lay-garbled      fail "X4 w: '1e' is not a number"   $cases/sch_equal.spice   $cases/lay_garbled.spice
+expect sch-nf-fraction  fail "M3 nf=2.5 is not a whole number" $cases/sch_nf_fraction.spice $cases/lay_equal.spice
+expect sch-no-nf        fail "M3 has no nf"             $cases/sch_no_nf.spice  $cases/lay_equal.spice
+expect lay-no-l         fail "X4 has no l"              $cases/sch_equal.spice  $cases/lay_no_l.spice
+expect sch-no-subckt    fail "outside a .subckt"        $cases/no_subckt.spice  $cases/lay_equal.spice
+expect sch-empty        fail "no .subckt"               $cases/empty.spice      $cases/lay_equal.spice
+expect lay-empty        fail "no .subckt"               $cases/sch_equal.spice  $cases/empty.spice
+expect sch-missing      fail "No such file"             $cases/none.spice       $cases/lay_equal.spice
+expect lay-missing      fail "No such file"             $cases/sch_equal.spice  $cases/none.spice
+
+# aartil_ota as built
+# The target extracts the layout afresh before the check, and remakes a
+# stale netlist or GDS first.
+output=$(make --no-print-directory finger-check 2>&1)
+status=$?
+if [ $status -eq 0 ] && grep -q "^fingers: PASS, 10 devices$" <<<"$output"; then
+    record ok real-ota
+else
+    record FAIL "real-ota (status $status): $output"
+fi
+
+# counts from sizes.tcl: M10 is 6 units of 2 fingers of 1 um, M1 is 8 units
+# of 1 finger of 7.5 um
+for row in "M10 12 1 12 1 ok" "M1 8 7.5 8 7.5 ok"; do
+    name=${row%% *}
+    found=$(awk -v name="$name" '$1 == name { print $1, $6, $7, $8, $9, $10 }' <<<"$output")
+    if [ "$found" = "$row" ]; then
+        record ok "real-ota-count $name"
+    else
+        record FAIL "real-ota-count $name: '$found', not '$row'"
+    fi
+done
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]

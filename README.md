@@ -75,6 +75,8 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views` (copies the built LEF into views/, which CI never writes) and `make caps`.
 
+`make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies are left out. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
+
 ## 3 Library
 
 The package aartil is loaded in Magic with `lappend auto_path aartil; package require aartil`. Shapes are planned as Tcl lists in nm, so that plans can be tested in plain tclsh, and are painted with Magic's own layers. No kit generator or kit cell is used. The procedures are listed in the table below.
