@@ -15,7 +15,7 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test caps clean
+.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test finger-test caps clean
 
 all: signoff
 
@@ -71,6 +71,18 @@ build/ports.toml: $(PORTS)
 	echo 'source $(PORTS); puts "# written by make from $(PORTS)\n\[vars\]\nports = \"[join [lmap {name direction use} $$ports {set name}]]\""' | tclsh > $@
 
 # ----------------------------------------------------------------------------
+# Finger check
+# ----------------------------------------------------------------------------
+
+# lvs compares W and L after parallel fingers are merged, so a finger count
+# or finger width that differs between schematic and layout passes it. The
+# old extraction is removed first, so that a failed one is never read.
+finger-check: $(NETLIST) $(GDS)
+	rm -f build/extracted/aartil_ota.spice
+	signoff extract signoff/ota.toml aartil_ota
+	python3 scripts/fingers.py $(NETLIST) build/extracted/aartil_ota.spice
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -97,7 +109,10 @@ acfig-test:
 lef-test: layout
 	bash tests/test_lef.sh
 
-test: unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test signoff caps
+finger-test:
+	bash tests/test_fingers.sh
+
+test: unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test finger-test signoff caps
 
 clean:
 	rm -rf build
