@@ -77,7 +77,7 @@ build/ports.toml: $(PORTS)
 # lvs compares W and L after parallel fingers are merged, so a finger count
 # or finger width that differs between schematic and layout passes it. The
 # old extraction is removed first, so that a failed one is never read.
-finger-check: $(NETLIST) $(GDS)
+finger-check: $(NETLIST) $(GDS) build/ports.toml
 	rm -f build/extracted/aartil_ota.spice
 	signoff extract signoff/ota.toml aartil_ota
 	python3 scripts/fingers.py $(NETLIST) build/extracted/aartil_ota.spice

@@ -90,8 +90,9 @@ The package aartil is loaded in Magic with `lappend auto_path aartil; package re
 | aartil::mos_plan, aartil::mos | a row of thick-oxide fingers with shared drains, gate straps on poly and li, met2 tracks and optional shorted dummies |
 | aartil::ring_plan, aartil::ring | a p+ tap ring or an n+ tap ring in n-well, with li and met1 over the band and a continuity check |
 | aartil::trunks, aartil::track_to_trunk, aartil::ring_tie | met3 trunks and the met2 and via joins to them |
+| aartil::label_all, aartil::keep_outline, aartil::fix_outline | port labels with their direction and use, and the outline that the LEF takes as its size |
 
-Every rule value is held once in aartil/rules.tcl with its SKY130 rule name. A width under 0.42 µm, a length under 0.5 µm, a value off the 5 nm grid, nf under 1 or an unknown device type stops with an error that names the parameter.
+Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and every drawing margin that is no rule value has a named entry in the margin block of the same file. A width under 0.42 µm, a length under 0.5 µm, a value off the 5 nm grid, nf under 1 or an unknown device type stops with an error that names the parameter.
 
 ## 4 Tests
 
@@ -104,6 +105,9 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name. A w
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
 | tests/test_loopgain.sh | the loop-gain probe of the ac bench against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign |
+| tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
+| tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
+| tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
 
 The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml. They are listed in the table below.
 
@@ -115,3 +119,16 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 | inputs_swapped_gain | inp and inn labels exchanged on the layout | spec:gain |
 | tail_half_width | M10 at three units in place of six | spec:ugf |
 | voltage_probe_only | the ac bench reads the loop gain from the voltage probe alone | tests/test_loopgain.sh |
+| idd_sign | the ac bench reads the supply current with its sign turned | tests/test_ac_figures.sh |
+| schematic_fingers | M9 at nf = 4 on the schematic only, W kept | make finger-check |
+
+## 5 Documents
+
+The documents beside this README are listed in the table below.
+
+| File | Holds |
+|---|---|
+| benches/README.md | the ac bench, its elements, loop probe and printed figures, and the checks of the probe and the figures |
+| benches/checks/ | run_loopgain.sh and its decks, which compare the loop probe with a loaded open loop on the OTA netlist at tt and ss_3v0_m40 in plain ngspice (run on its own, outside `make test`) |
+| doc/design_review.rst | the review findings and later cases, each with its failing case, severity, fix and the test that covers it |
+| doc/ci_time.md | the time of each part of CI on two cores and on all cores |
