@@ -27,45 +27,7 @@ idd_limit=0.5%
 psrr_limit=0.1
 vn_limit=0.5%
 
-failures=0
-passed=0
-
-report() {
-    if [ "$2" -eq 0 ]; then
-        echo "ok $1"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
-
-# last value printed as "name = number"; a line of another shape reads as
-# garbled so that it never passes
-value() {
-    awk -v name="$1" '$1 == name && $2 == "=" { found = (NF == 3) ? $3 : "garbled" }
-        END { print found }' "$2"
-}
-
-number() {
-    [[ $1 =~ ^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]
-}
-
-# true when |a - b| <= tolerance, or when tolerance ends in % and
-# |a / b - 1| <= tolerance / 100
-near() {
-    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
-        if (tolerance ~ /%$/) {
-            limit = substr(tolerance, 1, length(tolerance) - 1) / 100
-            difference = (b == 0) ? a : a / b - 1
-        } else {
-            limit = tolerance
-            difference = a - b
-        }
-        if (difference < 0) difference = -difference
-        exit !(difference <= limit)
-    }'
-}
+source "$root/tests/lib.sh"
 
 # true when the figure is a number within tolerance of the closed form
 agrees() {
@@ -236,5 +198,4 @@ if plant bad_source 's/^noise v(out) vinp /noise v(out) vmissing /' &&
 fi
 report bad_source "$status"
 
-echo "$passed passed, $failures failed"
-[ "$failures" -eq 0 ]
+summary

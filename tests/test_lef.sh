@@ -12,18 +12,7 @@ python=${PYTHON_EXE:-python3}
 work=$root/build/tests/lef
 rm -rf "$work"
 mkdir -p "$work"
-passed=0
-failed=0
-
-report() {
-    if [ "$2" -eq 0 ]; then
-        echo "ok $1"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $1"
-        failed=$((failed + 1))
-    fi
-}
+source "$root/tests/lib.sh"
 
 # ============================================================================
 # Port table of the README
@@ -164,5 +153,4 @@ grep -v '^ *SIZE ' "$lef" > "$work/no_size.lef"
 outline_fails outline_no_size "$gds" "$work/no_size.lef"
 outline_fails outline_no_gds "$work/none.gds" "$lef"
 
-echo "$passed passed, $failed failed"
-[ $failed -eq 0 ]
+summary

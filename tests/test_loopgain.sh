@@ -21,40 +21,7 @@ hand_gain=46.021
 light_ugf=14.4796
 light_pm=65.854
 
-failures=0
-
-passed=0
-
-report() {
-    if [ "$2" -eq 0 ]; then
-        echo "ok $1"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
-
-value() {
-    awk -v name="$1" '$1 == name && $2 == "=" { found = $3 } END { print found }' "$2"
-}
-
-# true when |a - b| <= tolerance, or when tolerance ends in % and
-# |a / b - 1| <= tolerance / 100
-near() {
-    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
-        if (a == "" || b == "") exit 1
-        if (tolerance ~ /%$/) {
-            limit = substr(tolerance, 1, length(tolerance) - 1) / 100
-            difference = (b == 0) ? a : a / b - 1
-        } else {
-            limit = tolerance
-            difference = a - b
-        }
-        if (difference < 0) difference = -difference
-        exit !(difference <= limit)
-    }'
-}
+source "$root/tests/lib.sh"
 
 check() {
     local status=0
@@ -121,5 +88,4 @@ check inverted_gain "$(value gain_db inverted.log)" 0 0
 check inverted_ugf "$(value ugf_mhz inverted.log)" 0 0
 check inverted_pm "$(value pm_deg inverted.log)" 0 0
 
-echo "$passed passed, $failures failed"
-[ "$failures" -eq 0 ]
+summary

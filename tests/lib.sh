@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# lib.sh  Case counting and figure reading for the shell tests
+# ----------------------------------------------------------------------------
+
+passed=0
+failed=0
+
+# report NAME STATUS
+report() {
+    if [ "$2" -eq 0 ]; then
+        echo "ok $1"
+        passed=$((passed + 1))
+    else
+        echo "FAIL $1"
+        failed=$((failed + 1))
+    fi
+}
+
+# last value printed as "name = number"; a line of another shape reads as
+# garbled so that it never passes
+value() {
+    awk -v name="$1" '$1 == name && $2 == "=" { found = (NF == 3) ? $3 : "garbled" }
+        END { print found }' "$2"
+}
+
+number() {
+    [[ $1 =~ ^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]
+}
+
+# near A B TOLERANCE: true when both are numbers and |a - b| <= tolerance,
+# or when tolerance ends in % and |a / b - 1| <= tolerance / 100
+near() {
+    number "$1" && number "$2" || return 1
+    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
+        if (tolerance ~ /%$/) {
+            limit = substr(tolerance, 1, length(tolerance) - 1) / 100
+            difference = (b == 0) ? a : a / b - 1
+        } else {
+            limit = tolerance
+            difference = a - b
+        }
+        if (difference < 0) difference = -difference
+        exit !(difference <= limit)
+    }'
+}
+
+# the closing line, and a status that fails on any failed case
+summary() {
+    echo "$passed passed, $failed failed"
+    [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+}
