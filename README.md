@@ -56,6 +56,8 @@ The figures below come from `signoff run signoff/ota.toml` on the layout of this
 | noise (stretch) | at most 50 nV/√Hz | 99.6 nV/√Hz, unmet | ff_3v6_125 |
 | area (stretch) | at most 3000 µm² | 1929 µm² | |
 
+The run ends in SIGNOFF OPEN, so aartil_ota is not signed off. lock, drc, lvs, pex, lef, rebuilt and the eight faults pass, and spec is open because the offset and settling rows have no bench yet. signoff/pending holds 34 rows at this commit, among them the offset and settling rows, the unmet psrr and noise stretch rows, the capacitor array, the primitive cells, the sizing, the views still to be generated and the next-release blocks.
+
 The phase margin at ss_3v0_m40 is 67.0 degrees on the schematic and 61.14 degrees after extraction, so it holds by about one degree. The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 
 | Net | Wiring capacitance |
