@@ -10,11 +10,12 @@ export PDK_ROOT
 MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY   = $(wildcard aartil/*.tcl)
 SIZES     = cells/aartil_ota/sizes.tcl
+SETUP     = xschemrc $(SIZES) cells/aartil_ota/ports.tcl scripts/netlist.sh
 NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test loopgain-test caps clean
+.PHONY: all netlist layout views adopt-views signoff test unit magic-test caps-test netlist-test symbol-test loopgain-test caps clean
 
 all: signoff
 
@@ -24,10 +25,10 @@ all: signoff
 
 netlist: $(NETLIST) $(BENCHES)
 
-$(NETLIST): cells/aartil_ota/aartil_ota.sch $(SIZES) scripts/netlist.sh
+$(NETLIST): cells/aartil_ota/aartil_ota.sch $(SETUP)
 	scripts/netlist.sh $< $@ --subckt
 
-build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SIZES) scripts/netlist.sh
+build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP)
 	scripts/netlist.sh $< $@
 
 # ----------------------------------------------------------------------------
@@ -83,6 +84,9 @@ caps-test:
 
 netlist-test:
 	bash tests/test_netlist.sh
+
+symbol-test:
+	bash tests/test_symbol.sh
 
 test: unit magic-test caps-test netlist-test loopgain-test signoff caps
 

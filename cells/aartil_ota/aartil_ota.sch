@@ -161,4 +161,4 @@ C {devices/opin.sym} -200 -360 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -300 -330 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} -200 -300 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 -270 0 0 {name=p6 lab=vss}
-T {Sizes come from sizes.tcl, sourced by scripts/netlist.sh} -300 -520 0 0 0.3 0.3 {}
+T {Sizes come from sizes.tcl, sourced by the project xschemrc} -300 -520 0 0 0.3 0.3 {}
