@@ -139,6 +139,17 @@ refused() {
 bench_case documented_command documented
 bench_case netlist_script script
 
+# from another working directory
+folder=$work/other_directory
+mkdir -p "$folder"
+status=0
+(cd "$folder" && HOME=$work/home &&
+    : | xschem -n -s -q -x --rcfile "$root/xschemrc" -o . -N buffer_tb.spice "$root/$bench") \
+    > "$folder/netlist.log" 2>&1 || status=1
+grep -q '^\.subckt aartil_ota ' "$folder/buffer_tb.spice" 2>/dev/null || status=1
+grep -qE '\?|IS MISSING' "$folder/buffer_tb.spice" 2>/dev/null && status=1
+report other_directory "$status"
+
 # ============================================================================
 # Inputs that must fail
 # ============================================================================
