@@ -73,6 +73,10 @@ measure() {
         echo "netlist holds ? on line $(grep -n -m1 '?' "$deck" | cut -d: -f1)"
         return 1
     fi
+    if grep -q 'IS MISSING' "$deck" || ! grep -q '^\.subckt aartil_ota ' "$deck"; then
+        echo "netlist has no aartil_ota subcircuit"
+        return 1
+    fi
 
     # operating point
     # The kit needs the hsa compatibility mode, which ngspice reads only from
