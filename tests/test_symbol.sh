@@ -86,7 +86,8 @@ measure() {
         echo "ngspice failed, see $run/run.log"
         return 1
     fi
-    if grep -qi 'error' "$run/run.log"; then
+    # The title line holds the schematic path, which may hold the word.
+    if grep -v '^Circuit: ' "$run/run.log" | grep -qi 'error'; then
         echo "ngspice error, see $run/run.log"
         return 1
     fi
