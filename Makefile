@@ -11,11 +11,12 @@ MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LIBRARY   = $(wildcard aartil/*.tcl)
 SIZES     = cells/aartil_ota/sizes.tcl
 PORTS     = cells/aartil_ota/ports.tcl
+SETUP     = xschemrc $(SIZES) $(PORTS) scripts/netlist.sh scripts/port_order.tcl
 NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test finger-test caps clean
+.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test caps clean
 
 all: signoff
 
@@ -25,10 +26,10 @@ all: signoff
 
 netlist: $(NETLIST) $(BENCHES)
 
-$(NETLIST): cells/aartil_ota/aartil_ota.sch $(SIZES) scripts/netlist.sh
+$(NETLIST): cells/aartil_ota/aartil_ota.sch $(SETUP)
 	scripts/netlist.sh $< $@ --subckt
 
-build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SIZES) scripts/netlist.sh
+build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP)
 	scripts/netlist.sh $< $@
 
 # ----------------------------------------------------------------------------
@@ -66,9 +67,9 @@ adopt-views: views
 signoff: netlist layout views build/ports.toml
 	signoff run signoff/ota.toml
 
-build/ports.toml: $(PORTS)
+build/ports.toml: $(PORTS) scripts/port_order.tcl
 	@mkdir -p build
-	echo 'source $(PORTS); puts "# written by make from $(PORTS)\n\[vars\]\nports = \"[join [lmap {name direction use} $$ports {set name}]]\""' | tclsh > $@
+	tclsh scripts/port_order.tcl $(PORTS) toml > $@.tmp && mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
 # Finger check
@@ -103,6 +104,9 @@ caps-test:
 netlist-test:
 	bash tests/test_netlist.sh
 
+symbol-test:
+	bash tests/test_symbol.sh
+
 acfig-test:
 	bash tests/test_ac_figures.sh
 
@@ -112,7 +116,7 @@ lef-test: layout
 finger-test:
 	bash tests/test_fingers.sh
 
-test: unit magic-test caps-test netlist-test loopgain-test acfig-test lef-test finger-test signoff caps
+test: unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test signoff caps
 
 clean:
 	rm -rf build
