@@ -81,6 +81,22 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views` (copies the built LEF into views/, which CI never writes) and `make caps`.
 
+### 2.1 The symbol in a testbench
+
+A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym. The project's xschemrc sources the kit's xschemrc, puts cells/ on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
+
+    xschem --rcfile xschemrc tests/cases/symbol_tb/buffer_tb.sch
+    xschem -n -s -q -x --rcfile xschemrc -o build/symbol_tb -N buffer_tb.spice tests/cases/symbol_tb/buffer_tb.sch
+
+The first opens the testbench, and the second writes its netlist in batch. xschem in batch needs ~/.xschem. A value that xschem cannot resolve is written as `?` and xschem still exits 0, so scripts/netlist.sh, which runs the same command, refuses such a netlist and names each device. tests/cases/symbol_tb/buffer_tb.sch holds the OTA in unity gain at tt, and its operating point gives v(out) − v(inp) = −2.24 mV (tests/test_symbol.sh).
+
+### 2.2 The layout in Magic
+
+After `make layout`, the layout is opened with the kit's Magic setup:
+
+    cd build/layout
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc aartil_ota.mag
+
 `make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies are left out. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
 
 ## 3 Library
@@ -105,6 +121,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins |
 | tests/test_mos_magic.tcl | rows of both types drawn in Magic are clean in its full DRC and extract with the requested W, L and count; a planted poly spacing error is found |
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
+| tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
 | tests/test_loopgain.sh | the loop-gain probe of the ac bench against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign |
 | tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
