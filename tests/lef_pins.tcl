@@ -2,7 +2,7 @@
 # lef_pins.tcl  Block LEF placed in OpenROAD, pins listed
 # ----------------------------------------------------------------------------
 # Run as `openroad -exit -no_init tests/lef_pins.tcl` with TECH_LEF, BLOCK_LEF
-# and WORK set. Prints one line per pin: `pin NAME DIRECTION USE`.
+# and WORK set.
 
 set cell aartil_ota
 read_lef $env(TECH_LEF)
