@@ -219,7 +219,24 @@ proc aartil::paint {shapes} {
 # Labels are {text layer x1 y1 x2 y2 port ?direction use?}; port is 0 or a
 # port index, direction is input, output or inout, and use is signal, power
 # or ground.
+proc aartil::check_labels {labels} {
+    foreach item $labels {
+        lassign $item text layer x1 y1 x2 y2 port direction use
+        if {$direction eq "" && $use eq ""} continue
+        if {!$port} {
+            error "aartil::label_all: label $text has a direction or use but is no port"
+        }
+        if {$direction ni {input output inout}} {
+            error "aartil::label_all: port $text has direction '$direction', not input, output or inout"
+        }
+        if {$use ni {signal power ground}} {
+            error "aartil::label_all: port $text has use '$use', not signal, power or ground"
+        }
+    }
+}
+
 proc aartil::label_all {labels} {
+    check_labels $labels
     foreach item $labels {
         lassign $item text layer x1 y1 x2 y2 port direction use
         magic::box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -227,12 +244,6 @@ proc aartil::label_all {labels} {
         if {!$port} continue
         magic::port $text make $port
         if {$direction ne ""} {
-            if {$direction ni {input output inout}} {
-                error "aartil::label_all: port $text has direction '$direction', not input, output or inout"
-            }
-            if {$use ni {signal power ground}} {
-                error "aartil::label_all: port $text has use '$use', not signal, power or ground"
-            }
             magic::port $text class $direction
             magic::port $text use $use
         }

@@ -191,6 +191,29 @@ test track-right-of-trunk "a track that starts right of its trunk stops" -body {
 } -match glob -result "*right of its trunk*"
 
 # ----------------------------------------------------------------------------
+# Port labels
+# ----------------------------------------------------------------------------
+
+test labels-ports "ports with a direction and use, and plain labels, pass" -body {
+    aartil::check_labels {{inp metal3 0 0 400 800 1 input signal}
+                          {vdd metal3 0 0 400 800 5 inout power}
+                          {n1 metal3 0 0 400 800 0}}
+} -result ""
+test labels-direction "a direction out of the list stops with the port named" -body {
+    error_of {aartil::check_labels {{out metal3 0 0 400 800 3 output signal}
+                                    {inp metal3 0 0 400 800 1 in signal}}}
+} -result "aartil::label_all: port inp has direction 'in', not input, output or inout"
+test labels-use "a use out of the list stops with the port named" -body {
+    error_of {aartil::check_labels {{vss metal3 0 0 400 800 6 inout gnd}}}
+} -result "aartil::label_all: port vss has use 'gnd', not signal, power or ground"
+test labels-use-missing "a direction without a use stops" -body {
+    error_of {aartil::check_labels {{out metal3 0 0 400 800 3 output}}}
+} -result "aartil::label_all: port out has use '', not signal, power or ground"
+test labels-not-port "a direction on a label that is no port stops" -body {
+    error_of {aartil::check_labels {{n1 metal3 0 0 400 800 0 input signal}}}
+} -result "aartil::label_all: label n1 has a direction or use but is no port"
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 

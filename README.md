@@ -118,7 +118,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 
 | Test | Checks |
 |---|---|
-| tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins |
+| tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins, port labels with a direction or use out of their lists |
 | tests/test_mos_magic.tcl | rows of both types drawn in Magic are clean in its full DRC and extract with the requested W, L and count; a planted poly spacing error is found |
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
