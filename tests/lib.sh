@@ -5,13 +5,14 @@
 passed=0
 failed=0
 
-# report NAME STATUS
+# report NAME STATUS ?DETAIL?
 report() {
+    local detail=${3:-}
     if [ "$2" -eq 0 ]; then
-        echo "ok $1"
+        echo "ok $1${detail:+: $detail}"
         passed=$((passed + 1))
     else
-        echo "FAIL $1"
+        echo "FAIL $1${detail:+: $detail}"
         failed=$((failed + 1))
     fi
 }

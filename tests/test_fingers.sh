@@ -5,18 +5,7 @@
 set -u
 cd "$(dirname "$0")/.."
 cases=tests/cases/fingers
-passed=0
-failed=0
-
-record() {
-    if [ "$1" = ok ]; then
-        echo "ok $2"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $2"
-        failed=$((failed + 1))
-    fi
-}
+source tests/lib.sh
 
 # NAME pass|fail TEXT SCHEMATIC LAYOUT, where TEXT must be in the output
 expect() {
@@ -25,12 +14,12 @@ expect() {
     status=$?
     if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -eq 1 ]; }; then
         if grep -qF -- "$text" <<<"$output"; then
-            record ok "$name"
+            report "$name" 0
         else
-            record FAIL "$name (no '$text' in: $output)"
+            report "$name (no '$text' in: $output)" 1
         fi
     else
-        record FAIL "$name (status $status): $output"
+        report "$name (status $status): $output" 1
     fi
 }
 
@@ -93,9 +82,9 @@ expect lay-missing      fail "No such file"             $cases/sch_equal.spice  
 output=$(make --no-print-directory finger-check 2>&1)
 status=$?
 if [ $status -eq 0 ] && grep -q "^fingers: PASS, 10 devices$" <<<"$output"; then
-    record ok real-ota
+    report real-ota 0
 else
-    record FAIL "real-ota (status $status): $output"
+    report "real-ota (status $status): $output" 1
 fi
 
 # counts from sizes.tcl: M10 is 6 units of 2 fingers of 1 um, M1 is 8 units
@@ -104,11 +93,10 @@ for row in "M10 12 1 12 1 ok" "M1 8 7.5 8 7.5 ok"; do
     name=${row%% *}
     found=$(awk -v name="$name" '$1 == name { print $1, $6, $7, $8, $9, $10 }' <<<"$output")
     if [ "$found" = "$row" ]; then
-        record ok "real-ota-count $name"
+        report "real-ota-count $name" 0
     else
-        record FAIL "real-ota-count $name: '$found', not '$row'"
+        report "real-ota-count $name: '$found', not '$row'" 1
     fi
 done
 
-echo "$passed passed, $failed failed"
-[ $failed -eq 0 ]
+summary

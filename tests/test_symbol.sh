@@ -12,19 +12,7 @@ export OMP_NUM_THREADS=1
 
 rm -rf "$work"
 mkdir -p "$work/home/.xschem"
-passed=0
-failed=0
-
-report() {
-    local name=$1 status=$2 detail=${3:-}
-    if [ "$status" -eq 0 ]; then
-        echo "ok $name${detail:+: $detail}"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name${detail:+: $detail}"
-        failed=$((failed + 1))
-    fi
-}
+source "$root/tests/lib.sh"
 
 # true when VALUE is a number and |VALUE| < limit_mv
 within_limit() {
@@ -245,5 +233,4 @@ for case in "limit_inside 29.9 0" "limit_inside_negative -29.9 0" \
     report "$name" $?
 done
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+summary
