@@ -16,9 +16,8 @@ source "$root/tests/lib.sh"
 
 # true when VALUE is a number and |VALUE| < limit_mv
 within_limit() {
+    number "$1" || return 1
     awk -v value="$1" -v limit="$limit_mv" 'BEGIN {
-        if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) exit 1
-        value = value + 0
         if (value < 0) value = -value
         exit !(value < limit)
     }'
