@@ -1,0 +1,440 @@
+# ----------------------------------------------------------------------------
+# size_ota.tcl  gm/ID sizing of aartil_ota from its targets
+# ----------------------------------------------------------------------------
+# tclsh sizing/size_ota.tcl size ?options?
+# tclsh sizing/size_ota.tcl predict --sizes FILE ?--overrides FILE? --corner NAME ?--view V?
+
+set sizing_dir [file dirname [file normalize [info script]]]
+set root [file dirname $sizing_dir]
+source [file join $sizing_dir lut.tcl]
+source [file join $sizing_dir limits.tcl]
+source [file join $sizing_dir model.tcl]
+
+set size_names {
+    pair_w pair_l pair_units pair_fingers
+    load_w load_l load_units load_fingers mirror_units
+    sink_w sink_l sink_units sink_fingers
+    bias_w bias_l bias_units bias_fingers tail_units
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+proc option {name default} {
+    global options
+    if {[dict exists $options $name]} {
+        return [dict get $options $name]
+    }
+    if {$default eq "-required"} {
+        error "size_ota: --$name is required"
+    }
+    return $default
+}
+
+# Sizes files are sourced in an interpreter of their own, so that nothing
+# they set reaches the script.
+proc read_sizes {files} {
+    global size_names
+    set reader [interp create]
+    foreach file $files {
+        if {![file isfile $file]} {
+            interp delete $reader
+            error "size_ota: no sizes file at $file"
+        }
+        $reader eval [list source $file]
+    }
+    set design {}
+    foreach name $size_names {
+        if {![$reader eval [list info exists $name]]} {
+            interp delete $reader
+            error "size_ota: [join $files {, }] sets no $name"
+        }
+        dict set design $name [$reader eval [list set $name]]
+    }
+    interp delete $reader
+    return $design
+}
+
+proc read_wiring {file} {
+    if {![file isfile $file]} {
+        error "size_ota: no wiring file at $file"
+    }
+    set reader [interp create]
+    $reader eval [list source $file]
+    set wiring {}
+    foreach net {n1 n2 n5 out} {
+        if {![$reader eval [list info exists wiring($net)]]} {
+            interp delete $reader
+            error "size_ota: $file gives no wiring($net)"
+        }
+        dict set wiring $net [$reader eval [list set wiring($net)]]
+    }
+    dict set wiring commit [$reader eval {expr {[info exists wiring_commit] ? $wiring_commit : "unknown"}}]
+    interp delete $reader
+    return $wiring
+}
+
+# diffusion between two gates as drawn: a contact and its gate spacing twice
+proc drawn_diffusion {} {
+    global root
+    namespace eval aartil {}
+    source [file join $root aartil rules.tcl]
+    return [expr {($aartil::rule(licon_size) + 2 * $aartil::rule(licon_gate_space)) / 1000.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Rows and margins
+# ----------------------------------------------------------------------------
+
+# Relative margin of a value against its row's bound, in the row's unit.
+proc margin {row value} {
+    global target
+    lassign [limits::bound $row] side bound
+    if {$row eq "offset"} {
+        set bound $target(offset_sigma)
+    }
+    if {$side eq "min"} {
+        return [expr {($value - $bound) / abs($bound)}]
+    }
+    return [expr {($bound - $value) / abs($bound)}]
+}
+
+proc figure_of {row} {
+    return [dict get {gain gain_db ugf ugf_mhz pm pm_deg idd idd_ua offset vos_mv} $row]
+}
+
+# Every row at each of its corners. Stops early once a row falls below
+# floor, since the point can then no longer be the best.
+proc evaluate {design floor} {
+    global target wiring diffusion
+    set result [dict create least Inf rows {}]
+    foreach {row corners} $target(rows) {
+        foreach name $corners {
+            set figures [ota::figures $design [limits::corner $name] layout $wiring $diffusion]
+            set value [dict get $figures [figure_of $row]]
+            set m [margin $row $value]
+            dict set result rows $row $name [list $value $m]
+            if {$m < [dict get $result least]} {
+                dict set result least $m
+                dict set result binding "$row at $name"
+            }
+            if {$m < $floor} {
+                dict set result stopped 1
+                return $result
+            }
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+proc design_of {values} {
+    global fixed target search
+    set design [dict create \
+        pair_fingers $fixed(pair_fingers) load_fingers $fixed(load_fingers) \
+        sink_fingers $fixed(sink_fingers) bias_fingers $fixed(bias_fingers) \
+        bias_units $fixed(bias_units) bias_w $search(bias_w) bias_l $search(bias_l) \
+        bias_current $target(bias_current) avt_nfet $target(avt_nfet) avt_pfet $target(avt_pfet)]
+    return [dict merge $design $values]
+}
+
+# Branch and bound over the whole space. The best point so far sets the
+# floor (the first-cut point does not, so the result never depends on it), less a slack so that near ties survive the rounded lookups, and a
+# point is dropped at its first row under it. Points that the current
+# layout can draw (even mirror counts) keep a floor of their own.
+proc search_all {slack} {
+    global search
+    set floor(any) -Inf
+    set floor(drawable) -Inf
+    set kept {}
+    set count 0
+    set outside 0
+    foreach ratio $search(ratios) {
+      lassign $ratio load_units mirror_units
+      set kind [expr {$mirror_units % 2 ? "any" : "drawable"}]
+      foreach tail_units $search(tail_units) {
+        foreach pair_w $search(pair_w) {
+          foreach pair_l $search(pair_l) {
+            foreach pair_units $search(pair_units) {
+              foreach load_fw $search(load_fw) {
+                foreach load_l $search(load_l) {
+                  foreach sink_fw $search(sink_fw) {
+                    foreach sink_l $search(sink_l) {
+                      foreach sink_units $search(sink_units) {
+                        incr count
+                        set design [design_of [dict create \
+                            pair_w $pair_w pair_l $pair_l pair_units $pair_units \
+                            load_w [expr {$load_fw * 2}] load_l $load_l \
+                            load_units $load_units mirror_units $mirror_units \
+                            sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
+                            tail_units $tail_units]]
+                        if {[catch {evaluate $design $floor($kind)} result]} {
+                            incr outside
+                            continue
+                        }
+                        if {[dict exists $result stopped]} { continue }
+                        set least [dict get $result least]
+                        lappend kept [list $least $design]
+                        foreach which [expr {$kind eq "any" ? "any" : "any drawable"}] {
+                            set floor($which) [expr {max($floor($which), $least - $slack)}]
+                        }
+                      }
+                    }
+                  }
+                }
+              }
+            }
+          }
+        }
+      }
+    }
+    return [list $count $outside $kept]
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+proc format_value {value} {
+    if {$value == int($value)} {
+        return [expr {int($value)}]
+    }
+    return [format %g $value]
+}
+
+proc write_sizes {path design} {
+    set lines {}
+    lappend lines [string repeat - 76]
+    lappend lines "# sizes.tcl  Device sizes of aartil_ota"
+    lappend lines [string repeat - 76]
+    lappend lines "# Generated by sizing/size_ota.tcl (make size) and adopted by make"
+    lappend lines "# adopt-sizes. Layout-driven changes go into overrides.tcl with a reason."
+    lappend lines "# Widths and lengths are in um, counts are whole unit devices. A unit is"
+    lappend lines "# drawn as *_fingers fingers of equal width, and the schematic gives each"
+    lappend lines "# device nf = units x fingers."
+    set groups {
+        "input pair M1, M2"                     {pair_w pair_l pair_units pair_fingers}
+        "pmos loads M3, M4 and mirrors M5, M6"  {load_w load_l load_units load_fingers mirror_units}
+        "nmos mirror M7, M8"                    {sink_w sink_l sink_units sink_fingers}
+        "bias diode M9 and tail M10"            {bias_w bias_l bias_units bias_fingers tail_units}
+    }
+    foreach {label names} $groups {
+        lappend lines "" "# $label"
+        foreach name $names {
+            lappend lines [format "set %-15s %s" $name [format_value [dict get $design $name]]]
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc fixed {value digits} {
+    return [format "%.${digits}f" $value]
+}
+
+proc ratio_text {design} {
+    set load [dict get $design load_units]
+    set mirror [dict get $design mirror_units]
+    return "$mirror/$load"
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+proc size_rows {design} {
+    set rows {}
+    foreach {devices w l units fingers} [list \
+            "M1, M2" pair_w pair_l pair_units pair_fingers \
+            "M3, M4" load_w load_l load_units load_fingers \
+            "M5, M6" load_w load_l mirror_units load_fingers \
+            "M7, M8" sink_w sink_l sink_units sink_fingers \
+            "M9" bias_w bias_l bias_units bias_fingers \
+            "M10" bias_w bias_l tail_units bias_fingers] {
+        lappend rows "| $devices | [format_value [dict get $design $w]] µm | [format_value [dict get $design $l]] µm | [dict get $design $units] | [dict get $design $fingers] |"
+    }
+    return $rows
+}
+
+proc margin_rows {result} {
+    global target
+    set rows {}
+    foreach {row corners} $target(rows) {
+        lassign [limits::bound $row] side bound
+        if {$row eq "offset"} {
+            set bound $target(offset_sigma)
+        }
+        foreach name $corners {
+            lassign [dict get $result rows $row $name] value m
+            lappend rows "| $row | $name | $side [format_value $bound] | [fixed $value 2] | [fixed [expr {100 * $m}] 1] % |"
+        }
+    }
+    return $rows
+}
+
+proc point_line {item} {
+    lassign $item least design result
+    return "B = [ratio_text $design] ([dict get $design load_units] load units to [dict get $design mirror_units] mirror units), tail [dict get $design tail_units] units, pair [dict get $design pair_units] x [format_value [dict get $design pair_w]]/[format_value [dict get $design pair_l]], load [format_value [dict get $design load_w]]/[format_value [dict get $design load_l]], sink [dict get $design sink_units] x [format_value [dict get $design sink_w]]/[format_value [dict get $design sink_l]]: smallest margin [fixed [expr {100 * $least}] 1] % ([dict get $result binding])"
+}
+
+proc write_report {path count outside kept start best best_drawable exact} {
+    global target wiring diffusion
+    lassign $best_drawable least design result
+    set lines {}
+    lappend lines "# Sizing of aartil_ota" ""
+    lappend lines "Generated by sizing/size_ota.tcl (make size) from the tables in build/lut, the limits of signoff/ota.limits.toml, the targets of sizing/targets.tcl and the wiring of sizing/wiring.tcl (layout [dict get $wiring commit]). The figures below are predictions of the gm/ID model on the layout view, with drawn junction areas ([format_value $diffusion] µm of diffusion between gates) and the wiring capacitance of that file, not simulation results." ""
+
+    lappend lines "## 1 Adopted point" ""
+    lappend lines "The point below has the largest smallest margin of the points that the current layout can draw (an even unit count on M5 and M6). Its sizes are written to build/sizing/sizes.tcl." ""
+    lappend lines "| Devices | W per unit | L | Units | Fingers per unit |" "|---|---|---|---|---|"
+    lappend lines {*}[size_rows $design] ""
+    lappend lines "Each row of the specification is predicted at the corners where it is worst. The margin is taken in the row's own unit, against the offset target of [format_value $target(offset_sigma)] mV in place of the 3 mV limit." ""
+    lappend lines "| Row | Corner | Bound | Predicted | Margin |" "|---|---|---|---|---|"
+    lappend lines {*}[margin_rows $result] ""
+    if {$least < 0} {
+        lappend lines "No drawable point meets every target. The binding row is [dict get $result binding], [fixed [expr {-100 * $least}] 1] % short." ""
+    }
+
+    lappend lines "## 2 Best point and best drawable point" ""
+    lappend lines "The search evaluated $count points over B, the tail count, and the lengths, widths and unit counts of each device group. $outside points left the tables and were dropped, and $kept survived the bound. The two best are given below." ""
+    lappend lines "- Best point: [point_line $best]"
+    lappend lines "- Best drawable point: [point_line $best_drawable]"
+    lappend lines "- First cut (cells/aartil_ota/sizes.tcl before sizing): [point_line [list [dict get [evaluate $start -Inf] least] $start [evaluate $start -Inf]]]" ""
+    lappend lines "The ten best points follow." ""
+    lappend lines "| Rank | Smallest margin | Binding row | B | Tail | Pair | Load | Sink |" "|---|---|---|---|---|---|---|---|"
+    set rank 0
+    foreach item [lrange $exact 0 9] {
+        lassign $item m d r
+        incr rank
+        lappend lines "| $rank | [fixed [expr {100 * $m}] 1] % | [dict get $r binding] | [ratio_text $d] | [dict get $d tail_units] | [dict get $d pair_units] x [format_value [dict get $d pair_w]]/[format_value [dict get $d pair_l]] | [dict get $d load_units]+[dict get $d mirror_units] x [format_value [dict get $d load_w]]/[format_value [dict get $d load_l]] | [dict get $d sink_units] x [format_value [dict get $d sink_w]]/[format_value [dict get $d sink_l]] |"
+    }
+    lappend lines ""
+
+    set tt [ota::figures $design [limits::corner tt] layout $wiring $diffusion]
+    lappend lines "## 3 Gain and unity-gain frequency at tt" ""
+    lappend lines "At tt (3.3 V, 27 °C) the adopted point is predicted as follows." ""
+    lappend lines "| Quantity | Value |" "|---|---|"
+    lappend lines "| B | [ratio_text $design] |"
+    lappend lines "| tail current | [fixed [dict get $tt itail_ua] 2] µA |"
+    lappend lines "| (gm/ID)1,2 | [fixed [dict get $tt gm_id1] 2] 1/V |"
+    lappend lines "| VEA6, VEA8 | [fixed [dict get $tt vea6] 1] V, [fixed [dict get $tt vea8] 1] V |"
+    lappend lines "| AV0 = (gm/ID)1,2 VEA6 VEA8 / (VEA6 + VEA8) | [fixed [dict get $tt av0_method_db] 2] dB |"
+    lappend lines "| Eq. (3) as printed, B4,6 (gm/ID)1,2 VEA6 VEA8 / (VEA6 + VEA8) | [fixed [dict get $tt av0_printed_db] 2] dB |"
+    lappend lines "| DC loop gain from the full model | [fixed [dict get $tt gain_db] 2] dB |"
+    lappend lines "| fT = B4,6 (gm/ID)1,2 ID1,2 / (2 pi CL) | [fixed [dict get $tt ft_mhz] 2] MHz |"
+    lappend lines "| unity-gain frequency from the full model | [fixed [dict get $tt ugf_mhz] 2] MHz |"
+    lappend lines "| phase margin | [fixed [dict get $tt pm_deg] 2] degrees |"
+    lappend lines "| supply current | [fixed [dict get $tt idd_ua] 2] µA |" ""
+    lappend lines "The printed form of Eq. (3) keeps B4,6, but the output conductances of M6 and M8 scale with their current B4,6 ID1,2, so B4,6 cancels when VEA is taken at each device's own current. The printed form therefore reads 20 log10(B) = [fixed [expr {20 * log10([dict get $tt b])}] 2] dB high." ""
+
+    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $wiring $diffusion]
+    lappend lines "## 4 Poles at ss_3v0_m40" ""
+    lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring of sizing/wiring.tcl (n1 [dict get $wiring n1] fF, n2 [dict get $wiring n2] fF, n5 [dict get $wiring n5] fF, out [dict get $wiring out] fF)." ""
+    lappend lines "| Node | Capacitance | Pole |" "|---|---|---|"
+    foreach {node pole} {n1 p1 n2 p2 n5 p5} {
+        lappend lines "| $node | [fixed [dict get $ss c_${node}_ff] 1] fF | [fixed [dict get $ss ${pole}_mhz] 1] MHz |"
+    }
+    lappend lines "| out | [fixed [dict get $ss c_out_ff] 1] fF | dominant |" ""
+    lappend lines "With these the unity-gain frequency is [fixed [dict get $ss ugf_mhz] 2] MHz and the phase margin [fixed [dict get $ss pm_deg] 2] degrees." ""
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+proc setup {} {
+    global target search fixed wiring diffusion sizing_dir root
+    source [option targets [file join $sizing_dir targets.tcl]]
+    lut::load [option lut [file join $root build lut]]
+    limits::load [option limits [file join $root signoff ota.limits.toml]]
+    set wiring [read_wiring [option wiring [file join $sizing_dir wiring.tcl]]]
+    set diffusion [drawn_diffusion]
+}
+
+proc command_predict {} {
+    global target wiring diffusion
+    setup
+    set files [list [option sizes -required]]
+    if {[dict exists $::options overrides]} {
+        lappend files [option overrides ""]
+    }
+    set design [design_of [read_sizes $files]]
+    set view [option view schematic]
+    if {$view ni {schematic layout}} {
+        error "size_ota: --view must be schematic or layout, not $view"
+    }
+    set figures [ota::figures $design [limits::corner [option corner -required]] $view $wiring $diffusion]
+    foreach name {gain_db ugf_mhz pm_deg vos_mv idd_ua vos_systematic_mv ft_mhz
+                  av0_method_db av0_printed_db itail_ua gm_id1 gm_id3 gm_id7 vea6 vea8
+                  c_n1_ff c_n2_ff c_n5_ff c_out_ff p1_mhz p2_mhz p5_mhz} {
+        puts [format "%-18s = %.6g" $name [dict get $figures $name]]
+    }
+}
+
+proc command_size {} {
+    global target wiring diffusion root
+    setup
+    set out [option out [file join $root build sizing]]
+    file mkdir $out
+
+    # the hand-set first cut starts the search
+    set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
+    set slack 0.01
+    set ota::memo_step 0.002
+    lassign [search_all $slack] count outside kept
+    set ota::memo_step 0
+    array unset ota::memo
+
+    # the survivors evaluated again without the rounded memo
+    set exact {}
+    foreach item $kept {
+        set design [lindex $item 1]
+        set result [evaluate $design -Inf]
+        lappend exact [list [dict get $result least] $design $result]
+    }
+    set exact [lsort -real -decreasing -index 0 $exact]
+    set best [lindex $exact 0]
+    set best_drawable {}
+    foreach item $exact {
+        if {[dict get [lindex $item 1] mirror_units] % 2 == 0} {
+            set best_drawable $item
+            break
+        }
+    }
+    if {$best_drawable eq ""} {
+        error "size_ota: no drawable point survived the search"
+    }
+    write_sizes [file join $out sizes.tcl] [lindex $best_drawable 1]
+    write_report [file join $out report.md] $count $outside [llength $kept] $start $best $best_drawable $exact
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+set command [lindex $argv 0]
+set options {}
+foreach {name value} [lrange $argv 1 end] {
+    if {![regexp {^--([a-z]+)$} $name -> key] || $value eq ""} {
+        puts stderr "size_ota: cannot read the options [lrange $argv 1 end]"
+        exit 2
+    }
+    dict set options $key $value
+}
+switch -- $command {
+    size    { command_size }
+    predict { command_predict }
+    default {
+        puts stderr "usage: tclsh sizing/size_ota.tcl size|predict ?--name value ...?"
+        exit 2
+    }
+}
