@@ -13,10 +13,10 @@ SIZES     = cells/aartil_ota/sizes.tcl
 PORTS     = cells/aartil_ota/ports.tcl
 SETUP     = xschemrc $(SIZES) $(PORTS) scripts/netlist.sh scripts/port_order.tcl
 NETLIST   = build/netlist/aartil_ota.spice
-BENCHES   = build/benches/ac.spice
+BENCHES   = build/benches/ac.spice build/benches/mc.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test caps clean
+.PHONY: all netlist layout views adopt-views signoff finger-check size-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test mc-test lef-test finger-test size-check-test caps clean
 
 all: signoff
 
@@ -84,6 +84,16 @@ finger-check: $(NETLIST) $(GDS) build/ports.toml
 	python3 scripts/fingers.py $(NETLIST) build/extracted/aartil_ota.spice
 
 # ----------------------------------------------------------------------------
+# Sizing acceptance
+# ----------------------------------------------------------------------------
+
+# The predictions of sizing/size_ota.tcl against signoff sim on the schematic:
+# ac at tt and ss_3v0_m40, and 40 mismatch samples of mc at tt_3v0_125.
+# The section is added to build/sizing/report.md.
+size-check: $(NETLIST) $(BENCHES) build/ports.toml
+	tclsh sizing/check.tcl
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -110,13 +120,20 @@ symbol-test:
 acfig-test:
 	bash tests/test_ac_figures.sh
 
+mc-test:
+	bash tests/test_mc_bench.sh
+
 lef-test: layout
 	bash tests/test_lef.sh
 
 finger-test:
 	bash tests/test_fingers.sh
 
-test: unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test signoff caps
+# The inverted-ratio case runs the whole check, so it needs the netlists.
+size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
+	bash tests/test_size_check.sh
+
+test: unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test mc-test lef-test finger-test signoff caps
 
 clean:
 	rm -rf build

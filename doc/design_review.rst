@@ -52,7 +52,10 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - high
      - Size with the per-device coefficients for 2.5 mV at tt_3v0_125.
      - The sizing report against the mc bench, and make mc200.
-     - not built yet (sizing and mc bench); ota:spec:offset is pending.
+     - mc bench and acceptance check built (make size-check, not yet in make
+       test). In ``signoff run signoff/ota.toml --only spec`` the offset
+       row is met on the RC netlist with 40 samples (2.16 mV at tt_3v0_m40,
+       2.48 mV at tt_3v0_125), so ota:spec:offset left pending. The sizing script and make mc200 are not built yet.
    * - 4
      - Junctions and wiring on n1 and n2 take the phase margin at ss_3v0_m40
        below 60 degrees, and more bias current does not buy it back.

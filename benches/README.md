@@ -73,3 +73,28 @@ The results for the first-cut sizes are given in the table below.
 | open loop, no replica | 17.00 | 66.31 | 21.53 | 64.21 |
 
 The double injection agrees with the loaded open loop within 0.0001 degrees. The open loop without a replica leaves out the inn load, so it reads the margin low.
+
+## 5 mc bench
+
+The mc bench (benches/mc.sch) holds aartil_ota in unity gain with out tied to inn, the 2 pF load and the 2 µA bias from vdd, as the ac bench does without its probe. It makes one operating point and prints the offset. signoff runs the deck once for each mismatch sample with that sample's seed, at the corners of the offset row, and takes the sigma of the 40 samples.
+
+    scripts/netlist.sh benches/mc.sch build/benches/mc.spice
+    signoff sim signoff/ota.toml mc --schematic --corner tt_3v0_125 --samples 40
+
+The bench elements are listed in the table below.
+
+| Element | Nodes | Value |
+|---|---|---|
+| Vdd | vdd, ground | {vdd} |
+| Vinp | inp, ground | {vcm} |
+| Ibias | from vdd into ibias | 2 µA |
+| Cload | out, ground | {cload} |
+
+The printed figure is given in the table below.
+
+| Figure | Unit | Analysis | Definition |
+|---|---|---|---|
+| vos_mv | mV | operating point | v(out) − v(inp) |
+
+tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It netlists the bench, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
+
