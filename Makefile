@@ -9,14 +9,16 @@ export PDK_ROOT
 
 MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY   = $(wildcard aartil/*.tcl)
-SIZES     = cells/aartil_ota/sizes.tcl
+SIZES     = cells/aartil_ota/sizes.tcl cells/aartil_ota/overrides.tcl
 PORTS     = cells/aartil_ota/ports.tcl
 SETUP     = xschemrc $(SIZES) $(PORTS) scripts/netlist.sh scripts/port_order.tcl
 NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
+EXTRACTED = build/signoff/ota/netlists/aartil_ota.spice
+WIRING    = sizing/wiring.tcl
 
-.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test caps clean
+.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test lef-test finger-test caps wiring clean
 
 all: signoff
 
@@ -107,6 +109,9 @@ netlist-test:
 symbol-test:
 	bash tests/test_symbol.sh
 
+layout-test:
+	bash tests/test_layout_sizes.sh
+
 acfig-test:
 	bash tests/test_ac_figures.sh
 
@@ -116,7 +121,7 @@ lef-test: layout
 finger-test:
 	bash tests/test_fingers.sh
 
-test: unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test lef-test finger-test signoff caps
 
 clean:
 	rm -rf build
@@ -125,9 +130,23 @@ clean:
 # Reports
 # ----------------------------------------------------------------------------
 
-# per-net wiring capacitance of the netlist that the last sign-off run simulated
+# extractor's total wiring capacitance in the last sign-off run
+WIRING_TOTAL = python3 -c 'import json; print(json.load(open("build/signoff/ota/report.json"))["figures"]["aartil_ota.wiring_fF"])'
+
+# Per-net wiring capacitance of the netlist that the last sign-off run
+# simulated. It fails when n1, n2 or n5 is more than 2 fF from the wiring
+# that the sizing took, so the sizing never rests on a layout that is gone.
 caps:
 	@mkdir -p build/reports
-	python3 scripts/net_caps.py build/signoff/ota/netlists/aartil_ota.spice n1 n2 n5 out tail \
-	    --total-ff "$$(python3 -c 'import json; print(json.load(open("build/signoff/ota/report.json"))["figures"]["aartil_ota.wiring_fF"])')" \
-	    > build/reports/net_caps.md && cat build/reports/net_caps.md
+	@status=0; \
+	python3 scripts/net_caps.py $(EXTRACTED) n1 n2 n5 out tail --total-ff "$$($(WIRING_TOTAL))" \
+	    --against $(WIRING) > build/reports/net_caps.md || status=$$?; \
+	cat build/reports/net_caps.md; exit $$status
+
+# The commit is marked dirty when cells/ or aartil/ differ from it, because
+# the layout that signoff extracted then belongs to no commit.
+wiring:
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	if [ -n "$$(git status --porcelain -- cells aartil)" ]; then commit=$$commit-dirty; fi; \
+	python3 scripts/net_caps.py $(EXTRACTED) n1 n2 n5 out --total-ff "$$($(WIRING_TOTAL))" \
+	    --write $(WIRING) --commit $$commit

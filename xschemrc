@@ -19,8 +19,15 @@ source $aartil_kit_rcfile
 # project cells
 append XSCHEM_LIBRARY_PATH :$aartil_root/cells
 
-# device sizes
+# device sizes and their overrides
 # xschem reports an error in this file and netlists on, so the sizes are
 # sourced last. A missing sizes file then leaves every device at ? and
-# scripts/netlist.sh names each one.
+# scripts/netlist.sh names each one. A missing overrides file would leave
+# every device sized and the override silently lost, so it stops xschem.
+set aartil_overrides $aartil_root/cells/aartil_ota/overrides.tcl
+if {![file isfile $aartil_overrides]} {
+    puts stderr "xschemrc: no overrides file at $aartil_overrides"
+    exit 1
+}
 source $aartil_root/cells/aartil_ota/sizes.tcl
+source $aartil_overrides

@@ -4,37 +4,42 @@
 # ----------------------------------------------------------------------------
 # Hand calculation for small.spice: n1 has 10 fF to vss and 5 fF to n2 (its
 # 3 fF to its own piece is not counted), n2 has 2 fF to vdd, and all four
-# capacitors add to 20 fF.
+# capacitors add to 20 fF. In wiring.spice n1 has 18 fF to vss and 2 fF to
+# n5, so n1 is 20 fF, n2 15 fF, n5 10 fF and out 5 fF, 48 fF in all.
 set -u
 cd "$(dirname "$0")/.."
 cases=tests/cases/net_caps
-passed=0
-failed=0
+work=build/tests/net_caps
+rm -rf "$work"
+mkdir -p "$work"
+source tests/lib.sh
 
+# expect NAME pass|fail ARGUMENTS...
 expect() {
-    local name=$1 want=$2
+    local name=$1 want=$2 status=0
     shift 2
-    local output status
-    output=$(python3 scripts/net_caps.py "$@" 2>&1)
-    status=$?
-    if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -ne 0 ]; }; then
-        echo "ok $name"
-        passed=$((passed + 1))
-    else
-        echo "FAIL $name (status $status): $output"
-        failed=$((failed + 1))
+    LAST=$(python3 scripts/net_caps.py "$@" 2>&1) || status=1
+    if [ "$want" = fail ]; then
+        status=$((1 - status))
     fi
-    LAST=$output
+    report "$name" "$status" "$([ "$status" -eq 0 ] || echo "$LAST")"
 }
 
+# has NAME TEXT: TEXT is a line of the last output
+has() {
+    local status=0
+    grep -qxF -- "$2" <<< "$LAST" || status=1
+    report "$1" "$status" "$([ "$status" -eq 0 ] || echo "'$2' not in: $LAST")"
+}
+
+# ============================================================================
+# Reading
+# ============================================================================
+
 expect hand-values pass $cases/small.spice n1 n2
-for row in "| n1 | 10.00 | 5.00 | 15.00 |" "| n2 | 2.00 | 5.00 | 7.00 |" "All wiring capacitors: 20.00 fF"; do
-    if grep -qF -- "$row" <<<"$LAST"; then
-        echo "ok hand-row $row"; passed=$((passed + 1))
-    else
-        echo "FAIL hand-row $row not in: $LAST"; failed=$((failed + 1))
-    fi
-done
+has hand-row-n1 "| n1 | 10.00 | 5.00 | 15.00 |"
+has hand-row-n2 "| n2 | 2.00 | 5.00 | 7.00 |"
+has hand-total  "All wiring capacitors: 20.00 fF"
 expect total-equal     pass $cases/small.spice n1 --total-ff 20.00
 expect total-just-in   pass $cases/small.spice n1 --total-ff 20.04
 expect total-past-high fail $cases/small.spice n1 --total-ff 20.06
@@ -47,5 +52,87 @@ expect short-line      fail $cases/short_line.spice n1
 expect no-subckt       fail $cases/no_subckt.spice n1
 expect no-net-given    fail $cases/small.spice
 
-echo "$passed passed, $failed failed"
-[ $failed -eq 0 ]
+# ============================================================================
+# Wiring file, compared
+# ============================================================================
+
+expect wiring-exact pass $cases/wiring.spice n1 n2 n5 out --total-ff 48 --against $cases/wiring_exact.tcl
+has wiring-row-n1 "| n1 | 20.00 | 20.00 | +0.00 | ok |"
+has wiring-row-n5 "| n5 | 10.00 | 10.00 | +0.00 | ok |"
+
+# 2 fF off either way passes, 2.01 fF fails, on each compared net
+for entry in n1:20 n2:15 n5:10; do
+    net=${entry%%:*}
+    held=${entry#*:}
+    for offset in 2.0:above:pass 2.01:above:fail 2.0:below:pass 2.01:below:fail; do
+        IFS=: read -r difference side want <<< "$offset"
+        value=$(awk -v a="$held" -v b="$difference" -v side="$side" \
+            'BEGIN { printf "%.2f", side == "above" ? a + b : a - b }')
+        file=$work/wiring_${net}_${difference}_${side}.tcl
+        sed "s/^set wiring($net) .*/set wiring($net)      $value/" $cases/wiring_exact.tcl > "$file"
+        expect "wiring-$net-held-$difference-$side" "$want" $cases/wiring.spice n1 n2 n5 out --against "$file"
+    done
+done
+
+# the miss names the net, both values and the difference
+sed 's/^set wiring(n1) .*/set wiring(n1)      22.01/' $cases/wiring_exact.tcl > $work/wiring_message.tcl
+expect wiring-message fail $cases/wiring.spice n1 --against $work/wiring_message.tcl
+has wiring-message-line "error: n1 wiring is 20.00 fF extracted and 22.01 fF in $work/wiring_message.tcl, a difference of -2.01 fF, past the 2 fF allowed"
+
+# out is held for the sizing but not compared
+sed 's/^set wiring(out) .*/set wiring(out)     15.0/' $cases/wiring_exact.tcl > $work/wiring_out.tcl
+expect wiring-out-not-compared pass $cases/wiring.spice n1 --against $work/wiring_out.tcl
+
+expect wiring-missing-file   fail $cases/wiring.spice n1 --against $cases/none.tcl
+expect wiring-no-n5          fail $cases/wiring.spice n1 --against $cases/wiring_no_n5.tcl
+expect wiring-no-commit      fail $cases/wiring.spice n1 --against $cases/wiring_no_commit.tcl
+expect wiring-garbled-value  fail $cases/wiring.spice n1 --against $cases/wiring_garbled_value.tcl
+expect wiring-garbled-line   fail $cases/wiring.spice n1 --against $cases/wiring_garbled_line.tcl
+expect wiring-net-twice      fail $cases/wiring.spice n1 --against $cases/wiring_twice.tcl
+expect wiring-unknown-net    fail $cases/wiring.spice n1 --against $cases/wiring_unknown_net.tcl
+expect wiring-netlist-no-n5  fail $cases/small.spice n1 --against $cases/wiring_exact.tcl
+expect wiring-no-file-given  fail $cases/wiring.spice n1 --against
+
+status=0
+python3 -c 'import sys; sys.path.insert(0, "scripts"); import net_caps; net_caps.read_wiring("sizing/wiring.tcl")' \
+    > $work/committed.log 2>&1 || status=1
+report committed-wiring-reads "$status" "$(cat $work/committed.log)"
+
+# ============================================================================
+# Wiring file, written
+# ============================================================================
+
+written=$work/written.tcl
+expect write pass $cases/wiring.spice n1 n2 n5 out --total-ff 48 --write $written --commit abc1234
+status=0
+for line in "set wiring_commit   abc1234" "set wiring(n1)      20.0" "set wiring(n2)      15.0" \
+            "set wiring(n5)      10.0" "set wiring(out)     5.0" \
+            "# Generated by make wiring from the last sign-off run's extracted netlist."; do
+    grep -qxF -- "$line" $written 2>/dev/null || status=1
+done
+report write-lines "$status" "$([ "$status" -eq 0 ] || cat $written)"
+expect write-read-back pass $cases/wiring.spice n1 --against $written
+
+status=0
+read_back=$(echo 'source '"$written"'; puts "$wiring_commit $wiring(n1) $wiring(n2) $wiring(n5) $wiring(out)"' | tclsh 2>&1) || status=1
+[ "$read_back" = "abc1234 20.0 15.0 10.0 5.0" ] || status=1
+report write-sourced-by-tclsh "$status" "$read_back"
+
+expect write-dirty pass $cases/wiring.spice n1 --write $work/dirty.tcl --commit abc1234-dirty
+grep -qxF "set wiring_commit   abc1234-dirty" $work/dirty.tcl 2>/dev/null
+report write-dirty-line $?
+
+# a failed write leaves the file it would replace as it was
+cp $written $work/kept.tcl
+expect write-garbled-commit  fail $cases/wiring.spice n1 --write $work/kept.tcl --commit 584520x
+expect write-garbled-netlist fail $cases/garbled_value.spice n1 --write $work/kept.tcl --commit abc1234
+expect write-netlist-no-n5   fail $cases/small.spice n1 --write $work/kept.tcl --commit abc1234
+expect write-total-past      fail $cases/wiring.spice n1 --total-ff 48.06 --write $work/kept.tcl --commit abc1234
+cmp -s $written $work/kept.tcl
+report write-failed-kept $?
+expect write-no-commit       fail $cases/wiring.spice n1 --write $work/other.tcl
+expect write-and-against     fail $cases/wiring.spice n1 --write $work/other.tcl --commit abc1234 --against $written
+[ ! -e $work/other.tcl ]
+report write-refused-nothing $?
+
+summary

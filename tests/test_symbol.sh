@@ -176,6 +176,37 @@ echo 'error "deliberate test error"' >> "$folder/cells/aartil_ota/sizes.tcl"
 refused sizes_error "$folder" "$root/$bench" \
     '(deliberate test error|^netlist\.sh: error in .*xschemrc$)' 2
 
+# an override wins over the sized value
+folder=$work/override_applied
+copy_project "$folder"
+echo 'set tail_units 4' >> "$folder/cells/aartil_ota/overrides.tcl"
+status=0
+"$folder/scripts/netlist.sh" "$folder/cells/aartil_ota/aartil_ota.sch" "$folder/out/aartil_ota.spice" \
+    --subckt > "$folder/log" 2>&1 || status=1
+line=$(grep -m1 '^XM10 ' "$folder/out/aartil_ota.spice" 2>/dev/null)
+grep -q ' W=8 nf=8 ' <<< "$line" || status=1
+report override_applied "$status" "$line"
+
+# overrides file missing, which must stop xschem in both modes
+folder=$work/overrides_missing
+copy_project "$folder"
+rm "$folder/cells/aartil_ota/overrides.tcl"
+refused overrides_missing "$folder" "$root/$bench" \
+    '^ *xschemrc: no overrides file at .*/cells/aartil_ota/overrides\.tcl$' 1
+status=0
+(cd "$folder" && : | HOME=$work/home xschem -n -s -q -x --rcfile xschemrc \
+    -o "$folder/documented" -N buffer_tb.spice "$root/$bench") > "$folder/documented.log" 2>&1 && status=1
+[ -e "$folder/documented/buffer_tb.spice" ] && status=1
+grep -q '^xschemrc: no overrides file' "$folder/documented.log" || status=1
+report overrides_missing_documented "$status" "$(grep -m1 '^xschemrc:' "$folder/documented.log")"
+
+# a Tcl error in the overrides file
+folder=$work/overrides_error
+copy_project "$folder"
+echo 'error "deliberate test error"' >> "$folder/cells/aartil_ota/overrides.tcl"
+refused overrides_error "$folder" "$root/$bench" \
+    '(deliberate test error|^netlist\.sh: error in .*xschemrc$)' 2
+
 # unresolved values at the top level, one ? and one {?}
 folder=$work/bench_values
 copy_project "$folder"

@@ -48,9 +48,9 @@ N 330 80 310 80 {lab=ibias}
 N -270 80 -290 80 {lab=ibias}
 N -230 50 -230 30 {lab=ibias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M5
-W="tcleval([expr $load_w * $load_units * $mirror_ratio])"
+W="tcleval([expr $load_w * $mirror_units])"
 L=tcleval($load_l)
-nf="tcleval([expr $load_units * $mirror_ratio * $load_fingers])"
+nf="tcleval([expr $mirror_units * $load_fingers])"
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -72,9 +72,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=M6
-W="tcleval([expr $load_w * $load_units * $mirror_ratio])"
+W="tcleval([expr $load_w * $mirror_units])"
 L=tcleval($load_l)
-nf="tcleval([expr $load_units * $mirror_ratio * $load_fingers])"
+nf="tcleval([expr $mirror_units * $load_fingers])"
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X

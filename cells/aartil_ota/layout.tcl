@@ -6,6 +6,7 @@ set root [pwd]
 lappend auto_path [file join $root aartil]
 package require aartil
 source [file join $root cells aartil_ota sizes.tcl]
+source [file join $root cells aartil_ota overrides.tcl]
 source [file join $root cells aartil_ota ports.tcl]
 
 proc repeat_each {count items} {
@@ -31,10 +32,12 @@ proc unit {device fingers} {
 }
 
 # pmos loads and mirrors: M5 M6 M3 M4 M6 M5, halves of M5 and M6 outside
-if {($load_units * $mirror_ratio) % 2} {
-    error "layout: M5 and M6 need an even unit count to sit on both ends, not [expr {$load_units * $mirror_ratio}]"
+# Odd mirror counts need the centre dummy of aartil::mirror, which this row
+# does not draw.
+if {![string is integer -strict $mirror_units] || $mirror_units < 2 || $mirror_units % 2} {
+    error "layout: mirror_units must be an even whole number of at least 2, to put half of M5 and of M6 on each end, not '$mirror_units'"
 }
-set half_mirror [expr {$load_units * $mirror_ratio / 2}]
+set half_mirror [expr {$mirror_units / 2}]
 set load_fingers_list [concat \
     [repeat_each $half_mirror [unit M5 $load_fingers]] \
     [repeat_each $half_mirror [unit M6 $load_fingers]] \

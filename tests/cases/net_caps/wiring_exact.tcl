@@ -1,0 +1,6 @@
+# wiring of wiring.spice, exact
+set wiring_commit   abc1234
+set wiring(n1)      20.0
+set wiring(n2)      15.0
+set wiring(n5)      10.0
+set wiring(out)     5.0

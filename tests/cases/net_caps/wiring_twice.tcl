@@ -1,0 +1,7 @@
+# wiring of wiring.spice with n1 twice
+set wiring_commit   abc1234
+set wiring(n1)      20.0
+set wiring(n2)      15.0
+set wiring(n5)      10.0
+set wiring(out)     5.0
+set wiring(n1)      20.0
