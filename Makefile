@@ -16,9 +16,33 @@ NETLIST   = build/netlist/aartil_ota.spice
 BENCHES   = build/benches/ac.spice
 GDS       = build/gds/aartil_ota.gds
 
-.PHONY: all netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test caps clean
+.PHONY: all lut lut-tables lut-test netlist layout views adopt-views signoff finger-check test unit magic-test caps-test netlist-test symbol-test loopgain-test acfig-test lef-test finger-test caps clean
 
 all: signoff
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+LUT_RUNS      := $(shell tclsh sizing/sweep.tcl runs)
+LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv)
+LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk
+
+# Every run is one single-threaded ngspice process, so the runs are spread
+# over all the cores this make may use.
+lut:
+	@test -n "$(LUT_RUNS)" || { echo "sizing/sweep.tcl named no runs"; exit 1; }
+	@$(MAKE) --no-print-directory -j$$(nproc) lut-tables
+
+lut-tables: $(LUT_TABLES)
+
+build/lut/%.csv: $(LUT_SOURCES)
+	sizing/sweep.sh $*
+
+# sweep.sh writes the junction table last, so it is only missing when
+# removed by hand.
+build/lut/%_junction.csv: build/lut/%.csv
+	@test -f $@ || sizing/sweep.sh $*
 
 # ----------------------------------------------------------------------------
 # Netlists
