@@ -18,9 +18,36 @@ GDS       = build/gds/aartil_ota.gds
 EXTRACTED = build/signoff/ota/netlists/aartil_ota.spice
 WIRING    = sizing/wiring.tcl
 
-.PHONY: all netlist layout views adopt-views signoff finger-check size-check test unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test size-check-test caps wiring clean
+.PHONY: all lut lut-tables lut-test size adopt-sizes size-check
+.PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
+.PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
+.PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test
 
 all: signoff
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+LUT_RUNS      := $(shell tclsh sizing/sweep.tcl runs)
+LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv)
+LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk
+
+# Every run is one single-threaded ngspice process, so the runs are spread
+# over all the cores this make may use.
+lut:
+	@test -n "$(LUT_RUNS)" || { echo "sizing/sweep.tcl named no runs"; exit 1; }
+	@$(MAKE) --no-print-directory -j$$(nproc) lut-tables
+
+lut-tables: $(LUT_TABLES)
+
+build/lut/%.csv: $(LUT_SOURCES)
+	sizing/sweep.sh $*
+
+# sweep.sh writes the junction table last, so it is only missing when
+# removed by hand.
+build/lut/%_junction.csv: build/lut/%.csv
+	@test -f $@ || sizing/sweep.sh $*
 
 # ----------------------------------------------------------------------------
 # Netlists
