@@ -30,8 +30,10 @@ all: signoff
 # ----------------------------------------------------------------------------
 
 LUT_RUNS      := $(shell tclsh sizing/sweep.tcl runs)
-LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv)
-LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk
+LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv) \
+                 $(LUT_RUNS:%=build/lut/%_width.csv)
+LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk \
+                 sizing/width_csv.awk
 
 # Every run is one single-threaded ngspice process, so the runs are spread
 # over all the cores this make may use.
@@ -44,10 +46,39 @@ lut-tables: $(LUT_TABLES)
 build/lut/%.csv: $(LUT_SOURCES)
 	sizing/sweep.sh $*
 
-# sweep.sh writes the junction table last, so it is only missing when
-# removed by hand.
+# sweep.sh writes the junction table last, so it and the width table are
+# only missing when removed by hand.
 build/lut/%_junction.csv: build/lut/%.csv
 	@test -f $@ || sizing/sweep.sh $*
+
+build/lut/%_width.csv: build/lut/%.csv
+	@test -f $@ || sizing/sweep.sh $*
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+SIZING_PARTS  := $(shell tclsh sizing/size_ota.tcl parts)
+SIZING_INPUTS  = $(LUT_TABLES) sizing/size_ota.tcl sizing/model.tcl sizing/lut.tcl \
+                 sizing/limits.tcl sizing/targets.tcl sizing/wiring.tcl \
+                 signoff/ota.limits.toml aartil/rules.tcl
+
+# The search parts are single processes, spread like the sweeps.
+size:
+	@test -n "$(SIZING_PARTS)" || { echo "sizing/size_ota.tcl named no search parts"; exit 1; }
+	@$(MAKE) --no-print-directory lut
+	@$(MAKE) --no-print-directory -j$$(nproc) build/sizing/sizes.tcl
+
+build/sizing/part/%.txt: $(SIZING_INPUTS)
+	tclsh sizing/size_ota.tcl search --part $* --out $@
+
+build/sizing/sizes.tcl: $(SIZING_PARTS:%=build/sizing/part/%.txt) cells/aartil_ota/sizes.tcl
+	tclsh sizing/size_ota.tcl size
+
+# sizes.tcl is generated; a [[rebuilt]] entry of signoff/ota.toml holds the
+# committed copy equal to a fresh make size.
+adopt-sizes: size
+	cp build/sizing/sizes.tcl cells/aartil_ota/sizes.tcl
 
 # ----------------------------------------------------------------------------
 # Netlists

@@ -5,27 +5,33 @@
 # lut::at TYPE CORNER L WF VSB VDS ID_W       every column at a current density
 # lut::at_vgs TYPE CORNER L WF VSB VDS VGS    every column at a gate voltage
 # lut::junction TYPE CORNER VR                cj_area, cj_side, cj_gate at VR
+# lut::width_shift TYPE CORNER L W            threshold shift of total width W
 # lut::lengths, lut::widths, lut::body_voltages, lut::drain_voltages TYPE CORNER
 #
 # TYPE is nfet or pfet, CORNER a table corner such as tt_27 or ss_m40. A
 # table is read the first time it is asked for. Lengths and finger widths
 # are taken only as they stand in the table; VSB and VDS are interpolated
 # linearly between the table's grid voltages, and the current density in
-# log(ID/W) along each gate sweep. Every lookup outside the table stops with
+# log(ID/W) along each gate sweep. The impact-ionization current isub_w is
+# interpolated in log between the drain voltages, and its slope there is
+# returned as gisub_w, the part of the drain conductance that vea leaves
+# out. Every lookup outside the table stops with
 # an error, as does one under 10 nA/um: the pfet's gm/ID is not monotonic
 # there, and the design keeps its devices above it.
 
 namespace eval lut {
     variable folder ""
     variable floor 1e-8
-    variable header {l wf vsb vds vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth}
+    variable header {l wf vsb vds vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth isub_w}
     # columns kept for each gate-sweep row, in this order
-    variable columns {vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth}
+    variable columns {vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth isub_w}
     variable junction_header {vr cj_area cj_side cj_gate}
     variable grid
     variable curve
     variable logs
     variable junction
+    variable width
+    array set width {}
     array set grid {}
     array set curve {}
     array set logs {}
@@ -38,6 +44,7 @@ proc lut::load {dir} {
     variable curve
     variable logs
     variable junction
+    variable width
     if {![file isdirectory $dir]} {
         error "lut: no table folder $dir (make lut writes it)"
     }
@@ -46,6 +53,7 @@ proc lut::load {dir} {
     array unset curve
     array unset logs
     array unset junction
+    array unset width
 }
 
 # ----------------------------------------------------------------------------
@@ -69,12 +77,19 @@ proc lut::check_name {type corner} {
     }
 }
 
+# Every field must be a decimal number. The character test and the sum
+# are fast on a whole line, and only a failing line is searched for its
+# field.
 proc lut::numbers {file number fields} {
+    if {![regexp {[^-+0-9.eE,]} [join $fields ,]] && ![catch {::tcl::mathop::+ {*}$fields}]} {
+        return
+    }
     foreach field $fields {
-        if {![string is double -strict $field]} {
+        if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $field]} {
             error "lut: $file line $number: '$field' is not a number"
         }
     }
+    error "lut: $file line $number is not a list of numbers"
 }
 
 # Reads TYPE_CORNER.csv into one gate sweep per (l, wf, vsb, vds).
@@ -111,6 +126,9 @@ proc lut::read_table {type corner} {
         lassign $fields l wf vsb vds vgs id_w
         if {$id_w <= 0} {
             error "lut: $file line $number has a current density of zero or below"
+        }
+        if {[lindex $fields end] < 0} {
+            error "lut: $file line $number has an isub_w below zero"
         }
         set sweep [list $l $wf $vsb $vds]
         if {![info exists rows($sweep)]} {
@@ -217,12 +235,14 @@ proc lut::drain_voltages {type corner} { return [axis $type $corner vds] }
 
 # the table's own spelling of a length or finger width
 proc lut::exact {type corner axis value what} {
-    foreach item [axis $type $corner $axis] {
+    variable grid
+    read_table $type $corner
+    foreach item $grid($type,$corner,$axis) {
         if {abs($item - $value) < 1e-9} {
             return $item
         }
     }
-    error "lut: $type $corner has no $what $value um (table: [axis $type $corner $axis])"
+    error "lut: $type $corner has no $what $value um (table: $grid($type,$corner,$axis))"
 }
 
 # the two grid voltages around a value and the weight of the upper one
@@ -308,35 +328,60 @@ proc lut::on_sweep_vgs {key sweep vgs where} {
 }
 
 proc lut::blend {a b weight} {
-    set row {}
-    foreach x $a y $b {
-        lappend row [expr {$x + $weight * ($y - $x)}]
+    if {$weight == 0} {
+        return $a
     }
-    return $row
+    return [lmap x $a y $b {expr {$x + $weight * ($y - $x)}}]
 }
 
 # the four sweeps around (vsb, vds), blended bilinearly by the command given
 proc lut::around {type corner l wf vsb vds command value} {
     variable columns
-    read_table $type $corner
     set key $type,$corner
     set l [exact $type $corner l $l length]
     set wf [exact $type $corner wf $wf "finger width"]
     lassign [bracket $type $corner vsb $vsb vsb] b0 b1 wb
     lassign [bracket $type $corner vds $vds vds] d0 d1 wd
     set where "$type $corner l=$l wf=$wf vsb=$vsb vds=$vds"
+
+    # a voltage on the grid needs one sweep rather than two
+    set body [expr {$wb == 0 ? [list $b0] : [list $b0 $b1]}]
+    set drain [expr {$wd == 0 ? [list $d0] : [list $d0 $d1]}]
     set rows {}
-    foreach vsb_grid [list $b0 $b1] {
-        foreach vds_grid [list $d0 $d1] {
-            lappend rows [$command $key [list $l $wf $vsb_grid $vds_grid] $value $where]
+    foreach vsb_grid $body {
+        set pair {}
+        foreach vds_grid $drain {
+            lappend pair [$command $key [list $l $wf $vsb_grid $vds_grid] $value $where]
         }
+        if {[llength $pair] == 1} {
+            lappend pair [lindex $pair 0]
+        }
+        lappend rows $pair
     }
-    lassign $rows r00 r01 r10 r11
+    if {[llength $rows] == 1} {
+        lappend rows [lindex $rows 0]
+    }
+    lassign [lindex $rows 0] r00 r01
+    lassign [lindex $rows 1] r10 r11
     set row [blend [blend $r00 $r01 $wd] [blend $r10 $r11 $wd] $wb]
     set result {}
     foreach column $columns item $row {
         dict set result $column $item
     }
+
+    # isub grows about exponentially with vds, so it goes in log
+    set isub 0.0
+    set gisub 0.0
+    foreach low [list $r00 $r10] high [list $r01 $r11] weight [list [expr {1 - $wb}] $wb] {
+        set log0 [expr {log(max([lindex $low end], 1e-30))}]
+        set log1 [expr {log(max([lindex $high end], 1e-30))}]
+        set slope [expr {$d1 > $d0 ? ($log1 - $log0) / ($d1 - $d0) : 0.0}]
+        set current [expr {exp($log0 + $wd * ($log1 - $log0))}]
+        set isub [expr {$isub + $weight * $current}]
+        set gisub [expr {$gisub + $weight * $current * $slope}]
+    }
+    dict set result isub_w $isub
+    dict set result gisub_w $gisub
     return $result
 }
 
@@ -394,4 +439,83 @@ proc lut::junction {type corner vr} {
     set weight [expr {min(1.0, max(0.0, ($vr - [lindex $a 0]) / ([lindex $b 0] - [lindex $a 0])))}]
     lassign [blend $a $b $weight] -> area side gate
     return [dict create cj_area $area cj_side $side cj_gate $gate]
+}
+
+# ----------------------------------------------------------------------------
+# Width
+# ----------------------------------------------------------------------------
+
+# The kit shifts vth0 at its process corners by an amount that falls with
+# the total width of the device, while every table device is one finger.
+# The shift of a device of total width W against one 1 um finger is read
+# from TYPE_CORNER_width.csv and interpolated in 1/W.
+proc lut::read_width {type corner} {
+    variable width
+    set key $type,$corner
+    if {[info exists width($key)]} {
+        return
+    }
+    check_name $type $corner
+    set file [path ${type}_${corner}_width]
+    if {![file readable $file]} {
+        error "lut: no table $file (make lut writes it)"
+    }
+    set channel [open $file r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "l,w,dvth"} {
+        error "lut: $file line 1 is not the header l,w,dvth"
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 3} {
+            error "lut: $file line $number has [llength $fields] fields, not 3"
+        }
+        numbers $file $number $fields
+        lassign $fields l w dvth
+        if {$w <= 0} {
+            error "lut: $file line $number has a width of zero or below"
+        }
+        if {[info exists previous($l)] && $w <= $previous($l)} {
+            error "lut: $file line $number does not rise in w at l=$l"
+        }
+        set previous($l) $w
+        dict lappend table $l [list $w $dvth]
+    }
+    if {$number < 3} {
+        error "lut: $file holds no rows"
+    }
+    set width($key) $table
+}
+
+proc lut::width_shift {type corner l w} {
+    variable width
+    read_width $type $corner
+    set table $width($type,$corner)
+    set rows {}
+    dict for {length list} $table {
+        if {abs($length - $l) < 1e-9} {
+            set rows $list
+        }
+    }
+    if {$rows eq ""} {
+        error "lut: $type $corner has no width probes at length $l um (lengths: [dict keys $table])"
+    }
+    if {![string is double -strict $w]} {
+        error "lut: width '$w' is not a number"
+    }
+    if {[llength $rows] < 2 || $w < [lindex $rows 0 0] - 1e-9 || $w > [lindex $rows end 0] + 1e-9} {
+        error "lut: $type $corner total width $w um is outside the width probes ([lindex $rows 0 0] um to [lindex $rows end 0] um)"
+    }
+    for {set index 1} {$index < [llength $rows] - 1} {incr index} {
+        if {$w < [lindex $rows $index 0]} {
+            break
+        }
+    }
+    lassign [lindex $rows [expr {$index - 1}]] w0 d0
+    lassign [lindex $rows $index] w1 d1
+    set weight [expr {(1.0 / $w - 1.0 / $w0) / (1.0 / $w1 - 1.0 / $w0)}]
+    return [expr {$d0 + min(1.0, max(0.0, $weight)) * ($d1 - $d0)}]
 }

@@ -10,6 +10,9 @@ namespace eval ota {
     variable memo
     array set memo {}
     variable memo_step 0
+    variable settle 2e-4
+    variable front
+    array set front {}
 }
 
 # ----------------------------------------------------------------------------
@@ -47,34 +50,64 @@ proc ota::table_corner {corner} {
     return "[dict get $corner process]_$name"
 }
 
-# A lookup at a current, memoized while the search runs. The memo rounds
-# voltages and the current density, so it serves the search only; the
-# final points are evaluated again without it.
-proc ota::at {type table l fw vsb vds id_w} {
+# Threshold shift of a device of total width w against its table device,
+# one finger of width fw.
+proc ota::shift {type table l fw w} {
     variable memo
-    variable memo_step
-    if {$memo_step == 0} {
-        return [lut::at $type $table $l $fw $vsb $vds $id_w]
-    }
-    set key [list $type $table $l $fw [expr {round($vsb / $memo_step)}] \
-                 [expr {round($vds / $memo_step)}] [expr {round(log($id_w) * 200)}]]
+    set key [list shift $type $table $l $fw $w]
     if {![info exists memo($key)]} {
-        set memo($key) [lut::at $type $table $l $fw $vsb $vds $id_w]
+        set memo($key) [expr {[lut::width_shift $type $table $l $w] - [lut::width_shift $type $table $l $fw]}]
     }
     return $memo($key)
 }
 
-proc ota::at_vgs {type table l fw vsb vds vgs} {
-    return [lut::at_vgs $type $table $l $fw $vsb $vds $vgs]
+# A lookup at a current, memoized while the search runs. The memo rounds
+# voltages and the current density, so it serves the search only; the
+# final points are evaluated again without it.
+proc ota::at {type table l fw w vsb vds id_w} {
+    variable memo
+    variable memo_step
+    set dvth [shift $type $table $l $fw $w]
+    if {$memo_step == 0} {
+        set point [lut::at $type $table $l $fw $vsb $vds $id_w]
+    } else {
+        set key [list $type $table $l $fw [expr {round($vsb / $memo_step)}] \
+                     [expr {round($vds / $memo_step)}] [expr {round(log($id_w) * 200)}]]
+        if {![info exists memo($key)]} {
+            set memo($key) [lut::at $type $table $l $fw $vsb $vds $id_w]
+        }
+        set point $memo($key)
+    }
+    dict set point vgs [expr {[dict get $point vgs] + $dvth}]
+    return $point
+}
+
+proc ota::at_vgs {type table l fw w vsb vds vgs} {
+    set dvth [shift $type $table $l $fw $w]
+    set point [lut::at_vgs $type $table $l $fw $vsb $vds [expr {$vgs - $dvth}]]
+    dict set point vgs $vgs
+    return $point
+}
+
+# Drain current of a device at a table point: the channel and the
+# impact-ionization current to the body.
+proc ota::drain {point w} {
+    return [expr {([dict get $point id_w] + [dict get $point isub_w]) * $w}]
 }
 
 # Diode-connected device carrying current: the drain voltage equals the
-# gate voltage, found by a few passes of the table at the last vgs.
-proc ota::diode {type table l fw w current vsb} {
-    set vds 1.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set point [at $type $table $l $fw $vsb $vds [expr {$current / $w}]]
-        set vds [dict get $point vgs]
+# gate voltage, found by passes of the table from a first guess until it
+# moves less than settle.
+proc ota::diode {type table l fw w current vsb {guess 1.0}} {
+    variable settle
+    set vds $guess
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set point [at $type $table $l $fw $w $vsb $vds [expr {$current / $w}]]
+        set vgs [dict get $point vgs]
+        if {abs($vgs - $vds) < $settle} {
+            break
+        }
+        set vds $vgs
     }
     return $point
 }
@@ -82,6 +115,33 @@ proc ota::diode {type table l fw w current vsb} {
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
+
+# Bias diode, tail, pair and loads, until the tail voltage settles.
+proc ota::front {table vdd vcm ibias widths lengths fingers} {
+    variable settle
+    array set w $widths
+    array set l $lengths
+    array set fw $fingers
+    set p9 [diode nfet $table $l(M9) $fw(M9) $w(M9) $ibias 0]
+    set vgs9 [dict get $p9 vgs]
+    set vtail 0.8
+    set vsg3 1.2
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set p10 [at_vgs nfet $table $l(M9) $fw(M10) $w(M10) 0 $vtail $vgs9]
+        set i10 [expr {[dict get $p10 id_w] * $w(M10)}]
+        set i1 [expr {$i10 / 2}]
+        set p3 [diode pfet $table $l(M3) $fw(M3) $w(M3) $i1 0 $vsg3]
+        set vsg3 [dict get $p3 vgs]
+        set vn1 [expr {$vdd - $vsg3}]
+        set p1 [at nfet $table $l(M1) $fw(M1) $w(M1) $vtail [expr {$vn1 - $vtail}] [expr {$i1 / $w(M1)}]]
+        set last $vtail
+        set vtail [expr {$vcm - [dict get $p1 vgs]}]
+        if {abs($vtail - $last) < $settle} {
+            break
+        }
+    }
+    return [list $p9 $p10 $p3 $p1 $vgs9 $vsg3 $vn1 $vtail $i10 $i1]
+}
 
 # Every device at the corner, with inp and out both at vcm. Each entry holds
 # the table point and the device's w, l, fw, nf, id, vgs, vds and vsb.
@@ -95,36 +155,40 @@ proc ota::op {design corner} {
         lassign [geometry $design $device] w($device) l($device) fw($device) nf($device)
     }
 
-    # bias diode and tail
-    set p9 [diode nfet $table $l(M9) $fw(M9) $w(M9) $ibias 0]
-    set vgs9 [dict get $p9 vgs]
-
-    # tail, pair and loads, until the tail voltage settles
-    set vtail 0.8
-    set vn1 [expr {$vdd - 1.2}]
-    for {set pass 0} {$pass < 5} {incr pass} {
-        set p10 [at_vgs nfet $table $l(M9) $fw(M10) 0 $vtail $vgs9]
-        set i10 [expr {[dict get $p10 id_w] * $w(M10)}]
-        set i1 [expr {$i10 / 2}]
-        set p3 [diode pfet $table $l(M3) $fw(M3) $w(M3) $i1 0]
-        set vn1 [expr {$vdd - [dict get $p3 vgs]}]
-        set p1 [at nfet $table $l(M1) $fw(M1) $vtail [expr {$vn1 - $vtail}] [expr {$i1 / $w(M1)}]]
-        set vtail [expr {$vcm - [dict get $p1 vgs]}]
+    # The bias, tail, pair and load part depends on none of the mirror and
+    # sink sizes, which the search varies innermost, so the last one of
+    # each corner is kept.
+    variable settle
+    variable front
+    variable memo_step
+    set front_key [list $memo_step $vdd $vcm $ibias]
+    foreach device {M1 M3 M9 M10} {
+        lappend front_key $w($device) $l($device) $fw($device)
     }
-    set vsg3 [dict get $p3 vgs]
+    if {[info exists front($table)] && [lindex $front($table) 0] eq $front_key} {
+        lassign [lindex $front($table) 1] p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
+    } else {
+        lassign [front $table $vdd $vcm $ibias [array get w] [array get l] [array get fw]] \
+            p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
+        set front($table) [list $front_key [list $p9 $p10 $p3 $p1 $vgs9 $vsg3 $vn1 $vtail $i10 $i1]]
+    }
 
     # mirrors: M5 into the M7 diode, M6 against M8 at the output
     set vn5 1.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set p5 [at_vgs pfet $table $l(M5) $fw(M5) 0 [expr {$vdd - $vn5}] $vsg3]
-        set i5 [expr {[dict get $p5 id_w] * $w(M5)}]
-        set p7 [diode nfet $table $l(M7) $fw(M7) $w(M7) $i5 0]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set p5 [at_vgs pfet $table $l(M5) $fw(M5) $w(M5) 0 [expr {$vdd - $vn5}] $vsg3]
+        set i5 [drain $p5 $w(M5)]
+        set p7 [diode nfet $table $l(M7) $fw(M7) $w(M7) $i5 0 $vn5]
+        set last $vn5
         set vn5 [dict get $p7 vgs]
+        if {abs($vn5 - $last) < $settle} {
+            break
+        }
     }
-    set p6 [at_vgs pfet $table $l(M6) $fw(M6) 0 [expr {$vdd - $vcm}] $vsg3]
-    set i6 [expr {[dict get $p6 id_w] * $w(M6)}]
-    set p8 [at_vgs nfet $table $l(M8) $fw(M8) 0 $vcm $vn5]
-    set i8 [expr {[dict get $p8 id_w] * $w(M8)}]
+    set p6 [at_vgs pfet $table $l(M6) $fw(M6) $w(M6) 0 [expr {$vdd - $vcm}] $vsg3]
+    set i6 [drain $p6 $w(M6)]
+    set p8 [at_vgs nfet $table $l(M8) $fw(M8) $w(M8) 0 $vcm $vn5]
+    set i8 [drain $p8 $w(M8)]
 
     set op [dict create table $table vdd $vdd vcm $vcm ibias $ibias \
                 vtail $vtail vn1 $vn1 vn5 $vn5]
@@ -154,7 +218,7 @@ proc ota::small {op device} {
     set cgd [expr {$w * [dict get $entry cgd_w]}]
     return [dict create \
         gm  [expr {[dict get $entry gm_id] * $id}] \
-        gds [expr {$id / [dict get $entry vea]}] \
+        gds [expr {[dict get $entry id_w] * $w / [dict get $entry vea] + [dict get $entry gisub_w] * $w}] \
         cgg $cgg cgs $cgs cgd $cgd \
         cgb [expr {max(0.0, $cgg - $cgs - $cgd)}] \
         cdd [expr {$w * [dict get $entry cdd_w]}]]
@@ -203,7 +267,7 @@ proc ota::figures {design corner view wiring diffusion} {
     }
     foreach key {gm gds cgg cgs cgd cgb cdd} {
         foreach device {M1 M3 M5 M6 M7 M8} {
-            set $key$device [dict get $s($device) $key]
+            set $key[string range $device 1 end] [dict get $s($device) $key]
         }
     }
     set cload [dict get [dict get $corner params] cload]
@@ -232,15 +296,23 @@ proc ota::figures {design corner view wiring diffusion} {
     set z8 [expr {$gm8 / $cgd8}]
     set a0 [expr {$transconductance / $gout}]
 
-    # unity crossing of the loop gain, by bisection on log frequency
+    # unity crossing of the loop gain, by bisection on log frequency, within
+    # three octaves of the one-pole estimate where it lies there
     set terms [list $gm1 $ratio_a $ratio_b $gout $c_out $p1 $p2 $p5 $z6 $z8]
-    set low [expr {log(1e3)}]
-    set high [expr {log(1e10)}]
+    set guess [expr {$transconductance / $c_out}]
+    set low [expr {log($guess / 8)}]
+    set high [expr {log($guess * 8)}]
+    set steps 24
+    if {[loop_magnitude $terms [expr {exp($low)}]] < 1 || [loop_magnitude $terms [expr {exp($high)}]] >= 1} {
+        set low [expr {log(1e3)}]
+        set high [expr {log(1e10)}]
+        set steps 36
+    }
     if {[loop_magnitude $terms [expr {exp($low)}]] < 1} {
         set ugf 0.0
         set pm 0.0
     } else {
-        for {set step 0} {$step < 60} {incr step} {
+        for {set step 0} {$step < $steps} {incr step} {
             set middle [expr {($low + $high) / 2}]
             if {[loop_magnitude $terms [expr {exp($middle)}]] >= 1} {
                 set low $middle
@@ -281,8 +353,8 @@ proc ota::figures {design corner view wiring diffusion} {
     set idd [expr {[dict get $op ibias] + [dict get $op M10 id] + [dict get $op M5 id] + $i6}]
 
     # Eq. (3) as the thesis prints it, with B left in
-    set vea6 [dict get $op M6 vea]
-    set vea8 [dict get $op M8 vea]
+    set vea6 [expr {$i6 / $gds6}]
+    set vea8 [expr {$i8 / $gds8}]
     set b [expr {double([dict get $design mirror_units]) / [dict get $design load_units]}]
     set gm_id1 [dict get $op M1 gm_id]
     set av0_printed [expr {$b * $gm_id1 * $vea6 * $vea8 / ($vea6 + $vea8)}]

@@ -104,25 +104,36 @@ proc figure_of {row} {
     return [dict get {gain gain_db ugf ugf_mhz pm pm_deg idd idd_ua offset vos_mv} $row]
 }
 
-# Every row at each of its corners. Stops early once a row falls below
-# floor, since the point can then no longer be the best.
+# Every row at each of its corners, in the order of the global list
+# checks. Stops early once a row falls below floor, since the point can
+# then no longer be the best, and moves that row and corner to the front,
+# as the next point is likely to fall at it too.
 proc evaluate {design floor} {
-    global target wiring diffusion
+    global target wiring diffusion checks
+    if {![info exists checks]} {
+        set checks {}
+        foreach {row corners} $target(rows) {
+            foreach name $corners {
+                lappend checks [list $row $name]
+            }
+        }
+    }
     set result [dict create least Inf rows {}]
-    foreach {row corners} $target(rows) {
-        foreach name $corners {
-            set figures [ota::figures $design [limits::corner $name] layout $wiring $diffusion]
-            set value [dict get $figures [figure_of $row]]
-            set m [margin $row $value]
-            dict set result rows $row $name [list $value $m]
-            if {$m < [dict get $result least]} {
-                dict set result least $m
-                dict set result binding "$row at $name"
-            }
-            if {$m < $floor} {
-                dict set result stopped 1
-                return $result
-            }
+    foreach check $checks {
+        lassign $check row name
+        set figures [ota::figures $design [limits::corner $name] layout $wiring $diffusion]
+        set value [dict get $figures [figure_of $row]]
+        set m [margin $row $value]
+        dict set result rows $row $name [list $value $m]
+        if {$m < [dict get $result least]} {
+            dict set result least $m
+            dict set result binding "$row at $name"
+        }
+        if {$m < $floor} {
+            set index [lsearch -exact $checks $check]
+            set checks [linsert [lreplace $checks $index $index] 0 $check]
+            dict set result stopped 1
+            return $result
         }
     }
     return $result
@@ -142,48 +153,64 @@ proc design_of {values} {
     return [dict merge $design $values]
 }
 
-# Branch and bound over the whole space. The best point so far sets the
-# floor (the first-cut point does not, so the result never depends on it), less a slack so that near ties survive the rounded lookups, and a
-# point is dropped at its first row under it. Points that the current
-# layout can draw (even mirror counts) keep a floor of their own.
-proc search_all {slack} {
+# Nominal supply current of a pair of B and tail count, from the bias
+# current and the mirror ratios alone.
+proc nominal_idd {load_units mirror_units tail_units} {
+    global target fixed
+    set b [expr {double($mirror_units) / $load_units}]
+    return [expr {$target(bias_current) * (1 + double($tail_units) / $fixed(bias_units) * (1 + $b)) * 1e6}]
+}
+
+# Branch and bound over one ratio of the space. The best point so far sets
+# the floor, less a slack so that near ties survive the rounded lookups,
+# and a point is dropped at its first row under it. The sink sizes are
+# varied innermost, so that the tail, pair and load part of the operating
+# point is worked out once for all of them.
+proc search_part {index} {
     global search
-    set floor(any) -Inf
-    set floor(drawable) -Inf
+    set ratio [lindex $search(ratios) $index]
+    if {$ratio eq ""} {
+        error "size_ota: no ratio $index (0 to [expr {[llength $search(ratios)] - 1}])"
+    }
+    lassign $ratio load_units mirror_units
+    lassign [limits::bound idd] side idd_limit
+    set floor -Inf
     set kept {}
     set count 0
     set outside 0
-    foreach ratio $search(ratios) {
-      lassign $ratio load_units mirror_units
-      set kind [expr {$mirror_units % 2 ? "any" : "drawable"}]
-      foreach tail_units $search(tail_units) {
-        foreach pair_w $search(pair_w) {
+    set screened 0
+    set points_per_tail [expr {[llength $search(pair_w)] * [llength $search(pair_l)] * [llength $search(pair_units)] \
+        * [llength $search(load_fw)] * [llength $search(load_l)] * [llength $search(sink)] * [llength $search(sink_l)]}]
+    foreach tail_units $search(tail_units) {
+      if {[nominal_idd $load_units $mirror_units $tail_units] > $idd_limit} {
+        incr screened $points_per_tail
+        continue
+      }
+      foreach pair_w $search(pair_w) {
+        foreach pair_units $search(pair_units) {
           foreach pair_l $search(pair_l) {
-            foreach pair_units $search(pair_units) {
-              foreach load_fw $search(load_fw) {
-                foreach load_l $search(load_l) {
-                  foreach sink_fw $search(sink_fw) {
-                    foreach sink_l $search(sink_l) {
-                      foreach sink_units $search(sink_units) {
-                        incr count
-                        set design [design_of [dict create \
-                            pair_w $pair_w pair_l $pair_l pair_units $pair_units \
-                            load_w [expr {$load_fw * 2}] load_l $load_l \
-                            load_units $load_units mirror_units $mirror_units \
-                            sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
-                            tail_units $tail_units]]
-                        if {[catch {evaluate $design $floor($kind)} result]} {
-                            incr outside
-                            continue
-                        }
-                        if {[dict exists $result stopped]} { continue }
-                        set least [dict get $result least]
-                        lappend kept [list $least $design]
-                        foreach which [expr {$kind eq "any" ? "any" : "any drawable"}] {
-                            set floor($which) [expr {max($floor($which), $least - $slack)}]
-                        }
-                      }
+            foreach load_fw $search(load_fw) {
+              foreach load_l $search(load_l) {
+                foreach sink $search(sink) {
+                  lassign $sink sink_fw sink_units
+                  foreach sink_l $search(sink_l) {
+                    incr count
+                    set design [design_of [dict create \
+                        pair_w $pair_w pair_l $pair_l pair_units $pair_units \
+                        load_w [expr {$load_fw * 2}] load_l $load_l \
+                        load_units $load_units mirror_units $mirror_units \
+                        sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
+                        tail_units $tail_units]]
+                    if {[catch {evaluate $design $floor} result]} {
+                      incr outside
+                      continue
                     }
+                    if {[dict exists $result stopped]} {
+                      continue
+                    }
+                    set least [dict get $result least]
+                    lappend kept [list $least $design]
+                    set floor [expr {max($floor, $least - $search(slack))}]
                   }
                 }
               }
@@ -192,7 +219,17 @@ proc search_all {slack} {
         }
       }
     }
-    return [list $count $outside $kept]
+    set kept [lsort -real -decreasing -index 0 $kept]
+    set best [expr {[llength $kept] ? [lindex $kept 0 0] : -Inf}]
+    set handed {}
+    foreach item $kept {
+        if {[lindex $item 0] < $best - $search(window) || [llength $handed] >= $search(kept)} {
+            break
+        }
+        lappend handed $item
+    }
+    return [dict create ratio $ratio count $count outside $outside screened $screened \
+                survived [llength $kept] kept $handed]
 }
 
 # ----------------------------------------------------------------------------
@@ -282,7 +319,7 @@ proc point_line {item} {
     return "B = [ratio_text $design] ([dict get $design load_units] load units to [dict get $design mirror_units] mirror units), tail [dict get $design tail_units] units, pair [dict get $design pair_units] x [format_value [dict get $design pair_w]]/[format_value [dict get $design pair_l]], load [format_value [dict get $design load_w]]/[format_value [dict get $design load_l]], sink [dict get $design sink_units] x [format_value [dict get $design sink_w]]/[format_value [dict get $design sink_l]]: smallest margin [fixed [expr {100 * $least}] 1] % ([dict get $result binding])"
 }
 
-proc write_report {path count outside kept start best best_drawable exact} {
+proc write_report {path totals start best best_drawable exact} {
     global target wiring diffusion
     lassign $best_drawable least design result
     set lines {}
@@ -301,10 +338,11 @@ proc write_report {path count outside kept start best best_drawable exact} {
     }
 
     lappend lines "## 2 Best point and best drawable point" ""
-    lappend lines "The search evaluated $count points over B, the tail count, and the lengths, widths and unit counts of each device group. $outside points left the tables and were dropped, and $kept survived the bound. The two best are given below." ""
+    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups, and the [llength $exact] points nearest the best of each ratio were evaluated again without rounding. The two best are given below." ""
     lappend lines "- Best point: [point_line $best]"
     lappend lines "- Best drawable point: [point_line $best_drawable]"
-    lappend lines "- First cut (cells/aartil_ota/sizes.tcl before sizing): [point_line [list [dict get [evaluate $start -Inf] least] $start [evaluate $start -Inf]]]" ""
+    set committed [evaluate $start -Inf]
+    lappend lines "- Committed sizes before this run (cells/aartil_ota/sizes.tcl): [point_line [list [dict get $committed least] $start $committed]]" ""
     lappend lines "The ten best points follow." ""
     lappend lines "| Rank | Smallest margin | Binding row | B | Tail | Pair | Load | Sink |" "|---|---|---|---|---|---|---|---|"
     set rank 0
@@ -380,26 +418,102 @@ proc command_predict {} {
     }
 }
 
+proc command_parts {} {
+    global search sizing_dir
+    source [option targets [file join $sizing_dir targets.tcl]]
+    for {set part 0} {$part < $search(parts)} {incr part} {
+        puts $part
+    }
+}
+
+# One part of the search, every ratio whose index leaves the part's number
+# when divided by the part count, a line each, for command_size to gather.
+proc command_search {} {
+    global root search
+    setup
+    set part [option part -required]
+    if {![string is integer -strict $part] || $part < 0 || $part >= $search(parts)} {
+        error "size_ota: --part must be 0 to [expr {$search(parts) - 1}], not '$part'"
+    }
+    set out [option out -required]
+    set ota::memo_step 0.002
+    set lines {}
+    for {set index $part} {$index < [llength $search(ratios)]} {incr index $search(parts)} {
+        lappend lines [search_part $index]
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $out.tmp $out
+}
+
+# The ratios of every part, each exactly once.
+proc read_parts {folder} {
+    global search
+    array set found {}
+    for {set part 0} {$part < $search(parts)} {incr part} {
+        set file [file join $folder $part.txt]
+        if {![file isfile $file]} {
+            error "size_ota: no search part $file (make size writes it)"
+        }
+        set channel [open $file r]
+        set text [string trim [read $channel]]
+        close $channel
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {[catch {dict size $line}]} {
+                error "size_ota: $file line $number is not a dict"
+            }
+            foreach key {ratio count outside screened survived kept} {
+                if {![dict exists $line $key]} {
+                    error "size_ota: $file line $number gives no $key"
+                }
+            }
+            set index [lsearch -exact $search(ratios) [dict get $line ratio]]
+            if {$index < 0 || $index % $search(parts) != $part} {
+                error "size_ota: $file line $number holds ratio {[dict get $line ratio]}, which is not of part $part"
+            }
+            if {[info exists found($index)]} {
+                error "size_ota: $file holds ratio {[dict get $line ratio]} twice"
+            }
+            set found($index) $line
+        }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $search(ratios)]} {incr index} {
+        if {![info exists found($index)]} {
+            error "size_ota: the search parts in $folder hold no ratio {[lindex $search(ratios) $index]}"
+        }
+        lappend lines $found($index)
+    }
+    return $lines
+}
+
 proc command_size {} {
-    global target wiring diffusion root
+    global target search wiring diffusion root
     setup
     set out [option out [file join $root build sizing]]
+    set parts [option parts [file join $out part]]
     file mkdir $out
 
-    # the hand-set first cut starts the search
-    set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
-    set slack 0.01
-    set ota::memo_step 0.002
-    lassign [search_all $slack] count outside kept
-    set ota::memo_step 0
-    array unset ota::memo
-
-    # the survivors evaluated again without the rounded memo
+    # every part of the search, its survivors evaluated again without the
+    # rounded memo
+    set totals [dict create count 0 outside 0 screened 0 survived 0]
     set exact {}
-    foreach item $kept {
-        set design [lindex $item 1]
-        set result [evaluate $design -Inf]
-        lappend exact [list [dict get $result least] $design $result]
+    foreach part [read_parts $parts] {
+        foreach key [dict keys $totals] {
+            dict incr totals $key [dict get $part $key]
+        }
+        foreach item [dict get $part kept] {
+            set design [lindex $item 1]
+            set result [evaluate $design -Inf]
+            lappend exact [list [dict get $result least] $design $result]
+        }
+    }
+    if {![llength $exact]} {
+        error "size_ota: no point of the search stayed inside the tables"
     }
     set exact [lsort -real -decreasing -index 0 $exact]
     set best [lindex $exact 0]
@@ -413,14 +527,20 @@ proc command_size {} {
     if {$best_drawable eq ""} {
         error "size_ota: no drawable point survived the search"
     }
+
+    # the hand-set first cut, for comparison
+    set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
     write_sizes [file join $out sizes.tcl] [lindex $best_drawable 1]
-    write_report [file join $out report.md] $count $outside [llength $kept] $start $best $best_drawable $exact
+    write_report [file join $out report.md] $totals $start $best $best_drawable $exact
 }
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
+if {[info exists size_ota_library]} {
+    return
+}
 set command [lindex $argv 0]
 set options {}
 foreach {name value} [lrange $argv 1 end] {
@@ -430,11 +550,12 @@ foreach {name value} [lrange $argv 1 end] {
     }
     dict set options $key $value
 }
-switch -- $command {
-    size    { command_size }
-    predict { command_predict }
-    default {
-        puts stderr "usage: tclsh sizing/size_ota.tcl size|predict ?--name value ...?"
-        exit 2
-    }
+set commands {size command_size search command_search parts command_parts predict command_predict}
+if {![dict exists $commands $command]} {
+    puts stderr "usage: tclsh sizing/size_ota.tcl size|search|parts|predict ?--name value ...?"
+    exit 2
+}
+if {[catch {[dict get $commands $command]} message]} {
+    puts stderr $message
+    exit 1
 }

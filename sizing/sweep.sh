@@ -30,19 +30,24 @@ tclsh "$root/sizing/sweep.tcl" deck "$run" "$folder" || stop "no deck written"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
 
 cd "$folder"
-ngspice -b deck.spice > run.log 2>&1 || stop "ngspice failed, see $folder/run.log"
-if grep -qiE 'error|no such vector|not found' run.log; then
-    stop "ngspice reported an error, see $folder/run.log"
-fi
-for file in sweep.txt junction.txt; do
+for deck in deck width; do
+    ngspice -b $deck.spice > $deck.log 2>&1 || stop "ngspice failed, see $folder/$deck.log"
+    if grep -qiE 'error|no such vector|not found' $deck.log; then
+        stop "ngspice reported an error, see $folder/$deck.log"
+    fi
+done
+for file in sweep.txt junction.txt width.txt; do
     [ -s "$file" ] || stop "ngspice wrote no $file"
 done
 
-# both tables are written beside each other, the junction table last
+# the tables are written beside each other, the junction table last
 awk -v run="$run" -f "$root/sizing/sweep_csv.awk" plan.txt sweep.txt > table.csv ||
     stop "device table not written"
 awk -v run="$run" -f "$root/sizing/junction_csv.awk" plan.txt junction.txt > junction.csv ||
     stop "junction table not written"
+awk -v run="$run" -f "$root/sizing/width_csv.awk" plan.txt width.txt > width.csv ||
+    stop "width table not written"
 rm sweep.txt
 mv table.csv "$tables/$run.csv"
+mv width.csv "$tables/${run}_width.csv"
 mv junction.csv "$tables/${run}_junction.csv"

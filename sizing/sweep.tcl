@@ -2,7 +2,7 @@
 # sweep.tcl  ngspice sweep decks for the device tables
 # ----------------------------------------------------------------------------
 # tclsh sizing/sweep.tcl runs             names of the runs, one a line
-# tclsh sizing/sweep.tcl deck RUN FOLDER  deck.spice and plan.txt of one run
+# tclsh sizing/sweep.tcl deck RUN FOLDER  deck.spice, width.spice and plan.txt of one run
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -27,8 +27,16 @@ set probe_side     100
 set reverse_stop   3.6
 set reverse_step   0.1
 
+# Threshold shift with total width. The kit's corner shift of vth0 scales
+# with the total width of a device, not with its finger width, so devices
+# of one finger width apart from the table's single finger are probed.
+set shift_width    1
+set shift_counts   {1 2 4 8 16 32 64 128}
+set shift_drain    1.65
+set shift_gate     1.2
+
 # operating-point values read from every sweep instance, in column order
-set quantities {id gm gmbs gds vth cgg cgs cgd cdd cgso cgdo cgbo}
+set quantities {id gm gmbs gds vth cgg cgs cgd cdd cgso cgdo cgbo isub}
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -48,6 +56,7 @@ proc deck {run folder} {
     global types corners lengths widths drain_voltages body_voltages
     global gate_stop gate_step current_floor quantities env
     global probe_l probe_w probe_area probe_side reverse_stop reverse_step
+    global shift_width shift_counts shift_drain shift_gate
 
     if {![regexp {^(nfet|pfet)_(tt|ss|ff|sf|fs)_(m?[0-9]+)$} $run -> type section temperature]} {
         error "sweep.tcl: run '$run' is not TYPE_SECTION_TEMPERATURE"
@@ -90,6 +99,22 @@ proc deck {run folder} {
         lappend lines "$name r 0 0 0 [device $type] l=$probe_l w=$probe_w nf=1 as=0 ps=0 $geometry"
     }
 
+    # width probes, in a deck of their own so that the sweeps stay small
+    set width_lines [list "* $run width probes, written by sizing/sweep.tcl" \
+                         ".lib $library $section" ".temp $celsius" "" \
+                         "vsd sd 0 [expr {$sign * $shift_drain}]" \
+                         "vsg sg 0 [expr {$sign * $shift_gate}]"]
+    set shifts {}
+    set index 0
+    foreach l $lengths {
+        foreach count $shift_counts {
+            set name xs$index
+            lappend shifts $name $l $count
+            lappend width_lines "$name sd sg 0 0 [device $type] l=$l w=[expr {$count * $shift_width}] nf=$count ad=0 as=0 pd=0 ps=0"
+            incr index
+        }
+    }
+
     # control block
     set saved {}
     foreach {name l wf} $instances {
@@ -101,6 +126,17 @@ proc deck {run folder} {
     foreach {name geometry} $probes {
         lappend junction [vector $name $type capbd]
     }
+    set width_vth {}
+    foreach {name l count} $shifts {
+        lappend width_vth [vector $name $type vth]
+    }
+    lappend width_lines "" ".control" "set wr_singlescale"
+    foreach item $width_vth {
+        lappend width_lines "save $item"
+    }
+    lappend width_lines "dc vsg [expr {$sign * $shift_gate}] [expr {$sign * $shift_gate}] 0.1" \
+        "wrdata width.txt $width_vth" "quit 0" ".endc" ".end"
+
     lappend lines "" ".control" "set wr_singlescale" "set appendwrite"
     foreach item [concat $saved $junction] {
         lappend lines "save $item"
@@ -123,12 +159,15 @@ proc deck {run folder} {
     }
     lappend plan "reverse [expr {round($reverse_stop / $reverse_step) + 1}] $reverse_step" \
         "probe $probe_w $probe_area $probe_side"
+    foreach {name l count} $shifts {
+        lappend plan "width $l [expr {$count * $shift_width}]"
+    }
     lappend lines "alter vd dc=0" "alter vb dc=0" \
         "dc vr 0 [expr {$sign * $reverse_stop}] [expr {$sign * $reverse_step}]" \
         "wrdata junction.txt $junction" "quit 0" ".endc" ".end"
 
     file mkdir $folder
-    foreach {file content} [list deck.spice $lines plan.txt $plan] {
+    foreach {file content} [list deck.spice $lines width.spice $width_lines plan.txt $plan] {
         set channel [open [file join $folder $file] w]
         puts $channel [join $content \n]
         close $channel

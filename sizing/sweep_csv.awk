@@ -13,6 +13,11 @@
 # and come out negative, so they are negated rather than taken as magnitudes.
 # cdd_w holds no junction part, which the junction table gives.
 #
+# isub_w is the impact-ionization current from drain to body. It is left
+# out of id_w and vea, which are the channel's, and the reader adds it and
+# its slope in vds to the drain. In the thick-oxide pfet it reaches several
+# percent of the drain current above 2.5 V, hot and fast.
+#
 # Rows under the floor current of the plan are left out. The floor lies a
 # decade under the lowest current the reader looks up, so that every lookup
 # still finds a row on each side.
@@ -66,13 +71,13 @@ FNR == 1 {
     if (gate_count < 2 || current_floor <= 0 || instance_count < 1 || bias_count < 1 || quantity_count < 1) {
         fail("plan.txt lacks the gate, floor, instance, bias or quantity lines")
     }
-    split("id gm gmbs gds vth cgg cgs cgd cdd cgso cgdo cgbo", needed, " ")
+    split("id gm gmbs gds vth cgg cgs cgd cdd cgso cgdo cgbo isub", needed, " ")
     for (item in needed) {
         if (!(needed[item] in column)) {
             fail("plan.txt has no quantity " needed[item])
         }
     }
-    print "l,wf,vsb,vds,vgs,id_w,gm_id,gmb_id,vea,cgg_w,cgs_w,cgd_w,cdd_w,vth"
+    print "l,wf,vsb,vds,vgs,id_w,gm_id,gmb_id,vea,cgg_w,cgs_w,cgd_w,cdd_w,vth,isub_w"
     fields = 1 + instance_count * quantity_count
 }
 
@@ -111,7 +116,7 @@ FNR == 1 {
             row[instance, step] = ""
             continue
         }
-        row[instance, step] = sprintf("%s,%s,%s,%s,%.10g,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e",
+        row[instance, step] = sprintf("%s,%s,%s,%s,%.10g,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e,%.6e",
             length_of[instance], width_of[instance], vsb_of[bias], vds_of[bias], vgs,
             id / w,
             $(base + column["gm"]) / id,
@@ -121,7 +126,8 @@ FNR == 1 {
             (cgso - $(base + column["cgs"])) / w,
             (cgdo - $(base + column["cgd"])) / w,
             ($(base + column["cdd"]) + cgdo) / w,
-            magnitude($(base + column["vth"])))
+            magnitude($(base + column["vth"])),
+            magnitude($(base + column["isub"])) / w)
     }
 
     # a bias is complete: one block per instance

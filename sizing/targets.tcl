@@ -33,8 +33,15 @@ set search(ratios) {
     {2 2} {3 4} {2 3} {4 6} {1 2} {2 4} {2 5} {4 10} {1 3} {2 6}
 }
 
+# bias diode and tail, two fingers of 1 um per unit; even tail counts. A
+# pair of B and tail count is left out when its nominal supply current,
+# bias_current (1 + tail_units (1 + B)), is over the idd limit.
+set search(bias_w)          2
+set search(bias_l)          2
+set search(tail_units)      {4 6 8 10}
+
 # input pair, one finger per unit, units a multiple of 4 for ABBA
-set search(pair_w)          {4 7.5}
+set search(pair_w)          {7.5}
 set search(pair_l)          {1 1.5 2 3}
 set search(pair_units)      {4 8 12 16}
 
@@ -42,15 +49,9 @@ set search(pair_units)      {4 8 12 16}
 set search(load_fw)         {1 2 4}
 set search(load_l)          {1 1.5 2 3 4}
 
-# nmos mirror, two fingers per unit
-set search(sink_fw)         {1 2 4}
+# nmos mirror, two fingers per unit, as finger width and unit count
+set search(sink)            {{1 1} {2 1} {4 1} {4 2}}
 set search(sink_l)          {1 1.5 2 3 4}
-set search(sink_units)      {1 2}
-
-# bias diode and tail, two fingers of 1 um per unit; even tail counts
-set search(bias_w)          2
-set search(bias_l)          2
-set search(tail_units)      {4 6 8 10}
 
 # fixed parts of every point
 set fixed(pair_fingers)     1
@@ -58,3 +59,11 @@ set fixed(load_fingers)     2
 set fixed(sink_fingers)     2
 set fixed(bias_fingers)     2
 set fixed(bias_units)       1
+
+# search bookkeeping: the ratios are shared among parts, one process
+# each; the bound keeps points within slack of the best, and each ratio
+# hands on those within window of its best, at most kept
+set search(parts)           4
+set search(slack)           0.01
+set search(window)          0.03
+set search(kept)            200
