@@ -32,12 +32,13 @@ set slack       1e-9
 array set option [list \
     --predictor sizing/size_ota.tcl \
     --sizes     cells/aartil_ota/sizes.tcl \
+    --overrides cells/aartil_ota/overrides.tcl \
     --work      build/sizing/check \
     --report    build/sizing/report.md \
     --predicted "" \
     --simulated ""]
 if {[llength $argv] % 2 != 0} {
-    puts stderr "usage: tclsh sizing/check.tcl ?--predictor FILE? ?--sizes FILE? ?--work DIR? ?--report FILE? ?--predicted DIR? ?--simulated DIR?"
+    puts stderr "usage: tclsh sizing/check.tcl ?--predictor FILE? ?--sizes FILE? ?--overrides FILE? ?--work DIR? ?--report FILE? ?--predicted DIR? ?--simulated DIR?"
     exit 2
 }
 foreach {key value} $argv {
@@ -242,7 +243,8 @@ if {$option(--predicted) ne ""} {
     file delete -force $predicted
     file mkdir $predicted
     foreach corner $corners {
-        set command [list tclsh $option(--predictor) predict --sizes $option(--sizes) --corner $corner --view schematic]
+        set command [list tclsh $option(--predictor) predict --root $root --sizes $option(--sizes) \
+                         --overrides $option(--overrides) --corner $corner --view schematic]
         set log [file join $predicted $corner.log]
         if {![file isfile $option(--predictor)]} {
             dict set failures predicted $corner "no predictor $option(--predictor)"
