@@ -61,7 +61,7 @@ build/lut/%_width.csv: build/lut/%.csv
 SIZING_PARTS  := $(shell tclsh sizing/size_ota.tcl parts)
 SIZING_INPUTS  = $(LUT_TABLES) sizing/size_ota.tcl sizing/model.tcl sizing/lut.tcl \
                  sizing/limits.tcl sizing/targets.tcl sizing/wiring.tcl \
-                 signoff/ota.limits.toml aartil/rules.tcl
+                 signoff/ota.limits.toml cells/aartil_ota/rows.tcl $(LIBRARY)
 
 # The search parts are single processes, spread like the sweeps.
 size:
@@ -98,7 +98,7 @@ build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP)
 
 layout: $(GDS)
 
-$(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(PORTS) $(LIBRARY) scripts/magic_batch.tcl
+$(GDS): cells/aartil_ota/layout.tcl cells/aartil_ota/rows.tcl $(SIZES) $(PORTS) $(LIBRARY) scripts/magic_batch.tcl
 	@mkdir -p build/gds
 	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep "^aartil_ota:" build/layout.log
@@ -223,5 +223,7 @@ caps:
 wiring:
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	if [ -n "$$(git status --porcelain -- cells aartil)" ]; then commit=$$commit-dirty; fi; \
+	lengths=$$(tclsh sizing/size_ota.tcl lengths --sizes cells/aartil_ota/sizes.tcl \
+	    --overrides cells/aartil_ota/overrides.tcl) || exit 1; \
 	python3 scripts/net_caps.py $(EXTRACTED) n1 n2 n5 out --total-ff "$$($(WIRING_TOTAL))" \
-	    --write $(WIRING) --commit $$commit
+	    --write $(WIRING) --commit $$commit --lengths $$lengths

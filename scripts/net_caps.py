@@ -3,7 +3,7 @@
 # net_caps.py  Wiring capacitance per net of an extracted netlist
 # ----------------------------------------------------------------------------
 """Usage: net_caps.py NETLIST NET... [--total-ff FIGURE]
-                  [--against WIRING | --write WIRING --commit COMMIT]
+                  [--against WIRING | --write WIRING --commit COMMIT [--lengths N=UM,...]]
 
 Sums, for each net named, the capacitors that touch any of its pieces (NET and
 NET__*), split into capacitance to the supplies (vss, vdd) and coupling to
@@ -13,7 +13,9 @@ within 0.05 fF, which compares this reading with the extractor's own total.
 
 WIRING is the sizing's wiring file (sizing/wiring.tcl). --against fails when
 the total of n1, n2 or n5 differs from the file by more than 2 fF either way.
---write rewrites the file from this netlist, naming the layout COMMIT.
+--write rewrites the file from this netlist, naming the layout COMMIT, and
+with --lengths records the track length of each net in that layout, which
+the sizing scales the wiring by.
 """
 
 import os
@@ -31,7 +33,8 @@ ALLOWED_FF = 2.0
 ROUNDING_FF = 1e-9
 COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 WIRING_VALUE = re.compile(r"[0-9]+(\.[0-9]+)?")
-WIRING_LINE = re.compile(r"set\s+(wiring_commit|wiring\(([A-Za-z0-9_]+)\))\s+(\S+)")
+WIRING_LINE = re.compile(r"set\s+(wiring_commit|wiring\(([A-Za-z0-9_]+)\)|wiring_length\(([A-Za-z0-9_]+)\))\s+(\S+)")
+LENGTH_ITEM = re.compile(r"([A-Za-z0-9_]+)=([0-9]+(\.[0-9]+)?)")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$", re.IGNORECASE)
 
@@ -90,6 +93,7 @@ def per_net(caps, nets):
 def read_wiring(path):
     commit = None
     wiring = {}
+    lengths = {}
     with open(path) as handle:
         lines = handle.read().splitlines()
     for number, line in enumerate(lines, 1):
@@ -99,7 +103,16 @@ def read_wiring(path):
         match = WIRING_LINE.fullmatch(text)
         if not match:
             raise ValueError(f"{path}, line {number}: not a wiring entry: {text}")
-        key, net, value = match.groups()
+        key, net, length_net, value = match.groups()
+        if length_net is not None:
+            if length_net not in WIRING_NETS:
+                raise ValueError(f"{path}, line {number}: wiring_length({length_net}) is none of {', '.join(WIRING_NETS)}")
+            if length_net in lengths:
+                raise ValueError(f"{path}, line {number}: wiring_length({length_net}) set twice")
+            if not WIRING_VALUE.fullmatch(value):
+                raise ValueError(f"{path}, line {number}: wiring_length({length_net}) '{value}' is not a number of um")
+            lengths[length_net] = float(value)
+            continue
         if net is None:
             if commit is not None:
                 raise ValueError(f"{path}, line {number}: wiring_commit set twice")
@@ -119,10 +132,34 @@ def read_wiring(path):
     missing = [net for net in WIRING_NETS if net not in wiring]
     if missing:
         raise ValueError(f"{path}: no wiring({'), wiring('.join(missing)})")
+    if lengths and len(lengths) != len(WIRING_NETS):
+        missing = [net for net in WIRING_NETS if net not in lengths]
+        raise ValueError(f"{path}: no wiring_length({'), wiring_length('.join(missing)})")
     return commit, wiring
 
 
-def wiring_text(commit, totals):
+def read_lengths(text):
+    """Track lengths of the layout as n1=L,n2=L,... in um, every wiring net once."""
+    lengths = {}
+    for item in text.split(","):
+        match = LENGTH_ITEM.fullmatch(item.strip())
+        if not match:
+            raise ValueError(f"--lengths item '{item}' is not NET=UM")
+        net, value = match.group(1), float(match.group(2))
+        if net not in WIRING_NETS:
+            raise ValueError(f"--lengths net {net} is none of {', '.join(WIRING_NETS)}")
+        if net in lengths:
+            raise ValueError(f"--lengths names {net} twice")
+        if value <= 0:
+            raise ValueError(f"--lengths gives {net} no length")
+        lengths[net] = value
+    missing = [net for net in WIRING_NETS if net not in lengths]
+    if missing:
+        raise ValueError(f"--lengths names no {', '.join(missing)}")
+    return lengths
+
+
+def wiring_text(commit, totals, lengths=None):
     lines = [
         "# " + "-" * 76,
         "# wiring.tcl  Extracted wiring capacitance of the inner nets",
@@ -134,6 +171,10 @@ def wiring_text(commit, totals):
     ]
     for net in WIRING_NETS:
         lines.append(f"{f'set wiring({net})':<20}{totals[net]:.1f}")
+    if lengths:
+        lines += ["", "# metal2 track length of each net in the rows of that layout, in um"]
+        for net in WIRING_NETS:
+            lines.append(f"{f'set wiring_length({net})':<24}{lengths[net]:.2f}")
     return "\n".join(lines) + "\n"
 
 
@@ -186,6 +227,8 @@ def main(argv):
         against = take_option(args, "--against")
         target = take_option(args, "--write")
         commit = take_option(args, "--commit")
+        length_text = take_option(args, "--lengths")
+        lengths = read_lengths(length_text) if length_text is not None else None
     except ValueError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2
@@ -197,6 +240,9 @@ def main(argv):
         return 2
     if (target is None) != (commit is None):
         print("error: --write and --commit go together", file=sys.stderr)
+        return 2
+    if lengths is not None and target is None:
+        print("error: --lengths goes with --write", file=sys.stderr)
         return 2
     if commit is not None and not COMMIT.fullmatch(commit):
         print(f"error: --commit '{commit}' is no short commit", file=sys.stderr)
@@ -230,7 +276,7 @@ def main(argv):
         return 1
     if target:
         try:
-            write_wiring(target, wiring_text(commit, totals))
+            write_wiring(target, wiring_text(commit, totals, lengths))
         except OSError as problem:
             print(f"error: {problem}", file=sys.stderr)
             return 1

@@ -64,15 +64,70 @@ proc read_wiring {file} {
     $reader eval [list source $file]
     set wiring {}
     foreach net {n1 n2 n5 out} {
-        if {![$reader eval [list info exists wiring($net)]]} {
-            interp delete $reader
-            error "size_ota: $file gives no wiring($net)"
+        foreach name [list wiring($net) wiring_length($net)] {
+            if {![$reader eval [list info exists $name]]} {
+                interp delete $reader
+                error "size_ota: $file gives no $name"
+            }
+            set value [$reader eval [list set $name]]
+            if {![string is double -strict $value] || $value <= 0} {
+                interp delete $reader
+                error "size_ota: $file gives $name as '$value', not a number above zero"
+            }
+            dict set wiring $name $value
         }
-        dict set wiring $net [$reader eval [list set wiring($net)]]
     }
     dict set wiring commit [$reader eval {expr {[info exists wiring_commit] ? $wiring_commit : "unknown"}}]
     interp delete $reader
     return $wiring
+}
+
+# ----------------------------------------------------------------------------
+# Rows and wiring
+# ----------------------------------------------------------------------------
+
+# Metal2 track length of n1, n2, n5 and out in the rows that the layout
+# draws for a design, in um. The layout has no odd mirror count yet, so
+# such a design is taken at the next even one.
+proc track_lengths {design} {
+    global size_names track_memo
+    set sizes {}
+    foreach name $size_names {
+        dict set sizes $name [dict get $design $name]
+    }
+    if {[dict get $sizes mirror_units] % 2} {
+        dict incr sizes mirror_units
+    }
+    if {[info exists track_memo($sizes)]} {
+        return $track_memo($sizes)
+    }
+    set lengths [dict create n1 0.0 n2 0.0 n5 0.0 out 0.0]
+    dict for {row plan} [aartil_ota::rows $sizes] {
+        dict for {net rects} [dict get $plan terminals] {
+            if {![dict exists $lengths $net]} {
+                continue
+            }
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                dict set lengths $net [expr {[dict get $lengths $net] + ($x2 - $x1) / 1000.0}]
+            }
+        }
+    }
+    set track_memo($sizes) $lengths
+    return $lengths
+}
+
+# Wiring of a design: each net's extracted wiring scaled by its track
+# length against that of the extracted layout.
+proc design_wiring {design} {
+    global wiring
+    set lengths [track_lengths $design]
+    set scaled {}
+    foreach net {n1 n2 n5 out} {
+        dict set scaled $net [expr {[dict get $wiring wiring($net)] * [dict get $lengths $net] \
+                                    / [dict get $wiring wiring_length($net)]}]
+    }
+    return $scaled
 }
 
 # diffusion between two gates as drawn: a contact and its gate spacing twice
@@ -119,9 +174,10 @@ proc evaluate {design floor} {
         }
     }
     set result [dict create least Inf rows {}]
+    set scaled [design_wiring $design]
     foreach check $checks {
         lassign $check row name
-        set figures [ota::figures $design [limits::corner $name] layout $wiring $diffusion]
+        set figures [ota::figures $design [limits::corner $name] layout $scaled $diffusion]
         set value [dict get $figures [figure_of $row]]
         set m [margin $row $value]
         dict set result rows $row $name [list $value $m]
@@ -353,7 +409,8 @@ proc write_report {path totals start best best_drawable exact} {
     }
     lappend lines ""
 
-    set tt [ota::figures $design [limits::corner tt] layout $wiring $diffusion]
+    set scaled [design_wiring $design]
+    set tt [ota::figures $design [limits::corner tt] layout $scaled $diffusion]
     lappend lines "## 3 Gain and unity-gain frequency at tt" ""
     lappend lines "At tt (3.3 V, 27 °C) the adopted point is predicted as follows." ""
     lappend lines "| Quantity | Value |" "|---|---|"
@@ -370,9 +427,9 @@ proc write_report {path totals start best best_drawable exact} {
     lappend lines "| supply current | [fixed [dict get $tt idd_ua] 2] µA |" ""
     lappend lines "The printed form of Eq. (3) keeps B4,6, but the output conductances of M6 and M8 scale with their current B4,6 ID1,2, so B4,6 cancels when VEA is taken at each device's own current. The printed form therefore reads 20 log10(B) = [fixed [expr {20 * log10([dict get $tt b])}] 2] dB high." ""
 
-    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $wiring $diffusion]
+    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $scaled $diffusion]
     lappend lines "## 4 Poles at ss_3v0_m40" ""
-    lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring of sizing/wiring.tcl (n1 [dict get $wiring n1] fF, n2 [dict get $wiring n2] fF, n5 [dict get $wiring n5] fF, out [dict get $wiring out] fF)." ""
+    lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring. The wiring of each net is the extracted wiring of sizing/wiring.tcl, scaled by the net's metal2 track length in the rows of this point against that of the extracted layout, which gives n1 [fixed [dict get $scaled n1] 1] fF, n2 [fixed [dict get $scaled n2] 1] fF, n5 [fixed [dict get $scaled n5] 1] fF and out [fixed [dict get $scaled out] 1] fF." ""
     lappend lines "| Node | Capacitance | Pole |" "|---|---|---|"
     foreach {node pole} {n1 p1 n2 p2 n5 p5} {
         lappend lines "| $node | [fixed [dict get $ss c_${node}_ff] 1] fF | [fixed [dict get $ss ${pole}_mhz] 1] MHz |"
@@ -398,7 +455,25 @@ proc setup {} {
     lut::load [option lut [file join $root build lut]]
     limits::load [option limits [file join $root signoff ota.limits.toml]]
     set wiring [read_wiring [option wiring [file join $root sizing wiring.tcl]]]
+    lappend ::auto_path [file join $root aartil]
+    package require aartil
+    source [file join $root cells aartil_ota rows.tcl]
     set diffusion [drawn_diffusion]
+}
+
+# Track lengths of the sizes given, as make wiring records them.
+proc command_lengths {} {
+    setup
+    set files [list [option sizes -required]]
+    if {[dict exists $::options overrides]} {
+        lappend files [option overrides ""]
+    }
+    set lengths [track_lengths [design_of [read_sizes $files]]]
+    set items {}
+    foreach net {n1 n2 n5 out} {
+        lappend items $net=[format %.2f [dict get $lengths $net]]
+    }
+    puts [join $items ,]
 }
 
 proc command_predict {} {
@@ -413,7 +488,7 @@ proc command_predict {} {
     if {$view ni {schematic layout}} {
         error "size_ota: --view must be schematic or layout, not $view"
     }
-    set figures [ota::figures $design [limits::corner [option corner -required]] $view $wiring $diffusion]
+    set figures [ota::figures $design [limits::corner [option corner -required]] $view [design_wiring $design] $diffusion]
     foreach name {gain_db ugf_mhz pm_deg vos_mv idd_ua vos_systematic_mv ft_mhz
                   av0_method_db av0_printed_db itail_ua gm_id1 gm_id3 gm_id7 vea6 vea8
                   c_n1_ff c_n2_ff c_n5_ff c_out_ff p1_mhz p2_mhz p5_mhz} {
@@ -553,9 +628,9 @@ foreach {name value} [lrange $argv 1 end] {
     }
     dict set options $key $value
 }
-set commands {size command_size search command_search parts command_parts predict command_predict}
+set commands {size command_size search command_search parts command_parts predict command_predict lengths command_lengths}
 if {![dict exists $commands $command]} {
-    puts stderr "usage: tclsh sizing/size_ota.tcl size|search|parts|predict ?--name value ...?"
+    puts stderr "usage: tclsh sizing/size_ota.tcl size|search|parts|predict|lengths ?--name value ...?"
     exit 2
 }
 if {[catch {[dict get $commands $command]} message]} {
