@@ -448,22 +448,25 @@ proc write_report {path totals start best best_drawable exact} {
 
 # Inputs are taken from the project at --root, by default the folder above
 # this script, so that a patched copy of sizing/ reads the project's own.
-proc setup {} {
+proc setup {{wiring_too 1}} {
     global target search fixed wiring diffusion sizing_dir root
     set root [file normalize [option root $root]]
     source [option targets [file join $sizing_dir targets.tcl]]
-    lut::load [option lut [file join $root build lut]]
-    limits::load [option limits [file join $root signoff ota.limits.toml]]
-    set wiring [read_wiring [option wiring [file join $root sizing wiring.tcl]]]
     lappend ::auto_path [file join $root aartil]
     package require aartil
     source [file join $root cells aartil_ota rows.tcl]
+    if {!$wiring_too} {
+        return
+    }
+    lut::load [option lut [file join $root build lut]]
+    limits::load [option limits [file join $root signoff ota.limits.toml]]
+    set wiring [read_wiring [option wiring [file join $root sizing wiring.tcl]]]
     set diffusion [drawn_diffusion]
 }
 
 # Track lengths of the sizes given, as make wiring records them.
 proc command_lengths {} {
-    setup
+    setup 0
     set files [list [option sizes -required]]
     if {[dict exists $::options overrides]} {
         lappend files [option overrides ""]
