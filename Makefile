@@ -124,7 +124,7 @@ adopt-views: views
 
 # The configuration takes the port order from build/ports.toml, written
 # from the port table.
-signoff: netlist layout views build/ports.toml
+signoff: size netlist layout views build/ports.toml
 	signoff run signoff/ota.toml
 
 build/ports.toml: $(PORTS) scripts/port_order.tcl
@@ -150,7 +150,7 @@ finger-check: $(NETLIST) $(GDS) build/ports.toml
 # The predictions of sizing/size_ota.tcl against signoff sim on the schematic:
 # ac at tt and ss_3v0_m40, and 40 mismatch samples of mc at tt_3v0_125.
 # The section is added to build/sizing/report.md.
-size-check: $(NETLIST) $(BENCHES) build/ports.toml
+size-check: lut $(NETLIST) $(BENCHES) build/ports.toml
 	tclsh sizing/check.tcl
 
 # ----------------------------------------------------------------------------
@@ -196,7 +196,7 @@ finger-test:
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test size-check-test size-check signoff caps
 
 clean:
 	rm -rf build

@@ -67,3 +67,7 @@ set search(parts)           4
 set search(slack)           0.01
 set search(window)          0.03
 set search(kept)            200
+
+# drawable points within tie of the best drawable margin count as tied,
+# and the one of least row area is taken
+set search(tie)             0.005

@@ -33,9 +33,16 @@ proc aartil_ota::unit {device fingers} {
 
 # The four row plans, as load_row, pair_row, sink_row and bias_row.
 proc aartil_ota::rows {sizes} {
-    dict with sizes {}
+    set rows {}
+    foreach row {load_row pair_row sink_row bias_row} {
+        dict set rows $row [$row $sizes]
+    }
+    return $rows
+}
 
-    # pmos loads and mirrors: M5 M6 M3 M4 M6 M5, halves of M5 and M6 outside
+# pmos loads and mirrors: M5 M6 M3 M4 M6 M5, halves of M5 and M6 outside
+proc aartil_ota::load_row {sizes} {
+    dict with sizes {}
     # Odd mirror counts need the centre dummy of aartil::mirror, which this
     # row does not draw.
     if {![string is integer -strict $mirror_units] || $mirror_units < 2 || $mirror_units % 2} {
@@ -55,8 +62,12 @@ proc aartil_ota::rows {sizes} {
         -devices {M3 {gate n1 drain n1} M4 {gate n2 drain n2}
                   M5 {gate n1 drain n5} M6 {gate n2 drain out}} \
         -source vdd -dummies 1 -tracks {out n1 vdd n2 n5}]
+    return $load_row
+}
 
-    # input pair, ABBA by finger pairs
+# input pair, ABBA by finger pairs
+proc aartil_ota::pair_row {sizes} {
+    dict with sizes {}
     set pair_total [expr {$pair_units * $pair_fingers}]
     if {$pair_total % 4} {
         error "layout: the pair needs a multiple of 4 fingers per side, not $pair_total"
@@ -70,16 +81,24 @@ proc aartil_ota::rows {sizes} {
         -fingers $pair_fingers_list \
         -devices {A {gate inn drain n1} B {gate inp drain n2}} \
         -source tail -dummies 1 -tracks {n2 tail n1}]
+    return $pair_row
+}
 
-    # nmos mirror
+# nmos mirror
+proc aartil_ota::sink_row {sizes} {
+    dict with sizes {}
     set sink_row [aartil::mos_plan -type nfet \
         -w [finger_width $sink_w $sink_fingers] -l $sink_l \
         -fingers [concat [repeat_each $sink_units [unit M7 $sink_fingers]] \
                          [repeat_each $sink_units [unit M8 $sink_fingers]]] \
         -devices {M7 {gate n5 drain n5} M8 {gate n5 drain out}} \
         -source vss -dummies 1 -tracks {n5 vss out}]
+    return $sink_row
+}
 
-    # bias diode in the middle of the tail
+# bias diode in the middle of the tail
+proc aartil_ota::bias_row {sizes} {
+    dict with sizes {}
     set tail_left [expr {$tail_units / 2}]
     set tail_right [expr {$tail_units - $tail_left}]
     set bias_row [aartil::mos_plan -type nfet \
@@ -89,6 +108,5 @@ proc aartil_ota::rows {sizes} {
                          [repeat_each $tail_right [unit M10 $bias_fingers]]] \
         -devices {M9 {gate ibias drain ibias} M10 {gate ibias drain tail}} \
         -source vss -dummies 1 -tracks {vss ibias tail}]
-
-    return [dict create load_row $load_row pair_row $pair_row sink_row $sink_row bias_row $bias_row]
+    return $bias_row
 }
