@@ -98,11 +98,11 @@ proc ota::drain {point w} {
 # Diode-connected device carrying current: the drain voltage equals the
 # gate voltage, found by passes of the table from a first guess until it
 # moves less than settle.
-proc ota::diode {type table l fw w current vsb {guess 1.0}} {
+proc ota::diode {type table l fw w ws current vsb {guess 1.0}} {
     variable settle
     set vds $guess
     for {set pass 0} {$pass < 8} {incr pass} {
-        set point [at $type $table $l $fw $w $vsb $vds [expr {$current / $w}]]
+        set point [at $type $table $l $fw $ws $vsb $vds [expr {$current / $w}]]
         set vgs [dict get $point vgs]
         if {abs($vgs - $vds) < $settle} {
             break
@@ -117,23 +117,24 @@ proc ota::diode {type table l fw w current vsb {guess 1.0}} {
 # ----------------------------------------------------------------------------
 
 # Bias diode, tail, pair and loads, until the tail voltage settles.
-proc ota::front {table vdd vcm ibias widths lengths fingers} {
+proc ota::front {table vdd vcm ibias widths shifts lengths fingers} {
     variable settle
     array set w $widths
+    array set ws $shifts
     array set l $lengths
     array set fw $fingers
-    set p9 [diode nfet $table $l(M9) $fw(M9) $w(M9) $ibias 0]
+    set p9 [diode nfet $table $l(M9) $fw(M9) $w(M9) $ws(M9) $ibias 0]
     set vgs9 [dict get $p9 vgs]
     set vtail 0.8
     set vsg3 1.2
     for {set pass 0} {$pass < 8} {incr pass} {
-        set p10 [at_vgs nfet $table $l(M9) $fw(M10) $w(M10) 0 $vtail $vgs9]
+        set p10 [at_vgs nfet $table $l(M9) $fw(M10) $ws(M10) 0 $vtail $vgs9]
         set i10 [expr {[dict get $p10 id_w] * $w(M10)}]
         set i1 [expr {$i10 / 2}]
-        set p3 [diode pfet $table $l(M3) $fw(M3) $w(M3) $i1 0 $vsg3]
+        set p3 [diode pfet $table $l(M3) $fw(M3) $w(M3) $ws(M3) $i1 0 $vsg3]
         set vsg3 [dict get $p3 vgs]
         set vn1 [expr {$vdd - $vsg3}]
-        set p1 [at nfet $table $l(M1) $fw(M1) $w(M1) $vtail [expr {$vn1 - $vtail}] [expr {$i1 / $w(M1)}]]
+        set p1 [at nfet $table $l(M1) $fw(M1) $ws(M1) $vtail [expr {$vn1 - $vtail}] [expr {$i1 / $w(M1)}]]
         set last $vtail
         set vtail [expr {$vcm - [dict get $p1 vgs]}]
         if {abs($vtail - $last) < $settle} {
@@ -145,7 +146,11 @@ proc ota::front {table vdd vcm ibias widths lengths fingers} {
 
 # Every device at the corner, with inp and out both at vcm. Each entry holds
 # the table point and the device's w, l, fw, nf, id, vgs, vds and vsb.
-proc ota::op {design corner} {
+# The kit shifts the threshold at its corners by the width of each
+# instance. The schematic gives a device one instance of its whole width,
+# and the extracted layout one instance per finger, so the layout view
+# takes the shift of one finger, which is the table's own.
+proc ota::op {design corner {view schematic}} {
     set table [table_corner $corner]
     set vdd [dict get $corner vdd]
     set vcm [dict get [dict get $corner params] vcm]
@@ -153,6 +158,7 @@ proc ota::op {design corner} {
 
     foreach device {M1 M3 M5 M6 M7 M8 M9 M10} {
         lassign [geometry $design $device] w($device) l($device) fw($device) nf($device)
+        set ws($device) [expr {$view eq "layout" ? $fw($device) : $w($device)}]
     }
 
     # The bias, tail, pair and load part depends on none of the mirror and
@@ -161,14 +167,14 @@ proc ota::op {design corner} {
     variable settle
     variable front
     variable memo_step
-    set front_key [list $memo_step $vdd $vcm $ibias]
+    set front_key [list $memo_step $view $vdd $vcm $ibias]
     foreach device {M1 M3 M9 M10} {
         lappend front_key $w($device) $l($device) $fw($device)
     }
     if {[info exists front($table)] && [lindex $front($table) 0] eq $front_key} {
         lassign [lindex $front($table) 1] p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
     } else {
-        lassign [front $table $vdd $vcm $ibias [array get w] [array get l] [array get fw]] \
+        lassign [front $table $vdd $vcm $ibias [array get w] [array get ws] [array get l] [array get fw]] \
             p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
         set front($table) [list $front_key [list $p9 $p10 $p3 $p1 $vgs9 $vsg3 $vn1 $vtail $i10 $i1]]
     }
@@ -176,18 +182,18 @@ proc ota::op {design corner} {
     # mirrors: M5 into the M7 diode, M6 against M8 at the output
     set vn5 1.0
     for {set pass 0} {$pass < 8} {incr pass} {
-        set p5 [at_vgs pfet $table $l(M5) $fw(M5) $w(M5) 0 [expr {$vdd - $vn5}] $vsg3]
+        set p5 [at_vgs pfet $table $l(M5) $fw(M5) $ws(M5) 0 [expr {$vdd - $vn5}] $vsg3]
         set i5 [drain $p5 $w(M5)]
-        set p7 [diode nfet $table $l(M7) $fw(M7) $w(M7) $i5 0 $vn5]
+        set p7 [diode nfet $table $l(M7) $fw(M7) $w(M7) $ws(M7) $i5 0 $vn5]
         set last $vn5
         set vn5 [dict get $p7 vgs]
         if {abs($vn5 - $last) < $settle} {
             break
         }
     }
-    set p6 [at_vgs pfet $table $l(M6) $fw(M6) $w(M6) 0 [expr {$vdd - $vcm}] $vsg3]
+    set p6 [at_vgs pfet $table $l(M6) $fw(M6) $ws(M6) 0 [expr {$vdd - $vcm}] $vsg3]
     set i6 [drain $p6 $w(M6)]
-    set p8 [at_vgs nfet $table $l(M8) $fw(M8) $w(M8) 0 $vcm $vn5]
+    set p8 [at_vgs nfet $table $l(M8) $fw(M8) $ws(M8) 0 $vcm $vn5]
     set i8 [drain $p8 $w(M8)]
 
     set op [dict create table $table vdd $vdd vcm $vcm ibias $ibias \
@@ -257,7 +263,7 @@ proc ota::junction {op device view diffusion} {
 # zero of the output device's gate-drain capacitance.
 proc ota::figures {design corner view wiring diffusion} {
     variable pi
-    set op [op $design $corner]
+    set op [op $design $corner $view]
     foreach device {M1 M3 M5 M6 M7 M8} {
         set s($device) [small $op $device]
         set j($device) [junction $op $device $view $diffusion]
