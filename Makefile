@@ -21,7 +21,7 @@ WIRING    = sizing/wiring.tcl
 .PHONY: all lut lut-tables lut-test size adopt-sizes size-check
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
-.PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test
+.PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test sizing-test
 
 all: signoff
 
@@ -191,6 +191,10 @@ lef-test: layout
 
 finger-test:
 	bash tests/test_fingers.sh
+
+# The model runs on a stub operating point, so no device table is needed.
+sizing-test:
+	tclsh tests/test_sizing.tcl
 
 # The inverted-ratio case runs the whole check, so it needs the netlists.
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml

@@ -608,6 +608,38 @@ proc read_parts {folder} {
     return $lines
 }
 
+# Among drawable points within the tie window of the best, the one of
+# least row area is taken, as the margins there are inside the model's
+# error and the smaller layout carries less wiring. The global tie keeps
+# the window's best margin and point count for the report.
+proc adopted_point {exact} {
+    global search tie
+    set drawable {}
+    foreach item [lsort -real -decreasing -index 0 $exact] {
+        if {[dict get [lindex $item 1] mirror_units] % 2 == 0} {
+            lappend drawable $item
+        }
+    }
+    if {![llength $drawable]} {
+        error "size_ota: no drawable point survived the search"
+    }
+    set top [lindex $drawable 0 0]
+    set best_drawable {}
+    set tie [dict create count 0 top $top]
+    foreach item $drawable {
+        if {[lindex $item 0] < $top - $search(tie)} {
+            break
+        }
+        dict incr tie count
+        set area [row_area [lindex $item 1]]
+        if {$best_drawable eq "" || $area < $least_area} {
+            set best_drawable $item
+            set least_area $area
+        }
+    }
+    return $best_drawable
+}
+
 proc command_size {} {
     global target search wiring diffusion root
     setup
@@ -634,34 +666,7 @@ proc command_size {} {
     }
     set exact [lsort -real -decreasing -index 0 $exact]
     set best [lindex $exact 0]
-    set drawable {}
-    foreach item $exact {
-        if {[dict get [lindex $item 1] mirror_units] % 2 == 0} {
-            lappend drawable $item
-        }
-    }
-    if {![llength $drawable]} {
-        error "size_ota: no drawable point survived the search"
-    }
-
-    # Among drawable points within the tie window of the best, the one of
-    # least row area is taken, as the margins there are inside the model's
-    # error and the smaller layout carries less wiring.
-    global tie
-    set top [lindex $drawable 0 0]
-    set best_drawable {}
-    set tie [dict create count 0 top $top]
-    foreach item $drawable {
-        if {[lindex $item 0] < $top - $search(tie)} {
-            break
-        }
-        dict incr tie count
-        set area [row_area [lindex $item 1]]
-        if {$best_drawable eq "" || $area < $least_area} {
-            set best_drawable $item
-            set least_area $area
-        }
-    }
+    set best_drawable [adopted_point $exact]
 
     # the hand-set first cut, for comparison
     set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]

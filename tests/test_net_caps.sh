@@ -135,4 +135,61 @@ expect write-and-against     fail $cases/wiring.spice n1 --write $work/other.tcl
 [ ! -e $work/other.tcl ]
 report write-refused-nothing $?
 
+# ============================================================================
+# Track lengths
+# ============================================================================
+
+lengths=n1=82.54,n2=75.34,n5=84.44,out=63.06
+expect lengths-write pass $cases/wiring.spice n1 --write $work/lengths.tcl --commit abc1234 --lengths $lengths
+status=0
+for line in "# metal2 track length of each net in the rows of that layout, in um" \
+            "set wiring_length(n1)   82.54" "set wiring_length(n2)   75.34" \
+            "set wiring_length(n5)   84.44" "set wiring_length(out)  63.06"; do
+    grep -qxF -- "$line" $work/lengths.tcl 2>/dev/null || status=1
+done
+report lengths-write-lines "$status" "$([ "$status" -eq 0 ] || cat $work/lengths.tcl)"
+expect lengths-read-back pass $cases/wiring.spice n1 --against $work/lengths.tcl
+expect lengths-hand-file pass $cases/wiring.spice n1 --against $cases/wiring_lengths.tcl
+
+# the sizing's own reader takes the written file
+printf '%s\n' 'set size_ota_library 1' 'source sizing/size_ota.tcl' \
+    'set wiring [read_wiring [lindex $argv 0]]' \
+    'puts [lmap net {n1 n2 n5 out} {dict get $wiring wiring_length($net)}]' > $work/read_lengths.tcl
+status=0
+read_back=$(tclsh $work/read_lengths.tcl $work/lengths.tcl 2>&1) || status=1
+[ "$read_back" = "82.54 75.34 84.44 63.06" ] || status=1
+report lengths-read-by-sizing "$status" "$read_back"
+
+! grep -q wiring_length $written
+report write-without-lengths $?
+
+# a refused --lengths writes nothing
+while read -r name value message; do
+    expect "lengths-$name" fail $cases/wiring.spice n1 --write $work/refused.tcl --commit abc1234 --lengths "$value"
+    has "lengths-$name-message" "error: $message"
+done <<'LIST'
+missing   n1=1,n2=2,n5=3                   --lengths names no out
+twice     n1=1,n2=2,n5=3,out=4,n1=5        --lengths names n1 twice
+unknown   n1=1,n2=2,n5=3,out=4,n6=5        --lengths net n6 is none of n1, n2, n5, out
+garbled   n1=1,n2=2,n5=3x,out=4            --lengths item 'n5=3x' is not NET=UM
+zero      n1=1,n2=2,n5=0.00,out=4          --lengths gives n5 no length
+no-value  n1=1,n2=2,n5=,out=4              --lengths item 'n5=' is not NET=UM
+LIST
+[ ! -e $work/refused.tcl ]
+report lengths-refused-nothing $?
+expect lengths-without-write fail $cases/wiring.spice n1 --lengths n1=1,n2=2,n5=3,out=4
+has lengths-without-write-message "error: --lengths goes with --write"
+expect lengths-with-against  fail $cases/wiring.spice n1 --against $cases/wiring_lengths.tcl --lengths n1=1,n2=2,n5=3,out=4
+expect lengths-no-text       fail $cases/wiring.spice n1 --write $work/refused.tcl --commit abc1234 --lengths
+
+# wiring files whose lengths are wrong
+expect wiring-length-twice   fail $cases/wiring.spice n1 --against $cases/wiring_length_twice.tcl
+has wiring-length-twice-message "error: $cases/wiring_length_twice.tcl, line 11: wiring_length(n2) set twice"
+expect wiring-length-unknown fail $cases/wiring.spice n1 --against $cases/wiring_length_unknown.tcl
+has wiring-length-unknown-message "error: $cases/wiring_length_unknown.tcl, line 9: wiring_length(n6) is none of n1, n2, n5, out"
+expect wiring-length-garbled fail $cases/wiring.spice n1 --against $cases/wiring_length_garbled.tcl
+has wiring-length-garbled-message "error: $cases/wiring_length_garbled.tcl, line 9: wiring_length(n5) '60.00um' is not a number of um"
+expect wiring-length-some    fail $cases/wiring.spice n1 --against $cases/wiring_length_some.tcl
+has wiring-length-some-message "error: $cases/wiring_length_some.tcl: no wiring_length(n5), wiring_length(out)"
+
 summary
