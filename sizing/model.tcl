@@ -283,28 +283,35 @@ proc ota::figures {design corner view wiring diffusion} {
     set gout [expr {$gds6 + $gds8}]
     set transconductance [expr {$gm1 / 2 * ($ratio_a + $ratio_b)}]
 
-    # Node capacitances. Gate-drain capacitance of a mirror output sees the
-    # gain to its drain near the crossing, about gm3/gm1 at the output and
-    # gm5/gm7 at n5.
-    set miller_out [expr {1 + $gm3 / $gm1}]
-    set c_n1 [expr {$cgs3 + $cgb3 + $j(M3) + $cgs5 + $cgb5 + $cgd5 * (1 + $gm5 / $gm7) \
-                  + $cgd1 + $cdd1 + $j(M1) + $wire(n1)}]
-    set c_n2 [expr {$cgs3 + $cgb3 + $j(M3) + $cgs6 + $cgb6 + $cgd6 * $miller_out \
-                  + $cgd1 + $cdd1 + $j(M1) + $wire(n2)}]
-    set c_n5 [expr {$cgs7 + $cgb7 + $j(M7) + $cgs8 + $cgb8 + $cgd8 * $miller_out \
-                  + $cgd5 + $cdd5 + $j(M5) + $wire(n5)}]
-    set c_out [expr {$cload + $cgg1 + $cgd6 + $cdd6 + $j(M6) + $cgd8 + $cdd8 + $j(M8) + $wire(out)}]
+    # Node capacitances. The table's cdd already holds a device's gate-drain
+    # overlap, so a drain takes cdd alone and a gate takes cgd with its
+    # Miller factor. At the crossing the output moves as much as inn, which
+    # is 2 gm3/gm1 times n2 and 2 gm3 gm7/(gm1 gm5) times n5, and n5 moves
+    # gm5/gm7 times n1. The gate of M1 is inn, which moves against n1, so
+    # M1's overlap at n1 takes 2 gm3/gm1 more, and feeds inn forward into
+    # n1 as a right-half-plane zero at gm1/(2 cgd1).
+    set miller6 [expr {1 + 2 * $gm3 / $gm1}]
+    set miller8 [expr {1 + 2 * $gm3 * $gm7 / ($gm1 * $gm5)}]
+    set miller5 [expr {1 + $gm5 / $gm7}]
+    set c_n1 [expr {$cgs3 + $cgb3 + $j(M3) + $cgs5 + $cgb5 + $cgd5 * $miller5 \
+                  + $cdd1 + $cgd1 * 2 * $gm3 / $gm1 + $j(M1) + $wire(n1)}]
+    set c_n2 [expr {$cgs3 + $cgb3 + $j(M3) + $cgs6 + $cgb6 + $cgd6 * $miller6 \
+                  + $cdd1 + $j(M1) + $wire(n2)}]
+    set c_n5 [expr {$cgs7 + $cgb7 + $j(M7) + $cgs8 + $cgb8 + $cgd8 * $miller8 \
+                  + $cdd5 + $j(M5) + $wire(n5)}]
+    set c_out [expr {$cload + $cgg1 + $cdd6 + $j(M6) + $cdd8 + $j(M8) + $wire(out)}]
 
     set p1 [expr {$gm3 / $c_n1}]
     set p2 [expr {$gm3 / $c_n2}]
     set p5 [expr {$gm7 / $c_n5}]
     set z6 [expr {$gm6 / $cgd6}]
     set z8 [expr {$gm8 / $cgd8}]
+    set z1 [expr {$gm1 / (2 * $cgd1)}]
     set a0 [expr {$transconductance / $gout}]
 
     # unity crossing of the loop gain, by bisection on log frequency, within
     # three octaves of the one-pole estimate where it lies there
-    set terms [list $gm1 $ratio_a $ratio_b $gout $c_out $p1 $p2 $p5 $z6 $z8]
+    set terms [list $gm1 $ratio_a $ratio_b $gout $c_out $p1 $p2 $p5 $z6 $z8 $z1]
     set guess [expr {$transconductance / $c_out}]
     set low [expr {log($guess / 8)}]
     set high [expr {log($guess * 8)}]
@@ -407,9 +414,9 @@ proc ota::cdiv {a b} {
 
 # loop gain at angular frequency omega, positive and real at DC
 proc ota::loop_gain {terms omega} {
-    lassign $terms gm1 ratio_a ratio_b gout c_out p1 p2 p5 z6 z8
+    lassign $terms gm1 ratio_a ratio_b gout c_out p1 p2 p5 z6 z8 z1
     set path_a [cdiv [list 1.0 [expr {-$omega / $z6}]] [list 1.0 [expr {$omega / $p2}]]]
-    set path_b [cdiv [list 1.0 [expr {-$omega / $z8}]] \
+    set path_b [cdiv [cmul [list 1.0 [expr {-$omega / $z8}]] [list 1.0 [expr {-$omega / $z1}]]] \
                      [cmul [list 1.0 [expr {$omega / $p1}]] [list 1.0 [expr {$omega / $p5}]]]]
     set sum [list [expr {$ratio_a * [lindex $path_a 0] + $ratio_b * [lindex $path_b 0]}] \
                   [expr {$ratio_a * [lindex $path_a 1] + $ratio_b * [lindex $path_b 1]}]]

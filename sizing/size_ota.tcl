@@ -292,7 +292,11 @@ proc search_part {index} {
                         load_units $load_units mirror_units $mirror_units \
                         sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
                         tail_units $tail_units]]
-                    if {[catch {evaluate $design $floor} result]} {
+                    if {[catch {evaluate $design $floor} result options]} {
+                      # only a lookup outside the tables drops a point
+                      if {![string match "lut: *" $result]} {
+                        return -options $options $result
+                      }
                       incr outside
                       continue
                     }

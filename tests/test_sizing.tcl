@@ -463,7 +463,7 @@ rename lut::junction lut::table_junction
 proc lut::junction {type corner vr} {
     return [dict create cj_area 0.0 cj_side 0.0 cj_gate 0.0]
 }
-proc ota::op {design corner} {
+proc ota::op {design corner {view schematic}} {
     return $::stub_op
 }
 
