@@ -161,6 +161,11 @@ lef-test: layout
 finger-test:
 	bash tests/test_fingers.sh
 
+# The second simulation compares the built tables with ngspice.
+lut-test: lut
+	tclsh tests/test_lut.tcl
+	tclsh tests/test_lut_sim.tcl
+
 # The inverted-ratio case runs the whole check, so it needs the netlists.
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh

@@ -9,11 +9,12 @@
 #
 # TYPE is nfet or pfet, CORNER a table corner such as tt_27 or ss_m40. A
 # table is read the first time it is asked for. Lengths and finger widths
-# are taken only as they stand in the table; VSB and VDS are interpolated
+# are taken only as they stand in the table. VSB and VDS are interpolated
 # linearly between the table's grid voltages, and the current density in
-# log(ID/W) along each gate sweep. Every lookup outside the table stops with
-# an error, as does one under 10 nA/um: the pfet's gm/ID is not monotonic
-# there, and the design keeps its devices above it.
+# log(ID/W) along each gate sweep. lut::at_vgs is the inverse of lut::at.
+# Every lookup outside the table stops with an error, as does one under
+# 10 nA/um: the pfet's gm/ID is not monotonic there, and the design keeps
+# its devices above it.
 
 namespace eval lut {
     variable folder ""
@@ -25,10 +26,12 @@ namespace eval lut {
     variable grid
     variable curve
     variable logs
+    variable gates
     variable junction
     array set grid {}
     array set curve {}
     array set logs {}
+    array set gates {}
     array set junction {}
 }
 
@@ -37,6 +40,7 @@ proc lut::load {dir} {
     variable grid
     variable curve
     variable logs
+    variable gates
     variable junction
     if {![file isdirectory $dir]} {
         error "lut: no table folder $dir (make lut writes it)"
@@ -45,6 +49,7 @@ proc lut::load {dir} {
     array unset grid
     array unset curve
     array unset logs
+    array unset gates
     array unset junction
 }
 
@@ -69,9 +74,15 @@ proc lut::check_name {type corner} {
     }
 }
 
+# A decimal number only: string is double also takes nan, inf and hex,
+# which would stop a lookup later with a message naming no file.
+proc lut::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc lut::numbers {file number fields} {
     foreach field $fields {
-        if {![string is double -strict $field]} {
+        if {![number $field]} {
             error "lut: $file line $number: '$field' is not a number"
         }
     }
@@ -82,6 +93,7 @@ proc lut::read_table {type corner} {
     variable grid
     variable curve
     variable logs
+    variable gates
     variable header
     set key $type,$corner
     if {[info exists grid($key)]} {
@@ -141,6 +153,7 @@ proc lut::read_table {type corner} {
                     set previous_vgs -1e9
                     set previous_log -1e9
                     set log_list {}
+                    set gate_list {}
                     foreach row $rows($sweep) {
                         set vgs [lindex $row 0]
                         set log [expr {log([lindex $row 1])}]
@@ -150,9 +163,11 @@ proc lut::read_table {type corner} {
                         set previous_vgs $vgs
                         set previous_log $log
                         lappend log_list $log
+                        lappend gate_list $vgs
                     }
                     set curve($key,$sweep) $rows($sweep)
                     set logs($key,$sweep) $log_list
+                    set gates($key,$sweep) $gate_list
                 }
             }
         }
@@ -217,6 +232,9 @@ proc lut::drain_voltages {type corner} { return [axis $type $corner vds] }
 
 # the table's own spelling of a length or finger width
 proc lut::exact {type corner axis value what} {
+    if {![number $value]} {
+        error "lut: $what '$value' is not a number"
+    }
     foreach item [axis $type $corner $axis] {
         if {abs($item - $value) < 1e-9} {
             return $item
@@ -230,7 +248,7 @@ proc lut::bracket {type corner axis value what} {
     set values [axis $type $corner $axis]
     set first [lindex $values 0]
     set last [lindex $values end]
-    if {![string is double -strict $value]} {
+    if {![number $value]} {
         error "lut: $what '$value' is not a number"
     }
     if {$value < $first - 1e-9 || $value > $last + 1e-9} {
@@ -246,13 +264,37 @@ proc lut::bracket {type corner axis value what} {
     }
     set low [lindex $values [expr {$index - 1}]]
     set high [lindex $values $index]
-    set weight [expr {($value - $low) / double($high - $low)}]
-    return [list $low $high [expr {min(1.0, max(0.0, $weight))}]]
+    set weight [expr {min(1.0, max(0.0, ($value - $low) / double($high - $low)))}]
+
+    # A value on a grid voltage reads that sweep alone, so that a current
+    # the neighbouring sweep lacks is not refused.
+    if {$weight == 0.0} {
+        return [list $low $low 0.0]
+    }
+    if {$weight == 1.0} {
+        return [list $high $high 0.0]
+    }
+    return [list $low $high $weight]
 }
 
 # ----------------------------------------------------------------------------
 # Lookups
 # ----------------------------------------------------------------------------
+
+# index of the last item of a rising list at or under a value, or -1
+proc lut::position {values value} {
+    set low -1
+    set high [llength $values]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $values $middle] <= $value} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
 
 # one sweep's row at log(id_w), interpolated between its two rows
 proc lut::on_sweep_current {key sweep log id_w where} {
@@ -262,52 +304,25 @@ proc lut::on_sweep_current {key sweep log id_w where} {
     if {$log < [lindex $log_list 0] - 1e-12 || $log > [lindex $log_list end] + 1e-12} {
         error "lut: $where: current density $id_w A/um is outside the table ([format %.3g [expr {exp([lindex $log_list 0])}]] to [format %.3g [expr {exp([lindex $log_list end])}]] A/um)"
     }
-    # binary search for the last row at or under log
-    set low 0
-    set high [expr {[llength $log_list] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $log_list $middle] <= $log} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set low [expr {min(max([position $log_list $log], 0), [llength $log_list] - 2)}]
+    set high [expr {$low + 1}]
     set weight [expr {($log - [lindex $log_list $low]) / ([lindex $log_list $high] - [lindex $log_list $low])}]
     set weight [expr {min(1.0, max(0.0, $weight))}]
     set rows $curve($key,$sweep)
-    return [blend [lindex $rows $low] [lindex $rows $high] $weight]
-}
-
-# one sweep's row at a gate voltage
-proc lut::on_sweep_vgs {key sweep vgs where} {
-    variable curve
-    set rows $curve($key,$sweep)
-    set first [lindex $rows 0 0]
-    set last [lindex $rows end 0]
-    if {$vgs < $first - 1e-12 || $vgs > $last + 1e-12} {
-        error "lut: $where: vgs $vgs V is outside the table ($first V to $last V above 10 nA/um)"
-    }
-    set low 0
-    set high [expr {[llength $rows] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] <= $vgs} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set a [lindex $rows $low]
-    set b [lindex $rows $high]
-    set weight [expr {min(1.0, max(0.0, ($vgs - [lindex $a 0]) / ([lindex $b 0] - [lindex $a 0])))}]
-    # the current density goes in log between the rows
-    set row [blend $a $b $weight]
-    lset row 1 [expr {exp((1 - $weight) * log([lindex $a 1]) + $weight * log([lindex $b 1]))}]
+    set row [blend [lindex $rows $low] [lindex $rows $high] $weight]
+    lset row 1 $id_w
     return $row
 }
 
+# A weight of 0 or 1 gives that row as it stands, so that a row on the
+# 10 nA/um floor is not pushed under it by rounding.
 proc lut::blend {a b weight} {
+    if {$weight == 0.0} {
+        return $a
+    }
+    if {$weight == 1.0} {
+        return $b
+    }
     set row {}
     foreach x $a y $b {
         lappend row [expr {$x + $weight * ($y - $x)}]
@@ -315,24 +330,43 @@ proc lut::blend {a b weight} {
     return $row
 }
 
-# the four sweeps around (vsb, vds), blended bilinearly by the command given
-proc lut::around {type corner l wf vsb vds command value} {
-    variable columns
+# The sweeps around (vsb, vds) with their bilinear weights, leaving out
+# those of weight zero.
+proc lut::neighbours {type corner l wf vsb vds} {
     read_table $type $corner
-    set key $type,$corner
     set l [exact $type $corner l $l length]
     set wf [exact $type $corner wf $wf "finger width"]
     lassign [bracket $type $corner vsb $vsb vsb] b0 b1 wb
     lassign [bracket $type $corner vds $vds vds] d0 d1 wd
-    set where "$type $corner l=$l wf=$wf vsb=$vsb vds=$vds"
-    set rows {}
-    foreach vsb_grid [list $b0 $b1] {
-        foreach vds_grid [list $d0 $d1] {
-            lappend rows [$command $key [list $l $wf $vsb_grid $vds_grid] $value $where]
+    set sweeps {}
+    foreach {vsb_grid vsb_weight} [list $b0 [expr {1 - $wb}] $b1 $wb] {
+        foreach {vds_grid vds_weight} [list $d0 [expr {1 - $wd}] $d1 $wd] {
+            set weight [expr {$vsb_weight * $vds_weight}]
+            if {$weight > 0} {
+                lappend sweeps [list $l $wf $vsb_grid $vds_grid] $weight
+            }
         }
     }
-    lassign $rows r00 r01 r10 r11
-    set row [blend [blend $r00 $r01 $wd] [blend $r10 $r11 $wd] $wb]
+    return [list $type,$corner "$type $corner l=$l wf=$wf vsb=$vsb vds=$vds" $sweeps]
+}
+
+# every column at log(id_w), summed over the weighted sweeps
+proc lut::mix {key where sweeps log id_w} {
+    set sum {}
+    foreach {sweep weight} $sweeps {
+        set row [on_sweep_current $key $sweep $log $id_w $where]
+        if {$sum eq {}} {
+            set sum [lmap x $row {expr {$weight * $x}}]
+        } else {
+            set sum [lmap x $row y $sum {expr {$y + $weight * $x}}]
+        }
+    }
+    lset sum 1 $id_w
+    return $sum
+}
+
+proc lut::row_dict {row} {
+    variable columns
     set result {}
     foreach column $columns item $row {
         dict set result $column $item
@@ -342,32 +376,149 @@ proc lut::around {type corner l wf vsb vds command value} {
 
 proc lut::at {type corner l wf vsb vds id_w} {
     variable floor
-    if {![string is double -strict $id_w]} {
+    if {![number $id_w]} {
         error "lut: current density '$id_w' is not a number"
     }
     if {$id_w < $floor} {
         error "lut: $type $corner current density $id_w A/um is under the 10 nA/um floor"
     }
-    set log [expr {log($id_w)}]
-    set result [around $type $corner $l $wf $vsb $vds on_sweep_log [list $log $id_w]]
-    dict set result id_w $id_w
-    return $result
+    lassign [neighbours $type $corner $l $wf $vsb $vds] key where sweeps
+    return [row_dict [mix $key $where $sweeps [expr {log($id_w)}] $id_w]]
 }
 
-proc lut::on_sweep_log {key sweep value where} {
-    lassign $value log id_w
-    return [on_sweep_current $key $sweep $log $id_w $where]
+# gate voltage of the weighted sweeps at log(id_w)
+proc lut::gate_at {key where sweeps log id_w} {
+    set vgs 0.0
+    foreach {sweep weight} $sweeps {
+        set vgs [expr {$vgs + $weight * [lindex [on_sweep_current $key $sweep $log $id_w $where] 0]}]
+    }
+    return $vgs
 }
 
+# log(id_w) and id_w of one sweep at a gate voltage, held to its ends;
+# a row that is hit gives its own id_w
+proc lut::sweep_current {rows log_list gate_list vgs} {
+    set low [position $gate_list $vgs]
+    if {$low < 0} {
+        return [list [lindex $log_list 0] [lindex $rows 0 1]]
+    }
+    if {$low == [llength $rows] - 1 || [lindex $gate_list $low] == $vgs} {
+        return [list [lindex $log_list $low] [lindex $rows $low 1]]
+    }
+    set high [expr {$low + 1}]
+    set weight [expr {($vgs - [lindex $gate_list $low]) / ([lindex $gate_list $high] - [lindex $gate_list $low])}]
+    set log [expr {[lindex $log_list $low] + $weight * ([lindex $log_list $high] - [lindex $log_list $low])}]
+    return [list $log [expr {exp($log)}]]
+}
+
+# The inverse of lut::at: the current density is found at which the
+# weighted sweeps give VGS. Between the rows of all the sweeps that gate
+# voltage is linear in log(id_w), so the row pair is found by bisection and
+# the point within it solved. Blending the sweeps at a fixed VGS instead
+# put id 5 % off the simulation at a vsb between grid voltages, where the
+# body effect moves the sweeps far apart.
 proc lut::at_vgs {type corner l wf vsb vds vgs} {
     variable floor
-    if {![string is double -strict $vgs]} {
+    variable curve
+    variable logs
+    variable gates
+    if {![number $vgs]} {
         error "lut: gate voltage '$vgs' is not a number"
     }
-    set result [around $type $corner $l $wf $vsb $vds on_sweep_vgs $vgs]
-    if {[dict get $result id_w] < $floor} {
+    lassign [neighbours $type $corner $l $wf $vsb $vds] key where sweeps
+
+    # current range that every sweep holds, with the table's own values
+    set lower {}
+    set upper {}
+    foreach {sweep weight} $sweeps {
+        set log_list $logs($key,$sweep)
+        set rows $curve($key,$sweep)
+        if {$lower eq {} || [lindex $log_list 0] > [lindex $lower 0]} {
+            set lower [list [lindex $log_list 0] [lindex $rows 0 1]]
+        }
+        if {$upper eq {} || [lindex $log_list end] < [lindex $upper 0]} {
+            set upper [list [lindex $log_list end] [lindex $rows end 1]]
+        }
+    }
+    if {[lindex $lower 0] >= [lindex $upper 0]} {
+        error "lut: $where: the sweeps around hold no current density in common"
+    }
+
+    # The answer lies between the currents of the single sweeps at VGS,
+    # unless VGS is off the end of one of them.
+    set low $upper
+    set high $lower
+    foreach {sweep weight} $sweeps {
+        set point [sweep_current $curve($key,$sweep) $logs($key,$sweep) $gates($key,$sweep) $vgs]
+        if {[lindex $point 0] < [lindex $low 0]} {
+            set low $point
+        }
+        if {[lindex $point 0] > [lindex $high 0]} {
+            set high $point
+        }
+    }
+    if {[lindex $low 0] < [lindex $lower 0]} {
+        set low $lower
+    }
+    if {[lindex $high 0] > [lindex $upper 0]} {
+        set high $upper
+    }
+    set low_vgs [gate_at $key $where $sweeps {*}$low]
+    set high_vgs [gate_at $key $where $sweeps {*}$high]
+    if {$low_vgs > $vgs || $high_vgs < $vgs} {
+        set low $lower
+        set high $upper
+        set low_vgs [gate_at $key $where $sweeps {*}$low]
+        set high_vgs [gate_at $key $where $sweeps {*}$high]
+        if {$vgs < $low_vgs - 1e-12 || $vgs > $high_vgs + 1e-12} {
+            error "lut: $where: vgs $vgs V is outside the table ([format %.4g $low_vgs] V to [format %.4g $high_vgs] V)"
+        }
+    }
+
+    # rows of every sweep between the two, each pair of neighbours a line
+    set points [list $low $high]
+    foreach {sweep weight} $sweeps {
+        set log_list $logs($key,$sweep)
+        set rows $curve($key,$sweep)
+        for {set index [expr {[position $log_list [lindex $low 0]] + 1}]} \
+            {$index < [llength $log_list] && [lindex $log_list $index] < [lindex $high 0]} {incr index} {
+            lappend points [list [lindex $log_list $index] [lindex $rows $index 1]]
+        }
+    }
+    set points [lsort -real -index 0 -unique $points]
+
+    set first 0
+    set last [expr {[llength $points] - 1}]
+    while {$last - $first > 1} {
+        set middle [expr {($first + $last) / 2}]
+        set middle_vgs [gate_at $key $where $sweeps {*}[lindex $points $middle]]
+        if {$middle_vgs <= $vgs} {
+            set first $middle
+            set low_vgs $middle_vgs
+        } else {
+            set last $middle
+            set high_vgs $middle_vgs
+        }
+    }
+    lassign [lindex $points $first] low_log low_id
+    lassign [lindex $points $last] high_log high_id
+    set weight [expr {$high_vgs > $low_vgs ? ($vgs - $low_vgs) / ($high_vgs - $low_vgs) : 0.0}]
+    set weight [expr {min(1.0, max(0.0, $weight))}]
+    if {$weight == 0.0} {
+        set log $low_log
+        set id_w $low_id
+    } elseif {$weight == 1.0} {
+        set log $high_log
+        set id_w $high_id
+    } else {
+        set log [expr {$low_log + $weight * ($high_log - $low_log)}]
+        set id_w [expr {exp($log)}]
+    }
+
+    if {$id_w < $floor} {
         error "lut: $type $corner at vgs $vgs V the current density is under the 10 nA/um floor"
     }
+    set result [row_dict [mix $key $where $sweeps $log $id_w]]
     dict set result vgs $vgs
     return $result
 }
@@ -375,7 +526,7 @@ proc lut::at_vgs {type corner l wf vsb vds vgs} {
 proc lut::junction {type corner vr} {
     variable junction
     read_junction $type $corner
-    if {![string is double -strict $vr]} {
+    if {![number $vr]} {
         error "lut: reverse voltage '$vr' is not a number"
     }
     set rows $junction($type,$corner)
