@@ -30,8 +30,10 @@ all: signoff
 # ----------------------------------------------------------------------------
 
 LUT_RUNS      := $(shell tclsh sizing/sweep.tcl runs)
-LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv)
-LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk
+LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv) \
+                 $(LUT_RUNS:%=build/lut/%_width.csv)
+LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk \
+                 sizing/width_csv.awk
 
 # Every run is one single-threaded ngspice process, so the runs are spread
 # over all the cores this make may use.
@@ -44,10 +46,39 @@ lut-tables: $(LUT_TABLES)
 build/lut/%.csv: $(LUT_SOURCES)
 	sizing/sweep.sh $*
 
-# sweep.sh writes the junction table last, so it is only missing when
-# removed by hand.
+# sweep.sh writes the junction table last, so it and the width table are
+# only missing when removed by hand.
 build/lut/%_junction.csv: build/lut/%.csv
 	@test -f $@ || sizing/sweep.sh $*
+
+build/lut/%_width.csv: build/lut/%.csv
+	@test -f $@ || sizing/sweep.sh $*
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+SIZING_PARTS  := $(shell tclsh sizing/size_ota.tcl parts)
+SIZING_INPUTS  = $(LUT_TABLES) sizing/size_ota.tcl sizing/model.tcl sizing/lut.tcl \
+                 sizing/limits.tcl sizing/targets.tcl sizing/wiring.tcl \
+                 signoff/ota.limits.toml cells/aartil_ota/rows.tcl $(LIBRARY)
+
+# The search parts are single processes, spread like the sweeps.
+size:
+	@test -n "$(SIZING_PARTS)" || { echo "sizing/size_ota.tcl named no search parts"; exit 1; }
+	@$(MAKE) --no-print-directory lut
+	@$(MAKE) --no-print-directory -j$$(nproc) build/sizing/sizes.tcl
+
+build/sizing/part/%.txt: $(SIZING_INPUTS)
+	tclsh sizing/size_ota.tcl search --part $* --out $@
+
+build/sizing/sizes.tcl: $(SIZING_PARTS:%=build/sizing/part/%.txt) cells/aartil_ota/sizes.tcl
+	tclsh sizing/size_ota.tcl size
+
+# sizes.tcl is generated; a [[rebuilt]] entry of signoff/ota.toml holds the
+# committed copy equal to a fresh make size.
+adopt-sizes: size
+	cp build/sizing/sizes.tcl cells/aartil_ota/sizes.tcl
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -67,7 +98,7 @@ build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP)
 
 layout: $(GDS)
 
-$(GDS): cells/aartil_ota/layout.tcl $(SIZES) $(PORTS) $(LIBRARY) scripts/magic_batch.tcl
+$(GDS): cells/aartil_ota/layout.tcl cells/aartil_ota/rows.tcl $(SIZES) $(PORTS) $(LIBRARY) scripts/magic_batch.tcl
 	@mkdir -p build/gds
 	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep "^aartil_ota:" build/layout.log
@@ -197,5 +228,7 @@ caps:
 wiring:
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	if [ -n "$$(git status --porcelain -- cells aartil)" ]; then commit=$$commit-dirty; fi; \
+	lengths=$$(tclsh sizing/size_ota.tcl lengths --sizes cells/aartil_ota/sizes.tcl \
+	    --overrides cells/aartil_ota/overrides.tcl) || exit 1; \
 	python3 scripts/net_caps.py $(EXTRACTED) n1 n2 n5 out --total-ff "$$($(WIRING_TOTAL))" \
-	    --write $(WIRING) --commit $$commit
+	    --write $(WIRING) --commit $$commit --lengths $$lengths

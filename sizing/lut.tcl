@@ -5,34 +5,46 @@
 # lut::at TYPE CORNER L WF VSB VDS ID_W       every column at a current density
 # lut::at_vgs TYPE CORNER L WF VSB VDS VGS    every column at a gate voltage
 # lut::junction TYPE CORNER VR                cj_area, cj_side, cj_gate at VR
+# lut::width_shift TYPE CORNER L W            threshold shift of total width W
 # lut::lengths, lut::widths, lut::body_voltages, lut::drain_voltages TYPE CORNER
 #
 # TYPE is nfet or pfet, CORNER a table corner such as tt_27 or ss_m40. A
 # table is read the first time it is asked for. Lengths and finger widths
 # are taken only as they stand in the table. VSB and VDS are interpolated
 # linearly between the table's grid voltages, and the current density in
-# log(ID/W) along each gate sweep. lut::at_vgs is the inverse of lut::at.
-# Every lookup outside the table stops with an error, as does one under
-# 10 nA/um: the pfet's gm/ID is not monotonic there, and the design keeps
-# its devices above it.
+# log(ID/W) along each gate sweep. The impact-ionization current isub_w
+# goes in log between the drain voltages, and gisub_w is isub_w times the
+# slope of ln(isub_w) in vds between them, the part of the drain
+# conductance that vea leaves out. Every lookup outside the table stops
+# with an error, as does one under 10 nA/um: the pfet's gm/ID is not
+# monotonic there, and the design keeps its devices above it.
 
 namespace eval lut {
     variable folder ""
     variable floor 1e-8
-    variable header {l wf vsb vds vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth}
-    # columns kept for each gate-sweep row, in this order
-    variable columns {vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth}
+    variable header {l wf vsb vds vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth isub_w}
+    # columns kept for each gate-sweep row, in this order, and the one added
+    variable columns {vgs id_w gm_id gmb_id vea cgg_w cgs_w cgd_w cdd_w vth isub_w}
+    variable added gisub_w
     variable junction_header {vr cj_area cj_side cj_gate}
+    variable width_header {l w dvth}
+    # string is double also takes nan, inf, hex and octal
+    variable decimal {[-+]?(?:(?:[1-9][0-9]*|0)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable number_pattern "^${decimal}\$"
     variable grid
     variable curve
     variable logs
     variable gates
     variable junction
+    variable width
+    variable spelling
     array set grid {}
     array set curve {}
     array set logs {}
     array set gates {}
     array set junction {}
+    array set width {}
+    array set spelling {}
 }
 
 proc lut::load {dir} {
@@ -42,6 +54,8 @@ proc lut::load {dir} {
     variable logs
     variable gates
     variable junction
+    variable width
+    variable spelling
     if {![file isdirectory $dir]} {
         error "lut: no table folder $dir (make lut writes it)"
     }
@@ -51,6 +65,8 @@ proc lut::load {dir} {
     array unset logs
     array unset gates
     array unset junction
+    array unset width
+    array unset spelling
 }
 
 # ----------------------------------------------------------------------------
@@ -74,18 +90,57 @@ proc lut::check_name {type corner} {
     }
 }
 
-# A decimal number only: string is double also takes nan, inf and hex,
-# which would stop a lookup later with a message naming no file.
 proc lut::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    variable number_pattern
+    return [regexp $number_pattern $text]
 }
 
-proc lut::numbers {file number fields} {
-    foreach field $fields {
-        if {![number $field]} {
-            error "lut: $file line $number: '$field' is not a number"
+# The rows of a table under its header, each split into its fields. One
+# pattern over the whole text passes a table of decimal numbers, which is
+# several times faster than a test of each line, so only a table that
+# fails it is searched line by line for the fault.
+proc lut::read_csv {file header} {
+    variable decimal
+    if {![file readable $file]} {
+        error "lut: no table $file (make lut writes it)"
+    }
+    set channel [open $file r]
+    set text [string trimright [read $channel] \n]
+    close $channel
+    set end [string first \n $text]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    if {[string range $text 0 $end-1] ne [join $header ,]} {
+        error "lut: $file line 1 is not the header [join $header ,]"
+    }
+    set body [string range $text $end+1 end]
+    set rows [lmap line [split $body \n] {split $line ,}]
+
+    set count [llength $header]
+    set good [regexp "^${decimal}(?:,${decimal})*(?:\n${decimal}(?:,${decimal})*)*\$" $body]
+    foreach fields $rows {
+        if {[llength $fields] != $count} {
+            set good 0
+            break
         }
     }
+    if {$good || $body eq ""} {
+        return $rows
+    }
+    set number 1
+    foreach fields $rows {
+        incr number
+        if {[llength $fields] != $count} {
+            error "lut: $file line $number has [llength $fields] fields, not $count"
+        }
+        foreach field $fields {
+            if {![number $field]} {
+                error "lut: $file line $number: '$field' is not a number"
+            }
+        }
+    }
+    error "lut: $file is not a list of numbers"
 }
 
 # Reads TYPE_CORNER.csv into one gate sweep per (l, wf, vsb, vds).
@@ -101,28 +156,15 @@ proc lut::read_table {type corner} {
     }
     check_name $type $corner
     set file [path ${type}_$corner]
-    if {![file readable $file]} {
-        error "lut: no table $file (make lut writes it)"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text \n] \n]
-    if {[join $header ,] ne [lindex $lines 0]} {
-        error "lut: $file line 1 is not the header [join $header ,]"
-    }
-    set count [llength $header]
     set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach fields [read_csv $file $header] {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != $count} {
-            error "lut: $file line $number has [llength $fields] fields, not $count"
-        }
-        numbers $file $number $fields
         lassign $fields l wf vsb vds vgs id_w
         if {$id_w <= 0} {
             error "lut: $file line $number has a current density of zero or below"
+        }
+        if {[lindex $fields end] < 0} {
+            error "lut: $file line $number has an isub_w below zero"
         }
         set sweep [list $l $wf $vsb $vds]
         if {![info exists rows($sweep)]} {
@@ -138,14 +180,27 @@ proc lut::read_table {type corner} {
         error "lut: $file holds no rows"
     }
     foreach axis {l wf vsb vds} {
-        set values [lsort -real [dict keys [dict get $seen $axis]]]
-        set grid($key,$axis) $values
+        set grid($key,$axis) [lsort -real [dict keys [dict get $seen $axis]]]
     }
+    set drain $grid($key,vds)
+    if {[llength $drain] < 2} {
+        error "lut: $file has one drain voltage, and gisub_w needs two"
+    }
+
+    # drain sweeps for the slope of isub at each grid voltage
+    foreach vds $drain next [lrange $drain 1 end] {
+        if {$next ne ""} {
+            set grid($key,slope,$vds) [list $vds $next]
+        } else {
+            set grid($key,slope,$vds) [lrange $drain end-1 end]
+        }
+    }
+
     # every grid point must hold a sweep rising in vgs and in current
     foreach l $grid($key,l) {
         foreach wf $grid($key,wf) {
             foreach vsb $grid($key,vsb) {
-                foreach vds $grid($key,vds) {
+                foreach vds $drain {
                     set sweep [list $l $wf $vsb $vds]
                     if {![info exists rows($sweep)] || [llength $rows($sweep)] < 2} {
                         error "lut: $file has no gate sweep at l=$l wf=$wf vsb=$vsb vds=$vds"
@@ -184,30 +239,15 @@ proc lut::read_junction {type corner} {
     }
     check_name $type $corner
     set file [path ${type}_${corner}_junction]
-    if {![file readable $file]} {
-        error "lut: no table $file (make lut writes it)"
-    }
-    set channel [open $file r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[join $junction_header ,] ne [lindex $lines 0]} {
-        error "lut: $file line 1 is not the header [join $junction_header ,]"
-    }
-    set rows {}
+    set rows [read_csv $file $junction_header]
     set number 1
     set previous -1e9
-    foreach line [lrange $lines 1 end] {
+    foreach fields $rows {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 4} {
-            error "lut: $file line $number has [llength $fields] fields, not 4"
-        }
-        numbers $file $number $fields
         if {[lindex $fields 0] <= $previous} {
             error "lut: $file line $number does not rise in vr"
         }
         set previous [lindex $fields 0]
-        lappend rows $fields
     }
     if {[llength $rows] < 2} {
         error "lut: $file holds fewer than two rows"
@@ -232,87 +272,72 @@ proc lut::drain_voltages {type corner} { return [axis $type $corner vds] }
 
 # the table's own spelling of a length or finger width
 proc lut::exact {type corner axis value what} {
-    if {![number $value]} {
+    variable grid
+    variable spelling
+    variable number_pattern
+    set name $type,$corner,$axis,$value
+    if {[info exists spelling($name)]} {
+        return $spelling($name)
+    }
+    if {![regexp $number_pattern $value]} {
         error "lut: $what '$value' is not a number"
     }
-    foreach item [axis $type $corner $axis] {
+    foreach item $grid($type,$corner,$axis) {
         if {abs($item - $value) < 1e-9} {
+            set spelling($name) $item
             return $item
         }
     }
-    error "lut: $type $corner has no $what $value um (table: [axis $type $corner $axis])"
+    error "lut: $type $corner has no $what $value um (table: $grid($type,$corner,$axis))"
 }
 
-# the two grid voltages around a value and the weight of the upper one
+# The two grid voltages around a value and the weight of the upper one. A
+# value on a grid voltage reads that sweep alone, so that a current the
+# neighbouring sweep lacks is not refused.
 proc lut::bracket {type corner axis value what} {
-    set values [axis $type $corner $axis]
-    set first [lindex $values 0]
-    set last [lindex $values end]
-    if {![number $value]} {
+    variable grid
+    variable number_pattern
+    if {![regexp $number_pattern $value]} {
         error "lut: $what '$value' is not a number"
     }
+    set values $grid($type,$corner,$axis)
+    set first [lindex $values 0]
+    set last [lindex $values end]
     if {$value < $first - 1e-9 || $value > $last + 1e-9} {
         error "lut: $type $corner $what $value V is outside the table ($first V to $last V)"
     }
-    if {[llength $values] == 1} {
+    set index [lsearch -sorted -increasing -real -bisect $values $value]
+    if {$index < 0} {
         return [list $first $first 0.0]
     }
-    for {set index 1} {$index < [llength $values] - 1} {incr index} {
-        if {$value < [lindex $values $index]} {
-            break
-        }
-    }
-    set low [lindex $values [expr {$index - 1}]]
-    set high [lindex $values $index]
-    set weight [expr {min(1.0, max(0.0, ($value - $low) / double($high - $low)))}]
-
-    # A value on a grid voltage reads that sweep alone, so that a current
-    # the neighbouring sweep lacks is not refused.
-    if {$weight == 0.0} {
+    set low [lindex $values $index]
+    if {$value == $low || $index == [llength $values] - 1} {
         return [list $low $low 0.0]
     }
-    if {$weight == 1.0} {
+    set high [lindex $values $index+1]
+    set weight [expr {($value - $low) / double($high - $low)}]
+    if {$weight >= 1.0} {
         return [list $high $high 0.0]
     }
     return [list $low $high $weight]
 }
 
-# ----------------------------------------------------------------------------
-# Lookups
-# ----------------------------------------------------------------------------
-
-# index of the last item of a rising list at or under a value, or -1
-proc lut::position {values value} {
-    set low -1
-    set high [llength $values]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $values $middle] <= $value} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+# table key, place and grid voltages around a lookup
+proc lut::place {type corner l wf vsb vds} {
+    variable grid
+    if {![info exists grid($type,$corner)]} {
+        read_table $type $corner
     }
-    return $low
+    set l [exact $type $corner l $l length]
+    set wf [exact $type $corner wf $wf "finger width"]
+    lassign [bracket $type $corner vsb $vsb vsb] b0 b1 wb
+    lassign [bracket $type $corner vds $vds vds] d0 d1 wd
+    return [list $type,$corner "$type $corner l=$l wf=$wf vsb=$vsb vds=$vds" $l $wf $b0 $b1 $wb $d0 $d1 $wd]
 }
 
-# one sweep's row at log(id_w), interpolated between its two rows
-proc lut::on_sweep_current {key sweep log id_w where} {
-    variable curve
-    variable logs
-    set log_list $logs($key,$sweep)
-    if {$log < [lindex $log_list 0] - 1e-12 || $log > [lindex $log_list end] + 1e-12} {
-        error "lut: $where: current density $id_w A/um is outside the table ([format %.3g [expr {exp([lindex $log_list 0])}]] to [format %.3g [expr {exp([lindex $log_list end])}]] A/um)"
-    }
-    set low [expr {min(max([position $log_list $log], 0), [llength $log_list] - 2)}]
-    set high [expr {$low + 1}]
-    set weight [expr {($log - [lindex $log_list $low]) / ([lindex $log_list $high] - [lindex $log_list $low])}]
-    set weight [expr {min(1.0, max(0.0, $weight))}]
-    set rows $curve($key,$sweep)
-    set row [blend [lindex $rows $low] [lindex $rows $high] $weight]
-    lset row 1 $id_w
-    return $row
-}
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
 
 # A weight of 0 or 1 gives that row as it stands, so that a row on the
 # 10 nA/um floor is not pushed under it by rounding.
@@ -323,52 +348,141 @@ proc lut::blend {a b weight} {
     if {$weight == 1.0} {
         return $b
     }
-    set row {}
-    foreach x $a y $b {
-        lappend row [expr {$x + $weight * ($y - $x)}]
+    return [lmap x $a y $b {expr {$x + $weight * ($y - $x)}}]
+}
+
+# one sweep's row at log(id_w), interpolated between its two rows
+proc lut::on_sweep_current {key sweep log id_w where} {
+    variable curve
+    variable logs
+    set log_list $logs($key,$sweep)
+    set low [lsearch -sorted -increasing -real -bisect $log_list $log]
+    set last [expr {[llength $log_list] - 1}]
+    if {$low < 0 || $low >= $last} {
+        if {$log < [lindex $log_list 0] - 1e-12 || $log > [lindex $log_list end] + 1e-12} {
+            error "lut: $where: current density $id_w A/um is outside the table ([format %.3g [expr {exp([lindex $log_list 0])}]] to [format %.3g [expr {exp([lindex $log_list end])}]] A/um)"
+        }
+        set low [expr {$low < 0 ? 0 : $last - 1}]
+    }
+    set first [lindex $log_list $low]
+    set weight [expr {min(1.0, max(0.0, ($log - $first) / ([lindex $log_list $low+1] - $first)))}]
+    set rows $curve($key,$sweep)
+    return [blend [lindex $rows $low] [lindex $rows $low+1] $weight]
+}
+
+# one sweep's row at a gate voltage, with id_w in log between its two rows
+proc lut::on_sweep_vgs {key sweep vgs where} {
+    variable curve
+    variable gates
+    set gate_list $gates($key,$sweep)
+    set low [lsearch -sorted -increasing -real -bisect $gate_list $vgs]
+    set last [expr {[llength $gate_list] - 1}]
+    if {$low < 0 || $low >= $last} {
+        if {$vgs < [lindex $gate_list 0] - 1e-12 || $vgs > [lindex $gate_list end] + 1e-12} {
+            error "lut: $where: vgs $vgs V is outside the table ([lindex $gate_list 0] V to [lindex $gate_list end] V)"
+        }
+        set low [expr {$low < 0 ? 0 : $last - 1}]
+    }
+    set first [lindex $gate_list $low]
+    set weight [expr {min(1.0, max(0.0, ($vgs - $first) / ([lindex $gate_list $low+1] - $first)))}]
+    set rows $curve($key,$sweep)
+    set a [lindex $rows $low]
+    set b [lindex $rows $low+1]
+    set row [blend $a $b $weight]
+    if {$weight > 0.0 && $weight < 1.0} {
+        lset row 1 [expr {[lindex $a 1] * pow([lindex $b 1] / [lindex $a 1], $weight)}]
     }
     return $row
 }
 
-# The sweeps around (vsb, vds) with their bilinear weights, leaving out
-# those of weight zero.
-proc lut::neighbours {type corner l wf vsb vds} {
-    read_table $type $corner
-    set l [exact $type $corner l $l length]
-    set wf [exact $type $corner wf $wf "finger width"]
-    lassign [bracket $type $corner vsb $vsb vsb] b0 b1 wb
-    lassign [bracket $type $corner vds $vds vds] d0 d1 wd
-    set sweeps {}
-    foreach {vsb_grid vsb_weight} [list $b0 [expr {1 - $wb}] $b1 $wb] {
-        foreach {vds_grid vds_weight} [list $d0 [expr {1 - $wd}] $d1 $wd] {
-            set weight [expr {$vsb_weight * $vds_weight}]
-            if {$weight > 0} {
-                lappend sweeps [list $l $wf $vsb_grid $vds_grid] $weight
-            }
-        }
+# ln(isub_w) along one sweep at a value of its log(id_w) or vgs list,
+# held to the ends of the sweep
+proc lut::isub_log {rows values value} {
+    set low [lsearch -sorted -increasing -real -bisect $values $value]
+    if {$low < 0} {
+        set isub [lindex $rows 0 end]
+    } elseif {$low >= [llength $values] - 1} {
+        set isub [lindex $rows end end]
+    } else {
+        set high [expr {$low + 1}]
+        set weight [expr {($value - [lindex $values $low]) / ([lindex $values $high] - [lindex $values $low])}]
+        set isub [expr {[lindex $rows $low end] + $weight * ([lindex $rows $high end] - [lindex $rows $low end])}]
     }
-    return [list $type,$corner "$type $corner l=$l wf=$wf vsb=$vsb vds=$vds" $sweeps]
+    return [expr {log(max($isub, 1e-30))}]
 }
 
-# every column at log(id_w), summed over the weighted sweeps
-proc lut::mix {key where sweeps log id_w} {
-    set sum {}
-    foreach {sweep weight} $sweeps {
-        set row [on_sweep_current $key $sweep $log $id_w $where]
-        if {$sum eq {}} {
-            set sum [lmap x $row {expr {$weight * $x}}]
-        } else {
-            set sum [lmap x $row y $sum {expr {$y + $weight * $x}}]
-        }
+# Two drain sweeps' rows at weight wd: isub_w in log, the other columns
+# linearly, and gisub_w added from the slope between them.
+proc lut::drain_blend {lower upper d0 d1 wd} {
+    set isub0 [expr {max([lindex $lower end], 1e-30)}]
+    set ratio [expr {log(max([lindex $upper end], 1e-30) / $isub0)}]
+    set row [blend $lower $upper $wd]
+    set isub [expr {$isub0 * exp($wd * $ratio)}]
+    lset row end $isub
+    lappend row [expr {$isub * $ratio / ($d1 - $d0)}]
+    return $row
+}
+
+# Slope of ln(isub_w) in vds at a grid drain voltage, taken towards the
+# next sweep up, or down from the top one. That sweep can lack the
+# current or gate voltage of the lookup, so both sweeps are read at the
+# value held to its ends, rather than refusing a lookup the grid sweep
+# answers.
+proc lut::grid_slope {key l wf vsb vds table value} {
+    variable grid
+    variable curve
+    upvar 0 ::lut::$table values
+    lassign $grid($key,slope,$vds) a b
+    set lower [list $l $wf $vsb $a]
+    set upper [list $l $wf $vsb $b]
+    set other [expr {$a == $vds ? $upper : $lower}]
+    set held [expr {min(max($value, [lindex $values($key,$other) 0]), [lindex $values($key,$other) end])}]
+    set log0 [isub_log $curve($key,$lower) $values($key,$lower) $held]
+    set log1 [isub_log $curve($key,$upper) $values($key,$upper) $held]
+    return [expr {($log1 - $log0) / ($b - $a)}]
+}
+
+# ----------------------------------------------------------------------------
+# Lookups
+# ----------------------------------------------------------------------------
+
+# every column and gisub_w at one body voltage and log(id_w)
+proc lut::body_at_current {key where l wf vsb d0 d1 wd log id_w} {
+    set row [on_sweep_current $key [list $l $wf $vsb $d0] $log $id_w $where]
+    if {$wd > 0} {
+        set upper [on_sweep_current $key [list $l $wf $vsb $d1] $log $id_w $where]
+        return [drain_blend $row $upper $d0 $d1 $wd]
     }
-    lset sum 1 $id_w
-    return $sum
+    lappend row [expr {[lindex $row end] * [grid_slope $key $l $wf $vsb $d0 logs $log]}]
+    return $row
+}
+
+# every column and gisub_w at one body voltage and a gate voltage
+proc lut::body_at_gate {key where l wf vsb d0 d1 wd vgs} {
+    set row [on_sweep_vgs $key [list $l $wf $vsb $d0] $vgs $where]
+    if {$wd > 0} {
+        set upper [on_sweep_vgs $key [list $l $wf $vsb $d1] $vgs $where]
+        return [drain_blend $row $upper $d0 $d1 $wd]
+    }
+    lappend row [expr {[lindex $row end] * [grid_slope $key $l $wf $vsb $d0 gates $vgs]}]
+    return $row
+}
+
+# every column and gisub_w at log(id_w), blended over vsb
+proc lut::mix {key where l wf b0 b1 wb d0 d1 wd log id_w} {
+    set row [body_at_current $key $where $l $wf $b0 $d0 $d1 $wd $log $id_w]
+    if {$wb > 0} {
+        set row [blend $row [body_at_current $key $where $l $wf $b1 $d0 $d1 $wd $log $id_w] $wb]
+    }
+    lset row 1 $id_w
+    return $row
 }
 
 proc lut::row_dict {row} {
     variable columns
+    variable added
     set result {}
-    foreach column $columns item $row {
+    foreach column [concat $columns $added] item $row {
         dict set result $column $item
     }
     return $result
@@ -376,15 +490,51 @@ proc lut::row_dict {row} {
 
 proc lut::at {type corner l wf vsb vds id_w} {
     variable floor
-    if {![number $id_w]} {
+    variable number_pattern
+    if {![regexp $number_pattern $id_w]} {
         error "lut: current density '$id_w' is not a number"
     }
     if {$id_w < $floor} {
         error "lut: $type $corner current density $id_w A/um is under the 10 nA/um floor"
     }
-    lassign [neighbours $type $corner $l $wf $vsb $vds] key where sweeps
-    return [row_dict [mix $key $where $sweeps [expr {log($id_w)}] $id_w]]
+    set place [place $type $corner $l $wf $vsb $vds]
+    return [row_dict [mix {*}$place [expr {log($id_w)}] $id_w]]
 }
+
+# At a grid vsb, which is where the sizing model asks (vsb = 0), the drain
+# sweeps are blended at the fixed VGS, id_w linearly, and gisub_w is the
+# slope at that VGS. Against ngspice this was as close as the exact inverse
+# of lut::at, or closer, and it takes half the time. Between body voltages
+# the body effect moves the sweeps far apart at a fixed VGS, and that blend
+# put id 5 % off, so there the exact inverse is solved and gisub_w is the
+# slope at a fixed id_w, as in lut::at.
+proc lut::at_vgs {type corner l wf vsb vds vgs} {
+    variable floor
+    variable number_pattern
+    if {![regexp $number_pattern $vgs]} {
+        error "lut: gate voltage '$vgs' is not a number"
+    }
+    lassign [place $type $corner $l $wf $vsb $vds] key where l wf b0 b1 wb d0 d1 wd
+    if {$wb == 0} {
+        set row [body_at_gate $key $where $l $wf $b0 $d0 $d1 $wd $vgs]
+        if {[lindex $row 1] < $floor} {
+            error "lut: $type $corner at vgs $vgs V the current density is under the 10 nA/um floor"
+        }
+    } else {
+        lassign [inverse $key $where $l $wf $b0 $b1 $wb $d0 $d1 $wd $vgs] log id_w
+        if {$id_w < $floor} {
+            error "lut: $type $corner at vgs $vgs V the current density is under the 10 nA/um floor"
+        }
+        set row [mix $key $where $l $wf $b0 $b1 $wb $d0 $d1 $wd $log $id_w]
+    }
+    set result [row_dict $row]
+    dict set result vgs $vgs
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Inverse
+# ----------------------------------------------------------------------------
 
 # gate voltage of the weighted sweeps at log(id_w)
 proc lut::gate_at {key where sweeps log id_w} {
@@ -398,7 +548,7 @@ proc lut::gate_at {key where sweeps log id_w} {
 # log(id_w) and id_w of one sweep at a gate voltage, held to its ends;
 # a row that is hit gives its own id_w
 proc lut::sweep_current {rows log_list gate_list vgs} {
-    set low [position $gate_list $vgs]
+    set low [lsearch -sorted -increasing -real -bisect $gate_list $vgs]
     if {$low < 0} {
         return [list [lindex $log_list 0] [lindex $rows 0 1]]
     }
@@ -411,21 +561,23 @@ proc lut::sweep_current {rows log_list gate_list vgs} {
     return [list $log [expr {exp($log)}]]
 }
 
-# The inverse of lut::at: the current density is found at which the
-# weighted sweeps give VGS. Between the rows of all the sweeps that gate
-# voltage is linear in log(id_w), so the row pair is found by bisection and
-# the point within it solved. Blending the sweeps at a fixed VGS instead
-# put id 5 % off the simulation at a vsb between grid voltages, where the
-# body effect moves the sweeps far apart.
-proc lut::at_vgs {type corner l wf vsb vds vgs} {
-    variable floor
+# The log(id_w) and id_w at which the bilinearly weighted sweeps give VGS.
+# Between the rows of all the sweeps that gate voltage is linear in
+# log(id_w), so the row pair is found by bisection and the point within it
+# solved.
+proc lut::inverse {key where l wf b0 b1 wb d0 d1 wd vgs} {
     variable curve
     variable logs
     variable gates
-    if {![number $vgs]} {
-        error "lut: gate voltage '$vgs' is not a number"
+    set sweeps {}
+    foreach {vsb_grid vsb_weight} [list $b0 [expr {1 - $wb}] $b1 $wb] {
+        foreach {vds_grid vds_weight} [list $d0 [expr {1 - $wd}] $d1 $wd] {
+            set weight [expr {$vsb_weight * $vds_weight}]
+            if {$weight > 0} {
+                lappend sweeps [list $l $wf $vsb_grid $vds_grid] $weight
+            }
+        }
     }
-    lassign [neighbours $type $corner $l $wf $vsb $vds] key where sweeps
 
     # current range that every sweep holds, with the table's own values
     set lower {}
@@ -480,7 +632,7 @@ proc lut::at_vgs {type corner l wf vsb vds vgs} {
     foreach {sweep weight} $sweeps {
         set log_list $logs($key,$sweep)
         set rows $curve($key,$sweep)
-        for {set index [expr {[position $log_list [lindex $low 0]] + 1}]} \
+        for {set index [expr {[lsearch -sorted -increasing -real -bisect $log_list [lindex $low 0]] + 1}]} \
             {$index < [llength $log_list] && [lindex $log_list $index] < [lindex $high 0]} {incr index} {
             lappend points [list [lindex $log_list $index] [lindex $rows $index 1]]
         }
@@ -505,23 +657,18 @@ proc lut::at_vgs {type corner l wf vsb vds vgs} {
     set weight [expr {$high_vgs > $low_vgs ? ($vgs - $low_vgs) / ($high_vgs - $low_vgs) : 0.0}]
     set weight [expr {min(1.0, max(0.0, $weight))}]
     if {$weight == 0.0} {
-        set log $low_log
-        set id_w $low_id
-    } elseif {$weight == 1.0} {
-        set log $high_log
-        set id_w $high_id
-    } else {
-        set log [expr {$low_log + $weight * ($high_log - $low_log)}]
-        set id_w [expr {exp($log)}]
+        return [list $low_log $low_id]
     }
-
-    if {$id_w < $floor} {
-        error "lut: $type $corner at vgs $vgs V the current density is under the 10 nA/um floor"
+    if {$weight == 1.0} {
+        return [list $high_log $high_id]
     }
-    set result [row_dict [mix $key $where $sweeps $log $id_w]]
-    dict set result vgs $vgs
-    return $result
+    set log [expr {$low_log + $weight * ($high_log - $low_log)}]
+    return [list $log [expr {exp($log)}]]
 }
+
+# ----------------------------------------------------------------------------
+# Junction
+# ----------------------------------------------------------------------------
 
 proc lut::junction {type corner vr} {
     variable junction
@@ -545,4 +692,75 @@ proc lut::junction {type corner vr} {
     set weight [expr {min(1.0, max(0.0, ($vr - [lindex $a 0]) / ([lindex $b 0] - [lindex $a 0])))}]
     lassign [blend $a $b $weight] -> area side gate
     return [dict create cj_area $area cj_side $side cj_gate $gate]
+}
+
+# ----------------------------------------------------------------------------
+# Width
+# ----------------------------------------------------------------------------
+
+# The kit shifts vth0 at its process corners by an amount that falls with
+# the total width of the device, while every table device is one finger.
+# TYPE_CORNER_width.csv holds the shift of a device of total width W
+# against one 1 um finger, which is interpolated in 1/W.
+proc lut::read_width {type corner} {
+    variable width
+    variable width_header
+    set key $type,$corner
+    if {[info exists width($key)]} {
+        return
+    }
+    check_name $type $corner
+    set file [path ${type}_${corner}_width]
+    set table {}
+    set number 1
+    foreach fields [read_csv $file $width_header] {
+        incr number
+        lassign $fields l w dvth
+        if {$w <= 0} {
+            error "lut: $file line $number has a width of zero or below"
+        }
+        if {[info exists previous($l)] && $w <= $previous($l)} {
+            error "lut: $file line $number does not rise in w at l=$l"
+        }
+        set previous($l) $w
+        dict lappend table $l [list $w $dvth]
+    }
+    if {$number < 3} {
+        error "lut: $file holds no rows"
+    }
+    dict for {l rows} $table {
+        if {[llength $rows] < 2} {
+            error "lut: $file has one width at l=$l"
+        }
+    }
+    set width($key) $table
+}
+
+proc lut::width_shift {type corner l w} {
+    variable width
+    read_width $type $corner
+    foreach {value what} [list $l length $w width] {
+        if {![number $value]} {
+            error "lut: $what '$value' is not a number"
+        }
+    }
+    set table $width($type,$corner)
+    set rows {}
+    dict for {length list} $table {
+        if {abs($length - $l) < 1e-9} {
+            set rows $list
+        }
+    }
+    if {$rows eq ""} {
+        error "lut: $type $corner has no width probes at length $l um (lengths: [lsort -real [dict keys $table]])"
+    }
+    if {$w < [lindex $rows 0 0] - 1e-9 || $w > [lindex $rows end 0] + 1e-9} {
+        error "lut: $type $corner total width $w um is outside the width probes ([lindex $rows 0 0] um to [lindex $rows end 0] um)"
+    }
+    set widths [lmap row $rows {lindex $row 0}]
+    set index [expr {min(max([lsearch -sorted -increasing -real -bisect $widths $w], 0), [llength $rows] - 2)}]
+    lassign [lindex $rows $index] w0 d0
+    lassign [lindex $rows $index+1] w1 d1
+    set weight [expr {(1.0 / $w - 1.0 / $w0) / (1.0 / $w1 - 1.0 / $w0)}]
+    return [expr {$d0 + min(1.0, max(0.0, $weight)) * ($d1 - $d0)}]
 }

@@ -64,15 +64,70 @@ proc read_wiring {file} {
     $reader eval [list source $file]
     set wiring {}
     foreach net {n1 n2 n5 out} {
-        if {![$reader eval [list info exists wiring($net)]]} {
-            interp delete $reader
-            error "size_ota: $file gives no wiring($net)"
+        foreach name [list wiring($net) wiring_length($net)] {
+            if {![$reader eval [list info exists $name]]} {
+                interp delete $reader
+                error "size_ota: $file gives no $name"
+            }
+            set value [$reader eval [list set $name]]
+            if {![string is double -strict $value] || $value <= 0} {
+                interp delete $reader
+                error "size_ota: $file gives $name as '$value', not a number above zero"
+            }
+            dict set wiring $name $value
         }
-        dict set wiring $net [$reader eval [list set wiring($net)]]
     }
     dict set wiring commit [$reader eval {expr {[info exists wiring_commit] ? $wiring_commit : "unknown"}}]
     interp delete $reader
     return $wiring
+}
+
+# ----------------------------------------------------------------------------
+# Rows and wiring
+# ----------------------------------------------------------------------------
+
+# Metal2 track length of n1, n2, n5 and out in the rows that the layout
+# draws for a design, in um. The layout has no odd mirror count yet, so
+# such a design is taken at the next even one.
+proc track_lengths {design} {
+    global size_names track_memo
+    set sizes {}
+    foreach name $size_names {
+        dict set sizes $name [dict get $design $name]
+    }
+    if {[dict get $sizes mirror_units] % 2} {
+        dict incr sizes mirror_units
+    }
+    if {[info exists track_memo($sizes)]} {
+        return $track_memo($sizes)
+    }
+    set lengths [dict create n1 0.0 n2 0.0 n5 0.0 out 0.0]
+    dict for {row plan} [aartil_ota::rows $sizes] {
+        dict for {net rects} [dict get $plan terminals] {
+            if {![dict exists $lengths $net]} {
+                continue
+            }
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                dict set lengths $net [expr {[dict get $lengths $net] + ($x2 - $x1) / 1000.0}]
+            }
+        }
+    }
+    set track_memo($sizes) $lengths
+    return $lengths
+}
+
+# Wiring of a design: each net's extracted wiring scaled by its track
+# length against that of the extracted layout.
+proc design_wiring {design} {
+    global wiring
+    set lengths [track_lengths $design]
+    set scaled {}
+    foreach net {n1 n2 n5 out} {
+        dict set scaled $net [expr {[dict get $wiring wiring($net)] * [dict get $lengths $net] \
+                                    / [dict get $wiring wiring_length($net)]}]
+    }
+    return $scaled
 }
 
 # diffusion between two gates as drawn: a contact and its gate spacing twice
@@ -104,25 +159,37 @@ proc figure_of {row} {
     return [dict get {gain gain_db ugf ugf_mhz pm pm_deg idd idd_ua offset vos_mv} $row]
 }
 
-# Every row at each of its corners. Stops early once a row falls below
-# floor, since the point can then no longer be the best.
+# Every row at each of its corners, in the order of the global list
+# checks. Stops early once a row falls below floor, since the point can
+# then no longer be the best, and moves that row and corner to the front,
+# as the next point is likely to fall at it too.
 proc evaluate {design floor} {
-    global target wiring diffusion
+    global target wiring diffusion checks
+    if {![info exists checks]} {
+        set checks {}
+        foreach {row corners} $target(rows) {
+            foreach name $corners {
+                lappend checks [list $row $name]
+            }
+        }
+    }
     set result [dict create least Inf rows {}]
-    foreach {row corners} $target(rows) {
-        foreach name $corners {
-            set figures [ota::figures $design [limits::corner $name] layout $wiring $diffusion]
-            set value [dict get $figures [figure_of $row]]
-            set m [margin $row $value]
-            dict set result rows $row $name [list $value $m]
-            if {$m < [dict get $result least]} {
-                dict set result least $m
-                dict set result binding "$row at $name"
-            }
-            if {$m < $floor} {
-                dict set result stopped 1
-                return $result
-            }
+    set scaled [design_wiring $design]
+    foreach check $checks {
+        lassign $check row name
+        set figures [ota::figures $design [limits::corner $name] layout $scaled $diffusion]
+        set value [dict get $figures [figure_of $row]]
+        set m [margin $row $value]
+        dict set result rows $row $name [list $value $m]
+        if {$m < [dict get $result least]} {
+            dict set result least $m
+            dict set result binding "$row at $name"
+        }
+        if {$m < $floor} {
+            set index [lsearch -exact $checks $check]
+            set checks [linsert [lreplace $checks $index $index] 0 $check]
+            dict set result stopped 1
+            return $result
         }
     }
     return $result
@@ -142,48 +209,64 @@ proc design_of {values} {
     return [dict merge $design $values]
 }
 
-# Branch and bound over the whole space. The best point so far sets the
-# floor (the first-cut point does not, so the result never depends on it), less a slack so that near ties survive the rounded lookups, and a
-# point is dropped at its first row under it. Points that the current
-# layout can draw (even mirror counts) keep a floor of their own.
-proc search_all {slack} {
+# Nominal supply current of a pair of B and tail count, from the bias
+# current and the mirror ratios alone.
+proc nominal_idd {load_units mirror_units tail_units} {
+    global target fixed
+    set b [expr {double($mirror_units) / $load_units}]
+    return [expr {$target(bias_current) * (1 + double($tail_units) / $fixed(bias_units) * (1 + $b)) * 1e6}]
+}
+
+# Branch and bound over one ratio of the space. The best point so far sets
+# the floor, less a slack so that near ties survive the rounded lookups,
+# and a point is dropped at its first row under it. The sink sizes are
+# varied innermost, so that the tail, pair and load part of the operating
+# point is worked out once for all of them.
+proc search_part {index} {
     global search
-    set floor(any) -Inf
-    set floor(drawable) -Inf
+    set ratio [lindex $search(ratios) $index]
+    if {$ratio eq ""} {
+        error "size_ota: no ratio $index (0 to [expr {[llength $search(ratios)] - 1}])"
+    }
+    lassign $ratio load_units mirror_units
+    lassign [limits::bound idd] side idd_limit
+    set floor -Inf
     set kept {}
     set count 0
     set outside 0
-    foreach ratio $search(ratios) {
-      lassign $ratio load_units mirror_units
-      set kind [expr {$mirror_units % 2 ? "any" : "drawable"}]
-      foreach tail_units $search(tail_units) {
-        foreach pair_w $search(pair_w) {
+    set screened 0
+    set points_per_tail [expr {[llength $search(pair_w)] * [llength $search(pair_l)] * [llength $search(pair_units)] \
+        * [llength $search(load_fw)] * [llength $search(load_l)] * [llength $search(sink)] * [llength $search(sink_l)]}]
+    foreach tail_units $search(tail_units) {
+      if {[nominal_idd $load_units $mirror_units $tail_units] > $idd_limit} {
+        incr screened $points_per_tail
+        continue
+      }
+      foreach pair_w $search(pair_w) {
+        foreach pair_units $search(pair_units) {
           foreach pair_l $search(pair_l) {
-            foreach pair_units $search(pair_units) {
-              foreach load_fw $search(load_fw) {
-                foreach load_l $search(load_l) {
-                  foreach sink_fw $search(sink_fw) {
-                    foreach sink_l $search(sink_l) {
-                      foreach sink_units $search(sink_units) {
-                        incr count
-                        set design [design_of [dict create \
-                            pair_w $pair_w pair_l $pair_l pair_units $pair_units \
-                            load_w [expr {$load_fw * 2}] load_l $load_l \
-                            load_units $load_units mirror_units $mirror_units \
-                            sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
-                            tail_units $tail_units]]
-                        if {[catch {evaluate $design $floor($kind)} result]} {
-                            incr outside
-                            continue
-                        }
-                        if {[dict exists $result stopped]} { continue }
-                        set least [dict get $result least]
-                        lappend kept [list $least $design]
-                        foreach which [expr {$kind eq "any" ? "any" : "any drawable"}] {
-                            set floor($which) [expr {max($floor($which), $least - $slack)}]
-                        }
-                      }
+            foreach load_fw $search(load_fw) {
+              foreach load_l $search(load_l) {
+                foreach sink $search(sink) {
+                  lassign $sink sink_fw sink_units
+                  foreach sink_l $search(sink_l) {
+                    incr count
+                    set design [design_of [dict create \
+                        pair_w $pair_w pair_l $pair_l pair_units $pair_units \
+                        load_w [expr {$load_fw * 2}] load_l $load_l \
+                        load_units $load_units mirror_units $mirror_units \
+                        sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
+                        tail_units $tail_units]]
+                    if {[catch {evaluate $design $floor} result]} {
+                      incr outside
+                      continue
                     }
+                    if {[dict exists $result stopped]} {
+                      continue
+                    }
+                    set least [dict get $result least]
+                    lappend kept [list $least $design]
+                    set floor [expr {max($floor, $least - $search(slack))}]
                   }
                 }
               }
@@ -192,7 +275,17 @@ proc search_all {slack} {
         }
       }
     }
-    return [list $count $outside $kept]
+    set kept [lsort -real -decreasing -index 0 $kept]
+    set best [expr {[llength $kept] ? [lindex $kept 0 0] : -Inf}]
+    set handed {}
+    foreach item $kept {
+        if {[lindex $item 0] < $best - $search(window) || [llength $handed] >= $search(kept)} {
+            break
+        }
+        lappend handed $item
+    }
+    return [dict create ratio $ratio count $count outside $outside screened $screened \
+                survived [llength $kept] kept $handed]
 }
 
 # ----------------------------------------------------------------------------
@@ -208,9 +301,9 @@ proc format_value {value} {
 
 proc write_sizes {path design} {
     set lines {}
-    lappend lines [string repeat - 76]
+    lappend lines "# [string repeat - 76]"
     lappend lines "# sizes.tcl  Device sizes of aartil_ota"
-    lappend lines [string repeat - 76]
+    lappend lines "# [string repeat - 76]"
     lappend lines "# Generated by sizing/size_ota.tcl (make size) and adopted by make"
     lappend lines "# adopt-sizes. Layout-driven changes go into overrides.tcl with a reason."
     lappend lines "# Widths and lengths are in um, counts are whole unit devices. A unit is"
@@ -282,7 +375,7 @@ proc point_line {item} {
     return "B = [ratio_text $design] ([dict get $design load_units] load units to [dict get $design mirror_units] mirror units), tail [dict get $design tail_units] units, pair [dict get $design pair_units] x [format_value [dict get $design pair_w]]/[format_value [dict get $design pair_l]], load [format_value [dict get $design load_w]]/[format_value [dict get $design load_l]], sink [dict get $design sink_units] x [format_value [dict get $design sink_w]]/[format_value [dict get $design sink_l]]: smallest margin [fixed [expr {100 * $least}] 1] % ([dict get $result binding])"
 }
 
-proc write_report {path count outside kept start best best_drawable exact} {
+proc write_report {path totals start best best_drawable exact} {
     global target wiring diffusion
     lassign $best_drawable least design result
     set lines {}
@@ -301,10 +394,11 @@ proc write_report {path count outside kept start best best_drawable exact} {
     }
 
     lappend lines "## 2 Best point and best drawable point" ""
-    lappend lines "The search evaluated $count points over B, the tail count, and the lengths, widths and unit counts of each device group. $outside points left the tables and were dropped, and $kept survived the bound. The two best are given below." ""
+    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups, and the [llength $exact] points nearest the best of each ratio were evaluated again without rounding. The two best are given below." ""
     lappend lines "- Best point: [point_line $best]"
     lappend lines "- Best drawable point: [point_line $best_drawable]"
-    lappend lines "- First cut (cells/aartil_ota/sizes.tcl before sizing): [point_line [list [dict get [evaluate $start -Inf] least] $start [evaluate $start -Inf]]]" ""
+    set committed [evaluate $start -Inf]
+    lappend lines "- Committed sizes before this run (cells/aartil_ota/sizes.tcl): [point_line [list [dict get $committed least] $start $committed]]" ""
     lappend lines "The ten best points follow." ""
     lappend lines "| Rank | Smallest margin | Binding row | B | Tail | Pair | Load | Sink |" "|---|---|---|---|---|---|---|---|"
     set rank 0
@@ -315,7 +409,8 @@ proc write_report {path count outside kept start best best_drawable exact} {
     }
     lappend lines ""
 
-    set tt [ota::figures $design [limits::corner tt] layout $wiring $diffusion]
+    set scaled [design_wiring $design]
+    set tt [ota::figures $design [limits::corner tt] layout $scaled $diffusion]
     lappend lines "## 3 Gain and unity-gain frequency at tt" ""
     lappend lines "At tt (3.3 V, 27 °C) the adopted point is predicted as follows." ""
     lappend lines "| Quantity | Value |" "|---|---|"
@@ -332,9 +427,9 @@ proc write_report {path count outside kept start best best_drawable exact} {
     lappend lines "| supply current | [fixed [dict get $tt idd_ua] 2] µA |" ""
     lappend lines "The printed form of Eq. (3) keeps B4,6, but the output conductances of M6 and M8 scale with their current B4,6 ID1,2, so B4,6 cancels when VEA is taken at each device's own current. The printed form therefore reads 20 log10(B) = [fixed [expr {20 * log10([dict get $tt b])}] 2] dB high." ""
 
-    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $wiring $diffusion]
+    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $scaled $diffusion]
     lappend lines "## 4 Poles at ss_3v0_m40" ""
-    lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring of sizing/wiring.tcl (n1 [dict get $wiring n1] fF, n2 [dict get $wiring n2] fF, n5 [dict get $wiring n5] fF, out [dict get $wiring out] fF)." ""
+    lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring. The wiring of each net is the extracted wiring of sizing/wiring.tcl, scaled by the net's metal2 track length in the rows of this point against that of the extracted layout, which gives n1 [fixed [dict get $scaled n1] 1] fF, n2 [fixed [dict get $scaled n2] 1] fF, n5 [fixed [dict get $scaled n5] 1] fF and out [fixed [dict get $scaled out] 1] fF." ""
     lappend lines "| Node | Capacitance | Pole |" "|---|---|---|"
     foreach {node pole} {n1 p1 n2 p2 n5 p5} {
         lappend lines "| $node | [fixed [dict get $ss c_${node}_ff] 1] fF | [fixed [dict get $ss ${pole}_mhz] 1] MHz |"
@@ -351,13 +446,37 @@ proc write_report {path count outside kept start best best_drawable exact} {
 # Commands
 # ----------------------------------------------------------------------------
 
-proc setup {} {
+# Inputs are taken from the project at --root, by default the folder above
+# this script, so that a patched copy of sizing/ reads the project's own.
+proc setup {{wiring_too 1}} {
     global target search fixed wiring diffusion sizing_dir root
+    set root [file normalize [option root $root]]
     source [option targets [file join $sizing_dir targets.tcl]]
+    lappend ::auto_path [file join $root aartil]
+    package require aartil
+    source [file join $root cells aartil_ota rows.tcl]
+    if {!$wiring_too} {
+        return
+    }
     lut::load [option lut [file join $root build lut]]
     limits::load [option limits [file join $root signoff ota.limits.toml]]
-    set wiring [read_wiring [option wiring [file join $sizing_dir wiring.tcl]]]
+    set wiring [read_wiring [option wiring [file join $root sizing wiring.tcl]]]
     set diffusion [drawn_diffusion]
+}
+
+# Track lengths of the sizes given, as make wiring records them.
+proc command_lengths {} {
+    setup 0
+    set files [list [option sizes -required]]
+    if {[dict exists $::options overrides]} {
+        lappend files [option overrides ""]
+    }
+    set lengths [track_lengths [design_of [read_sizes $files]]]
+    set items {}
+    foreach net {n1 n2 n5 out} {
+        lappend items $net=[format %.2f [dict get $lengths $net]]
+    }
+    puts [join $items ,]
 }
 
 proc command_predict {} {
@@ -372,7 +491,7 @@ proc command_predict {} {
     if {$view ni {schematic layout}} {
         error "size_ota: --view must be schematic or layout, not $view"
     }
-    set figures [ota::figures $design [limits::corner [option corner -required]] $view $wiring $diffusion]
+    set figures [ota::figures $design [limits::corner [option corner -required]] $view [design_wiring $design] $diffusion]
     foreach name {gain_db ugf_mhz pm_deg vos_mv idd_ua vos_systematic_mv ft_mhz
                   av0_method_db av0_printed_db itail_ua gm_id1 gm_id3 gm_id7 vea6 vea8
                   c_n1_ff c_n2_ff c_n5_ff c_out_ff p1_mhz p2_mhz p5_mhz} {
@@ -380,26 +499,102 @@ proc command_predict {} {
     }
 }
 
+proc command_parts {} {
+    global search sizing_dir
+    source [option targets [file join $sizing_dir targets.tcl]]
+    for {set part 0} {$part < $search(parts)} {incr part} {
+        puts $part
+    }
+}
+
+# One part of the search, every ratio whose index leaves the part's number
+# when divided by the part count, a line each, for command_size to gather.
+proc command_search {} {
+    global root search
+    setup
+    set part [option part -required]
+    if {![string is integer -strict $part] || $part < 0 || $part >= $search(parts)} {
+        error "size_ota: --part must be 0 to [expr {$search(parts) - 1}], not '$part'"
+    }
+    set out [option out -required]
+    set ota::memo_step 0.002
+    set lines {}
+    for {set index $part} {$index < [llength $search(ratios)]} {incr index $search(parts)} {
+        lappend lines [search_part $index]
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $out.tmp $out
+}
+
+# The ratios of every part, each exactly once.
+proc read_parts {folder} {
+    global search
+    array set found {}
+    for {set part 0} {$part < $search(parts)} {incr part} {
+        set file [file join $folder $part.txt]
+        if {![file isfile $file]} {
+            error "size_ota: no search part $file (make size writes it)"
+        }
+        set channel [open $file r]
+        set text [string trim [read $channel]]
+        close $channel
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {[catch {dict size $line}]} {
+                error "size_ota: $file line $number is not a dict"
+            }
+            foreach key {ratio count outside screened survived kept} {
+                if {![dict exists $line $key]} {
+                    error "size_ota: $file line $number gives no $key"
+                }
+            }
+            set index [lsearch -exact $search(ratios) [dict get $line ratio]]
+            if {$index < 0 || $index % $search(parts) != $part} {
+                error "size_ota: $file line $number holds ratio {[dict get $line ratio]}, which is not of part $part"
+            }
+            if {[info exists found($index)]} {
+                error "size_ota: $file holds ratio {[dict get $line ratio]} twice"
+            }
+            set found($index) $line
+        }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $search(ratios)]} {incr index} {
+        if {![info exists found($index)]} {
+            error "size_ota: the search parts in $folder hold no ratio {[lindex $search(ratios) $index]}"
+        }
+        lappend lines $found($index)
+    }
+    return $lines
+}
+
 proc command_size {} {
-    global target wiring diffusion root
+    global target search wiring diffusion root
     setup
     set out [option out [file join $root build sizing]]
+    set parts [option parts [file join $out part]]
     file mkdir $out
 
-    # the hand-set first cut starts the search
-    set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
-    set slack 0.01
-    set ota::memo_step 0.002
-    lassign [search_all $slack] count outside kept
-    set ota::memo_step 0
-    array unset ota::memo
-
-    # the survivors evaluated again without the rounded memo
+    # every part of the search, its survivors evaluated again without the
+    # rounded memo
+    set totals [dict create count 0 outside 0 screened 0 survived 0]
     set exact {}
-    foreach item $kept {
-        set design [lindex $item 1]
-        set result [evaluate $design -Inf]
-        lappend exact [list [dict get $result least] $design $result]
+    foreach part [read_parts $parts] {
+        foreach key [dict keys $totals] {
+            dict incr totals $key [dict get $part $key]
+        }
+        foreach item [dict get $part kept] {
+            set design [lindex $item 1]
+            set result [evaluate $design -Inf]
+            lappend exact [list [dict get $result least] $design $result]
+        }
+    }
+    if {![llength $exact]} {
+        error "size_ota: no point of the search stayed inside the tables"
     }
     set exact [lsort -real -decreasing -index 0 $exact]
     set best [lindex $exact 0]
@@ -413,14 +608,20 @@ proc command_size {} {
     if {$best_drawable eq ""} {
         error "size_ota: no drawable point survived the search"
     }
+
+    # the hand-set first cut, for comparison
+    set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
     write_sizes [file join $out sizes.tcl] [lindex $best_drawable 1]
-    write_report [file join $out report.md] $count $outside [llength $kept] $start $best $best_drawable $exact
+    write_report [file join $out report.md] $totals $start $best $best_drawable $exact
 }
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
+if {[info exists size_ota_library]} {
+    return
+}
 set command [lindex $argv 0]
 set options {}
 foreach {name value} [lrange $argv 1 end] {
@@ -430,11 +631,12 @@ foreach {name value} [lrange $argv 1 end] {
     }
     dict set options $key $value
 }
-switch -- $command {
-    size    { command_size }
-    predict { command_predict }
-    default {
-        puts stderr "usage: tclsh sizing/size_ota.tcl size|predict ?--name value ...?"
-        exit 2
-    }
+set commands {size command_size search command_search parts command_parts predict command_predict lengths command_lengths}
+if {![dict exists $commands $command]} {
+    puts stderr "usage: tclsh sizing/size_ota.tcl size|search|parts|predict|lengths ?--name value ...?"
+    exit 2
+}
+if {[catch {[dict get $commands $command]} message]} {
+    puts stderr $message
+    exit 1
 }
