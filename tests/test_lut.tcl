@@ -22,10 +22,11 @@ proc use {folder} {
 }
 
 # Compares a lookup with the expected values, given in the column order of
-# the reader. Returns the columns that differ by more than 1 ppm.
+# the reader with gisub_w last. Returns the columns that differ by more
+# than 1 ppm.
 proc differences {result expected} {
     set found {}
-    foreach column $lut::columns want $expected {
+    foreach column [concat $lut::columns $lut::added] want $expected {
         if {![dict exists $result $column]} {
             lappend found "$column missing"
             continue
@@ -93,18 +94,33 @@ test grid-pfet "the pfet table has its own axes" -body {
 # 5e-7 A/um lies at k = 2 + log10(5) = 2.69897 on a sweep at vds = 0.5 V and
 # at k = 2.39794 at vds = 1.5 V. A reader that goes linearly in id_w puts it
 # at k = 2.444 instead.
+#
+# isub_w is c (k + 1), where c is 1e-13 A/um at vds = 0.5 V and 1e-11 A/um
+# at vds = 1.5 V, times 2 at vsb = 0.4, 0.5 at l = 2 and 1.5 at wf = 2.
+# Between the drain voltages it goes in log, and gisub_w is isub_w times
+# ln(isub_w(1.5) / isub_w(0.5)) / 1 V at the same id_w. At a grid vds that
+# slope is taken towards the next sweep up, or down from vds = 1.5 V.
+#
+# At 1e-7 A/um, vds = 1 V: k = 2 and 1.69897, isub_w = 3e-13 and
+# 2.69897e-11, so isub_w = sqrt(3e-13 * 2.69897e-11) = 2.845507e-12 (a
+# linear reader gives 1.36e-11) and gisub_w = 2.845507e-12 * ln(89.96567).
 
 set lookups {
     grid_hit   {2 1 0.4  0.5  1e-7}
-        {0.9       1e-7 18       7.9      28.5     3.95e-15     2.54e-15     4.8e-16      7.3e-16      0.86}
+        {0.9       1e-7 18       7.9      28.5     3.95e-15     2.54e-15     4.8e-16      7.3e-16      0.86
+         3e-13        1.349828e-12}
     log_id_w   {1 1 0    0.5  5e-7}
-        {0.9247425 5e-7 14.70927 5.252575 15.09691 2.749485e-15 1.779588e-15 3.490309e-16 6.679588e-16 0.7}
+        {0.9247425 5e-7 14.70927 5.252575 15.09691 2.749485e-15 1.779588e-15 3.490309e-16 6.679588e-16 0.7
+         3.69897e-13  1.67204e-12}
     vds        {1 2 0    0.75 2e-6}
-        {1.067732  2e-6 10.97037 3.973455 22.10309 2.972732e-15 1.957654e-15 3.529846e-16 7.095154e-16 0.6725}
+        {1.067732  2e-6 10.97037 3.973455 22.10309 2.972732e-15 1.957654e-15 3.529846e-16 7.095154e-16 0.6725
+         2.003483e-12 9.081006e-12}
     vsb        {1 1 0.3  1.5  2e-8}
-        {0.585     2e-8 25.75    8.85     31.375   2.1175e-15   1.3e-15      3.475e-16    5.425e-16    0.76}
+        {0.585     2e-8 25.75    8.85     31.375   2.1175e-15   1.3e-15      3.475e-16    5.425e-16    0.76
+         3.5e-11      1.562736e-10}
     all_axes   {2 2 0.1  1.25 5e-7}
-        {0.9232994 5e-7 15.06622 6.142006 44.74459 4.144099e-15 2.696779e-15 4.508041e-16 7.514279e-16 0.7275}
+        {0.9232994 5e-7 15.06622 6.142006 44.74459 4.144099e-15 2.696779e-15 4.508041e-16 7.514279e-16 0.7275
+         1.028971e-11 4.651244e-11}
 }
 foreach {name point expected} $lookups {
     test at-$name "lut::at $point against the hand values" -body {
@@ -114,14 +130,50 @@ foreach {name point expected} $lookups {
 
 # pfet row k = 1 at vds = 0.5 V, and halfway to vds = 1.5 V where 1e-7 A/um
 # lies at log10(5) between the rows 2e-8 and 2e-7
+# The pfet's isub_w is c (k + 1) with c = 1e-12 A/um at vds = 0.5 V and
+# 1e-10 A/um at vds = 1.5 V, and rows k = 0 to 2 from 1e-8 and 2e-8 A/um.
 test at-pfet-grid "the pfet table answers for pfet after the nfet table is read" -body {
     differences [lut::at pfet tt_27 1 1 0 0.5 1e-7] \
-        {1.05 1e-7 22 7 13 2.7e-15 1.7e-15 4.2e-16 6.3e-16 0.95}
+        {1.05 1e-7 22 7 13 2.7e-15 1.7e-15 4.2e-16 6.3e-16 0.95 2e-12 8.88409e-12}
 } -result {}
 test at-pfet-vds "pfet at vds = 1 V" -body {
     differences [lut::at pfet tt_27 1 1 0 1 1e-7] \
-        {0.994897 1e-7 22.70412 6.900515 17.69897 2.719897e-15 1.719897e-15 4.080103e-16 6.004846e-16 0.925}
+        {0.994897 1e-7 22.70412 6.900515 17.69897 2.719897e-15 1.719897e-15 4.080103e-16 6.004846e-16 0.925
+         1.84335e-11 8.188245e-11}
 } -result {}
+
+# ----------------------------------------------------------------------------
+# Impact-ionization current
+# ----------------------------------------------------------------------------
+# At vds = 1.5 V and 1.5e-5 A/um, k = 3.875061 and isub_w = 4.875061e-11.
+# The sweep at 0.5 V ends at 1e-5 A/um, so the slope is taken there:
+# ln(4.69897e-11 / 5e-13) = 4.543070.
+
+proc isub_of {point} {
+    set result [lut::at nfet tt_27 {*}$point]
+    return [list [dict get $result isub_w] [dict get $result gisub_w]]
+}
+
+proc near {got want} {
+    set found {}
+    foreach x $got y $want {
+        if {abs($x - $y) > 1e-6 * abs($y)} {
+            lappend found "$x, not $y"
+        }
+    }
+    return $found
+}
+
+foreach {name point expected} {
+    log        {1 1 0   1   1e-7}   {2.845507e-12 1.280315e-11}
+    vsb        {1 1 0.2 1   1e-7}   {4.26826e-12  1.920473e-11}
+    grid_vds   {1 1 0   0.5 1e-7}   {3e-13        1.349828e-12}
+    top_held   {1 1 0   1.5 1.5e-5} {4.875061e-11 2.214777e-10}
+} {
+    test isub-$name "isub_w and gisub_w at $point" -body {
+        near [isub_of $point] $expected
+    } -result {}
+}
 
 # ----------------------------------------------------------------------------
 # Lookup at a gate voltage
@@ -134,11 +186,29 @@ test at-pfet-vds "pfet at vds = 1 V" -body {
 
 test at_vgs-grid "lut::at_vgs on one sweep" -body {
     differences [lut::at_vgs nfet tt_27 1 1 0 0.5 0.875] \
-        {0.875 3.162278e-7 16.5 5.75 14.5 2.65e-15 1.7e-15 3.55e-16 6.6e-16 0.7}
+        {0.875 3.162278e-7 16.5 5.75 14.5 2.65e-15 1.7e-15 3.55e-16 6.6e-16 0.7 3.5e-13 1.627455e-12}
 } -result {}
 test at_vgs-vds "lut::at_vgs halfway between two drain voltages" -body {
     differences [lut::at_vgs nfet tt_27 1 1 0 1 0.875] \
-        {0.875 5.376688e-7 16.03 5.5 24.74 2.68e-15 1.717e-15 3.276e-16 6.332e-16 0.685}
+        {0.875 5.376688e-7 16.03 5.5 24.74 2.68e-15 1.717e-15 3.276e-16 6.332e-16 0.685
+         3.576834e-12 1.617099e-11}
+} -result {}
+
+# At a grid vsb the two drain sweeps are blended at the fixed vgs instead:
+# at vgs = 0.875 V the sweep at vds = 1.5 V lies at k = 2.66, 9.141132e-7
+# A/um, and id_w is the mean of that and 3.162278e-7. The other columns
+# equal those of the exact inverse, because vgs rises 0.25 V a row in both
+# sweeps there. At vgs = 1.3 V on the sweep at vds = 0.5 V, the one at
+# 1.5 V ends at 1.26 V, where the slope of isub_w is taken:
+# ln(5e-11 / 4.866667e-13) = 4.632069.
+test at_vgs-fixed-vgs "lut::at_vgs at a grid vsb blends the drain sweeps at the fixed vgs" -body {
+    differences [lut::at_vgs nfet tt_27 1 1 0 1 0.875] \
+        {0.875 6.152021e-7 16.03 5.5 24.74 2.68e-15 1.717e-15 3.276e-16 6.332e-16 0.685
+         3.579106e-12 1.664238e-11}
+} -result {}
+test at_vgs-top-held "lut::at_vgs at the top of one sweep takes the slope of isub_w where the other ends" -body {
+    differences [lut::at_vgs nfet tt_27 1 1 0 0.5 1.3] \
+        {1.3 1e-5 6 2.5 20 3.2e-15 2.1e-15 3.2e-16 7e-16 0.7 5e-13 2.316099e-12}
 } -result {}
 
 # At 1.5e-7 A/um the sweep at vds = 0.5 V lies between rows 2 and 3, and
@@ -151,7 +221,7 @@ foreach {name point id_w} {
     test at_vgs-inverse-$name "lut::at_vgs at the vgs of lut::at $point $id_w returns every column" -body {
         set forward [lut::at nfet tt_27 {*}$point $id_w]
         set back [lut::at_vgs nfet tt_27 {*}$point [dict get $forward vgs]]
-        differences $back [lmap column $lut::columns {dict get $forward $column}]
+        differences $back [lmap column [concat $lut::columns $lut::added] {dict get $forward $column}]
     } -result {}
 }
 
@@ -252,6 +322,7 @@ foreach {name arguments message} {
     vds     {1 1 0 0.5V 1e-7}    "lut: vds '0.5V' is not a number"
     vsb     {1 1 zero 0.5 1e-7}  "lut: vsb 'zero' is not a number"
     length  {1u 1 0 0.5 1e-7}    "lut: length '1u' is not a number"
+    octal   {01 1 0 0.5 1e-7}    "lut: length '01' is not a number"
     width   {1 one 0 0.5 1e-7}   "lut: finger width 'one' is not a number"
 } {
     test number-$name "a $name that is not a number stops" -body {
@@ -288,16 +359,18 @@ test file-junction-missing "a junction table that is not there stops" -body {
     error_of {lut::junction pfet tt_27 1}
 } -match glob -result "lut: no table */tests/cases/lut/tables/pfet_tt_27_junction.csv (make lut writes it)"
 
+# minimal/nfet_tt_27.csv holds an isub_w of exactly zero on its first row
 use minimal
 test file-minimal "the table every defective one is made from reads" -body {
     list [expr {[dict get [lut::at nfet tt_27 1 1 0 1 1e-7] vth] == 0.685}] \
-        [expr {[dict get [lut::junction nfet tt_27 1] cj_gate] == 4e-17}]
-} -result {1 1}
+        [expr {[dict get [lut::junction nfet tt_27 1] cj_gate] == 4e-17}] \
+        [dict get [lut::at nfet tt_27 1 1 0 0.5 1e-8] isub_w]
+} -result {1 1 0}
 
-set header l,wf,vsb,vds,vgs,id_w,gm_id,gmb_id,vea,cgg_w,cgs_w,cgd_w,cdd_w,vth
+set header l,wf,vsb,vds,vgs,id_w,gm_id,gmb_id,vea,cgg_w,cgs_w,cgd_w,cdd_w,vth,isub_w
 foreach {folder message} [list \
     header             " line 1 is not the header $header" \
-    field_count        " line 3 has 13 fields, not 14" \
+    field_count        " line 3 has 14 fields, not 15" \
     not_a_number       " line 4: 'twelve' is not a number" \
     nan                " line 4: 'nan' is not a number" \
     inf                " line 6: 'inf' is not a number" \
@@ -306,6 +379,8 @@ foreach {folder message} [list \
     current_not_rising ": the sweep at l=1 wf=1 vsb=0 vds=0.5 does not rise at vgs=1" \
     no_sweep           " has no gate sweep at l=2 wf=1 vsb=0 vds=1.5" \
     one_row            " has no gate sweep at l=1 wf=1 vsb=0 vds=1.5" \
+    isub_negative      " line 5 has an isub_w below zero" \
+    one_drain          " has one drain voltage, and gisub_w needs two" \
     no_rows            " holds no rows"] {
     test table-$folder "a table with $folder stops" -body {
         use $folder
@@ -328,6 +403,57 @@ foreach {folder message} {
         use $folder
         error_of {lut::junction nfet tt_27 1.5}
     } -match glob -result "lut: */tests/cases/lut/$folder/nfet_tt_27_junction.csv $message"
+}
+
+# ----------------------------------------------------------------------------
+# Width
+# ----------------------------------------------------------------------------
+# tables/nfet_tt_27_width.csv lists l = 2 before l = 1. At l = 1 the shift
+# is 0, -5, -8 and -9 mV at w = 1, 2, 4 and 8 um, and at l = 2 it is 0, 2,
+# 3 and 3.5 mV. w = 3 lies 2/3 of the way from 1/2 to 1/4 in 1/w, and w = 6
+# as far from 1/4 to 1/8. Linear in w they would give -6.5 and -8.5 mV.
+
+use tables
+foreach {name l w expected} {
+    grid_first  1   1    0
+    grid        1   4    -0.008
+    grid_last   1   8    -0.009
+    between     1   3    -0.007
+    upper       1   6    -0.008666667
+    other_l     2   3    0.002666667
+    spelling    1.0 3.0  -0.007
+} {
+    test width-$name "lut::width_shift at l=$l w=$w" -body {
+        near [lut::width_shift nfet tt_27 $l $w] $expected
+    } -result {}
+}
+foreach {name l w message} {
+    below      1   0.99  "lut: nfet tt_27 total width 0.99 um is outside the width probes (1 um to 8 um)"
+    above      1   8.01  "lut: nfet tt_27 total width 8.01 um is outside the width probes (1 um to 8 um)"
+    length     1.5 2     "lut: nfet tt_27 has no width probes at length 1.5 um (lengths: 1 2)"
+    l_garbled  1u  2     "lut: length '1u' is not a number"
+    w_garbled  1   2um   "lut: width '2um' is not a number"
+} {
+    test width-$name "lut::width_shift at l=$l w=$w stops" -body {
+        error_of {lut::width_shift nfet tt_27 $l $w}
+    } -result $message
+}
+test width-missing "a width table that is not there stops" -body {
+    error_of {lut::width_shift pfet tt_27 1 2}
+} -match glob -result "lut: no table */tests/cases/lut/tables/pfet_tt_27_width.csv (make lut writes it)"
+
+foreach {folder message} {
+    width_header       "line 1 is not the header l,w,dvth"
+    width_field_count  "line 4 has 2 fields, not 3"
+    width_garbled      "line 7: '-0.005mV' is not a number"
+    width_not_rising   "line 8 does not rise in w at l=1"
+    width_zero         "line 2 has a width of zero or below"
+    width_one_width    "has one width at l=1"
+} {
+    test table-$folder "a width table with [string range $folder 6 end] stops" -body {
+        use $folder
+        error_of {lut::width_shift nfet tt_27 2 2}
+    } -match glob -result "lut: */tests/cases/lut/$folder/nfet_tt_27_width.csv $message"
 }
 
 # ----------------------------------------------------------------------------

@@ -40,6 +40,21 @@ set junctions {
     pfet_ss_drain  pfet ss_m40  4    2.4  9.2   0.75
 }
 
+# Impact-ionization current at a current density. Two more devices at the
+# same gate voltage sit drain_step above and below vds, for the slope.
+set impact {
+    pfet_ff_isub   pfet ff_125  2    2    0    1.95  1e-6
+}
+set drain_step 0.01
+
+# Threshold shift of count fingers against one, both of width fw, at a
+# bias apart from the width probes of the sweep. The second is how the
+# sizing model uses the table, against a table device of 7.5 um.
+set shifts {
+    nfet_ss_shift  nfet ss_m40  2    1    12   1.2   1.0
+    nfet_ss_wide   nfet ss_m40  2    7.5  12   1.2   1.0
+}
+
 # largest relative difference of table from simulation
 set limits {
     id_w    0.02
@@ -47,7 +62,14 @@ set limits {
     cgg_w   0.03
     vea     0.10
     capbd   0.02
+    isub_w  0.30
+    gisub_w 0.20
+    gds_w   0.10
 }
+
+# threshold shifts: 20 % or 1 mV, whichever is larger
+set shift_limit 0.20
+set shift_floor 1e-3
 
 set frequency 1e6
 
@@ -106,6 +128,14 @@ proc deviation {table simulated} {
 }
 
 proc within {quantity table simulated} {
+    if {$quantity eq "dvth"} {
+        foreach value [list $table $simulated] {
+            if {![decimal $value]} {
+                error "'$value' is not a number"
+            }
+        }
+        return [expr {abs($table - $simulated) <= max($::shift_limit * abs($simulated), $::shift_floor)}]
+    }
     set limit [dict get $::limits $quantity]
     return [expr {abs([deviation $table $simulated]) <= $limit}]
 }
@@ -129,6 +159,28 @@ foreach {quantity limit} $limits {
         } -result [list $result $result]
     }
 }
+# 10 mV is judged by its 20 %, 0.5 mV by the 1 mV floor, under which a
+# turned sign is not seen
+foreach {name table simulated result} {
+    inside_high  0.01198   0.01     1
+    past_high    0.01202   0.01     0
+    inside_low   -0.00802  -0.01    1
+    past_low     -0.00798  -0.01    0
+    double       -0.02     -0.01    0
+    half         0.005     0.01     0
+    sign         0.01      -0.01    0
+    floor_inside 0.00149   0.0005   1
+    floor_past   -0.00051  0.0005   0
+    floor_sign   -0.0005   0.0005   1
+} {
+    test limit-dvth-$name "a shift of $table V against $simulated V" -body {
+        within dvth $table $simulated
+    } -result $result
+}
+test limit-dvth-garbled "a garbled shift stops" -body {
+    error_of {within dvth 2mV 0.002}
+} -result "'2mV' is not a number"
+
 foreach {name table simulated message} {
     garbled_table 1.2x     1.2  "'1.2x' is not a number"
     garbled_sim   1.2      nan  "'nan' is not a number"
@@ -162,7 +214,7 @@ proc device {type} {
 # One deck for each corner, with every device on its own nodes. The pfet
 # has its source at ground, as in the sweep, so its voltages are negated.
 proc write_deck {folder corner} {
-    global points junctions env frequency
+    global points junctions impact shifts drain_step env frequency
     regexp {^([a-z]+)_(m?[0-9]+)$} $corner -> section temperature
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* lut_sim $corner, written by tests/test_lut_sim.tcl" \
@@ -202,6 +254,43 @@ proc write_deck {folder corner} {
         lappend control "let capbd_$name = @m.x_$name.m[device $type]\[capbd\]" "print capbd_$name"
     }
 
+    foreach {name type point_corner l wf vsb vds id_w} $impact {
+        if {$point_corner ne $corner} {
+            continue
+        }
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
+        set vgs [dict get [lut::at $type $corner $l $wf $vsb $vds $id_w] vgs]
+        lappend lines \
+            "vg_$name g_$name 0 dc [expr {$sign * $vgs}] ac 1" \
+            "vb_$name b_$name 0 dc [expr {-$sign * $vsb}]"
+        foreach {suffix offset} [list "" 0 _lo [expr {-$drain_step}] _hi $drain_step] {
+            set instance $name$suffix
+            lappend lines \
+                "vd_$instance d_$instance 0 dc [expr {$sign * ($vds + $offset)}] ac 0" \
+                "x_$instance d_$instance g_$name 0 b_$name [device $type] l=$l w=$wf nf=1 ad=0 as=0 pd=0 ps=0"
+            lappend control "let isub_$instance = abs(@m.x_$instance.m[device $type]\[isub\])" "print isub_$instance"
+        }
+        lappend lines ""
+        lappend control "let id_$name = abs(i(vd_$name))" "print id_$name"
+        lappend swap "alter @vg_$name\[acmag\] = 0" "alter @vd_$name\[acmag\] = 1"
+        lappend second_ac "let gds_$name = -real(i(vd_$name))" "print gds_$name"
+    }
+
+    foreach {name type point_corner l fw count vds vgs} $shifts {
+        if {$point_corner ne $corner} {
+            continue
+        }
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
+        lappend lines \
+            "vd_$name d_$name 0 dc [expr {$sign * $vds}]" \
+            "vg_$name g_$name 0 dc [expr {$sign * $vgs}]"
+        foreach {suffix fingers} [list _one 1 _many $count] {
+            lappend lines "x_$name$suffix d_$name g_$name 0 0 [device $type] l=$l w=[expr {$fingers * $fw}] nf=$fingers ad=0 as=0 pd=0 ps=0"
+            lappend control "let vth_$name$suffix = abs(@m.x_$name$suffix.m[device $type]\[vth\])" "print vth_$name$suffix"
+        }
+        lappend lines ""
+    }
+
     lappend control "ac lin 1 $frequency $frequency" {*}$first_ac {*}$swap \
         "ac lin 1 $frequency $frequency" {*}$second_ac "quit 0" ".endc"
     file mkdir $folder
@@ -226,7 +315,7 @@ file delete -force $work
 file mkdir $work
 
 set table_folder [file join $root build lut]
-set corners {tt_27 ss_m40}
+set corners {tt_27 ss_m40 ff_125}
 set ran {}
 test tables-read "the tables of the points read" -body {
     lut::load $table_folder
@@ -236,10 +325,16 @@ test tables-read "the tables of the points read" -body {
     foreach {name type corner w ad pd vr} $junctions {
         lut::junction $type $corner $vr
     }
+    foreach {name type corner l wf vsb vds id_w} $impact {
+        lut::at $type $corner $l $wf $vsb $vds $id_w
+    }
+    foreach {name type corner l fw count vds vgs} $shifts {
+        lut::width_shift $type $corner $l [expr {$count * $fw}]
+    }
     return ok
 } -result ok
 
-# The two corners run side by side, one ngspice thread each.
+# The corners run side by side, one ngspice thread each.
 set pipes {}
 foreach corner $corners {
     set folder [file join $work $corner]
@@ -300,11 +395,11 @@ proc compare {point quantity table script} {
         set simulated [uplevel 1 $script]
         set deviation [deviation $table $simulated]
     } message]} {
-        lappend report [format "%-15s %-6s %12.5g %12s  %s" $point $quantity $table - $message]
+        lappend report [format "%-15s %-7s %12.5g %12s  %s" $point $quantity $table - $message]
         return $message
     }
     set pass [within $quantity $table $simulated]
-    lappend report [format "%-15s %-6s %12.5g %12.5g %+7.2f %%  %s" $point $quantity $table \
+    lappend report [format "%-15s %-7s %12.5g %12.5g %+7.2f %%  %s" $point $quantity $table \
                         $simulated [expr {100 * $deviation}] [expr {$pass ? "ok" : "FAIL"}]]
     if {$pass} {
         return ok
@@ -329,6 +424,31 @@ foreach {name type corner w ad pd vr} $junctions {
         set table [expr {$ad * [dict get $cj cj_area] + ($pd - $w) * [dict get $cj cj_side] \
                              + $w * [dict get $cj cj_gate]}]
         compare $name capbd $table {reading $log capbd_$name}
+    } -result ok
+}
+
+foreach {name type corner l wf vsb vds id_w} $impact {
+    set log [file join $work $corner run.log]
+    set point [lut::at $type $corner $l $wf $vsb $vds $id_w]
+    foreach {quantity table script} [list \
+        isub_w  [dict get $point isub_w] \
+            {expr {[reading $log isub_$name] / $wf}} \
+        gisub_w [dict get $point gisub_w] \
+            {expr {([reading $log isub_${name}_hi] - [reading $log isub_${name}_lo]) / (2 * $drain_step * $wf)}} \
+        gds_w   [expr {$id_w / [dict get $point vea] + [dict get $point gisub_w]}] \
+            {expr {[reading $log gds_$name] / $wf}}] {
+        test sim-$name-$quantity "$quantity of $type $corner l=$l wf=$wf vsb=$vsb vds=$vds id_w=$id_w" -body {
+            compare $name $quantity $table $script
+        } -result ok
+    }
+}
+
+foreach {name type corner l fw count vds vgs} $shifts {
+    set log [file join $work $corner run.log]
+    set w [expr {$count * $fw}]
+    test sim-$name-dvth "threshold shift of $count x $fw um against 1 x $fw um, $type $corner l=$l" -body {
+        set table [expr {[lut::width_shift $type $corner $l $w] - [lut::width_shift $type $corner $l $fw]}]
+        compare $name dvth $table {expr {[reading $log vth_${name}_many] - [reading $log vth_${name}_one]}}
     } -result ok
 }
 
