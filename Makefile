@@ -196,11 +196,16 @@ finger-test:
 sizing-test:
 	tclsh tests/test_sizing.tcl
 
+# The second simulation compares the built tables with ngspice.
+lut-test: lut
+	tclsh tests/test_lut.tcl
+	tclsh tests/test_lut_sim.tcl
+
 # The inverted-ratio case runs the whole check, so it needs the netlists.
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test size-check-test size-check signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test sizing-test size-check-test size-check signoff caps
 
 clean:
 	rm -rf build
