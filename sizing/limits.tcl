@@ -125,6 +125,20 @@ proc limits::corner {name} {
     error "limits: no corner named $name"
 }
 
+proc limits::names {} {
+    variable corners
+    return [lmap corner $corners {dict get $corner name}]
+}
+
+# The corners at which a row is judged: its own list, or every corner.
+proc limits::row_corners {name} {
+    set spec [row $name]
+    if {[dict exists $spec corners]} {
+        return [dict get $spec corners]
+    }
+    return [names]
+}
+
 proc limits::row {name} {
     variable specs
     foreach spec $specs {

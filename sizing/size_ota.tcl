@@ -208,6 +208,27 @@ proc evaluate {design floor} {
             }
         }
     }
+    return [evaluate_checks $design $floor checks]
+}
+
+# Every row at every corner where the specification judges it, for the
+# points that the search hands on.
+proc evaluate_all {design} {
+    global target all_checks
+    if {![info exists all_checks]} {
+        set all_checks {}
+        foreach {row corners} $target(rows) {
+            foreach name [limits::row_corners $row] {
+                lappend all_checks [list $row $name]
+            }
+        }
+    }
+    return [evaluate_checks $design -Inf all_checks]
+}
+
+proc evaluate_checks {design floor list_name} {
+    global target wiring diffusion
+    upvar #0 $list_name checks
     set result [dict create least Inf rows {}]
     set scaled [design_wiring $design]
     foreach check $checks {
@@ -393,6 +414,8 @@ proc size_rows {design} {
     return $rows
 }
 
+# Each row at its worst corner over the corners where it is judged, and
+# at the corners the search took.
 proc margin_rows {result} {
     global target
     set rows {}
@@ -401,10 +424,15 @@ proc margin_rows {result} {
         if {$row eq "offset"} {
             set bound $target(offset_sigma)
         }
-        foreach name $corners {
-            lassign [dict get $result rows $row $name] value m
-            lappend rows "| $row | $name | $side [format_value $bound] | [fixed $value 2] | [fixed [expr {100 * $m}] 1] % |"
+        set worst ""
+        dict for {name item} [dict get $result rows $row] {
+            lassign $item value m
+            if {$worst eq "" || $m < [lindex $worst 2]} {
+                set worst [list $name $value $m]
+            }
         }
+        lassign $worst name value m
+        lappend rows "| $row | $name | [join $corners {, }] | $side [format_value $bound] | [fixed $value 2] | [fixed [expr {100 * $m}] 1] % |"
     }
     return $rows
 }
@@ -426,18 +454,18 @@ proc write_report {path totals start best best_drawable exact} {
     lappend lines "The point below is the one of least row area among the [dict get $tie count] points that the current layout can draw (an even unit count on M5 and M6) and whose smallest margin lies within [fixed [expr {100 * $search(tie)}] 1] % of the largest, [fixed [expr {100 * [dict get $tie top]}] 1] %. Margins that close are inside the model's error. Its row area is [fixed [row_area $design] 0] µm², rings and routing left out. Its sizes are written to build/sizing/sizes.tcl." ""
     lappend lines "| Devices | W per unit | L | Units | Fingers per unit |" "|---|---|---|---|---|"
     lappend lines {*}[size_rows $design] ""
-    lappend lines "Each row of the specification is predicted at the corners where it is worst. The margin is taken in the row's own unit, against the offset target of [format_value $target(offset_sigma)] mV in place of the 3 mV limit." ""
-    lappend lines "| Row | Corner | Bound | Predicted | Margin |" "|---|---|---|---|---|"
+    lappend lines "The search judged each row at the corners of the third column. The points it handed on, this one among them, were then predicted at every corner where the specification judges the row, and the table gives the worst of those. The margin is taken in the row's own unit, against the offset target of [format_value $target(offset_sigma)] mV in place of the 3 mV limit." ""
+    lappend lines "| Row | Worst corner | Corners of the search | Bound | Predicted | Margin |" "|---|---|---|---|---|---|"
     lappend lines {*}[margin_rows $result] ""
     if {$least < 0} {
         lappend lines "No drawable point meets every target. The binding row is [dict get $result binding], [fixed [expr {-100 * $least}] 1] % short." ""
     }
 
     lappend lines "## 2 Best point and best drawable point" ""
-    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups, and the [llength $exact] points nearest the best of each ratio were evaluated again without rounding. The two best are given below." ""
+    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups at the corners of Section 1, and the [llength $exact] points nearest the best of each ratio were evaluated again without rounding at every corner of the specification. The two best are given below." ""
     lappend lines "- Best point: [point_line $best]"
     lappend lines "- Best drawable point: [point_line $best_drawable]"
-    set committed [evaluate $start -Inf]
+    set committed [evaluate_all $start]
     lappend lines "- Committed sizes before this run (cells/aartil_ota/sizes.tcl): [point_line [list [dict get $committed least] $start $committed]]" ""
     lappend lines "The ten best points follow." ""
     lappend lines "| Rank | Smallest margin | Binding row | B | Tail | Pair | Load | Sink |" "|---|---|---|---|---|---|---|---|"
@@ -661,7 +689,7 @@ proc command_size {} {
         }
         foreach item [dict get $part kept] {
             set design [lindex $item 1]
-            set result [evaluate $design -Inf]
+            set result [evaluate_all $design]
             lappend exact [list [dict get $result least] $design $result]
         }
     }

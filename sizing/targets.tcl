@@ -7,12 +7,14 @@
 # bench conditions
 set target(bias_current)    2e-6
 
-# Rows and the corners where each is worst. The offset is sized to 2.5 mV
-# sigma, under the 3 mV limit, so that a 40-sample sigma stays below 3 mV
-# with about 95 % probability.
+# Rows and the corners where the search judges each, those where a row has
+# been worst. The points that the search hands on are judged again at every
+# corner of the row. The offset is sized to 2.5 mV sigma, under the 3 mV
+# limit, so that a 40-sample sigma stays below 3 mV with about 95 %
+# probability.
 set target(rows) {
-    gain    {ff_3v6_125}
-    ugf     {sf_3v0_125 ss_3v0_125}
+    gain    {ff_3v6_125 ss_3v6_125}
+    ugf     {sf_3v0_125 ss_3v0_125 fs_3v0_125}
     pm      {ss_3v0_m40 fs_3v0_m40}
     idd     {fs_3v6_m40}
     offset  {tt_3v0_m40 tt_3v0_125}

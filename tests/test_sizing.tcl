@@ -31,9 +31,15 @@ set options [dict create targets [file join $cases targets.tcl] lut $cases \
                  limits [file join $cases limits.toml]]
 setup
 
-set sizes_files [list [file join $project cells aartil_ota sizes.tcl] \
+# a fixed point, so that the cases do not move with the adopted sizes
+set sizes_files [list [file join $cases sizes.tcl] \
                       [file join $project cells aartil_ota overrides.tcl]]
-set committed [design_of [read_sizes $sizes_files]]
+set case_point [design_of [read_sizes $sizes_files]]
+
+# the adopted sizes, which the wiring file and the rebuilt check follow
+set adopted_files [list [file join $project cells aartil_ota sizes.tcl] \
+                        [file join $project cells aartil_ota overrides.tcl]]
+set adopted [design_of [read_sizes $adopted_files]]
 
 proc error_of {script} {
     if {[catch {uplevel 1 $script} message]} {
@@ -166,69 +172,69 @@ set fresh {unset -nocomplain ::checks; set ::stub_views {}}
 
 test evaluate-all-rows "with no floor every row and corner is evaluated on the layout" -setup $fresh -body {
     stub_figures
-    set result [evaluate $committed -Inf]
+    set result [evaluate $case_point -Inf]
     list [evaluated $result] [dict exists $result stopped] [lsort -unique $stub_views]
 } -result {{{gain ff_3v6_125} {ugf sf_3v0_125} {ugf ss_3v0_125} {pm ss_3v0_m40} {idd fs_3v6_m40} {offset tt_3v0_m40} {offset tt_3v0_125}} 0 layout}
 test evaluate-row-entry "each entry holds the figure and its margin" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 11.0
-    lassign [dict get [evaluate $committed -Inf] rows ugf sf_3v0_125] value m
+    lassign [dict get [evaluate $case_point -Inf] rows ugf sf_3v0_125] value m
     list $value [rounded $m]
 } -result {11.0 0.100000}
 test evaluate-least-corners-first "the smaller of two corners binds, first corner smaller" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 11.0 ss_3v0_125 ugf_mhz 12.0
-    set result [evaluate $committed -Inf]
+    set result [evaluate $case_point -Inf]
     list [rounded [dict get $result least]] [dict get $result binding]
 } -result {0.100000 {ugf at sf_3v0_125}}
 test evaluate-least-corners-second "the smaller of two corners binds, second corner smaller" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 12.0 ss_3v0_125 ugf_mhz 11.0
-    set result [evaluate $committed -Inf]
+    set result [evaluate $case_point -Inf]
     list [rounded [dict get $result least]] [dict get $result binding]
 } -result {0.100000 {ugf at ss_3v0_125}}
 test evaluate-least-rows-last "the smaller of two rows binds, last row smaller" -setup $fresh -body {
     stub_figures ff_3v6_125 gain_db 44.0 tt_3v0_125 vos_mv 2.3
-    set result [evaluate $committed -Inf]
+    set result [evaluate $case_point -Inf]
     list [rounded [dict get $result least]] [dict get $result binding]
 } -result {0.080000 {offset at tt_3v0_125}}
 test evaluate-least-rows-first "the smaller of two rows binds, first row smaller" -setup $fresh -body {
     stub_figures ff_3v6_125 gain_db 42.0 tt_3v0_125 vos_mv 2.3
-    set result [evaluate $committed -Inf]
+    set result [evaluate $case_point -Inf]
     list [rounded [dict get $result least]] [dict get $result binding]
 } -result {0.050000 {gain at ff_3v6_125}}
 
 test evaluate-stop "a point stops at the first row under the floor" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 9.0 ss_3v0_m40 pm_deg 50.0
-    set result [evaluate $committed 0.0]
+    set result [evaluate $case_point 0.0]
     list [evaluated $result] [dict get $result stopped] [rounded [dict get $result least]] \
          [dict get $result binding]
 } -result {{{gain ff_3v6_125} {ugf sf_3v0_125}} 1 -0.100000 {ugf at sf_3v0_125}}
 test evaluate-stop-order "the stop moves that check to the front" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 9.0
-    evaluate $committed 0.0
+    evaluate $case_point 0.0
     set checks
 } -result {{ugf sf_3v0_125} {gain ff_3v6_125} {ugf ss_3v0_125} {pm ss_3v0_m40} {idd fs_3v6_m40} {offset tt_3v0_m40} {offset tt_3v0_125}}
 test evaluate-stop-next "the next point is checked there first" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 9.0
-    evaluate $committed 0.0
-    evaluated [evaluate $committed 0.0]
+    evaluate $case_point 0.0
+    evaluated [evaluate $case_point 0.0]
 } -result {{ugf sf_3v0_125}}
 test evaluate-stop-again "a later stop moves its own check ahead of the earlier one" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 9.0
-    evaluate $committed 0.0
+    evaluate $case_point 0.0
     stub_figures ss_3v0_m40 pm_deg 50.0
-    evaluate $committed 0.0
+    evaluate $case_point 0.0
     lrange $checks 0 2
 } -result {{pm ss_3v0_m40} {ugf sf_3v0_125} {gain ff_3v6_125}}
 test evaluate-floor-just-past "a margin just under the floor stops" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 10.99
-    dict exists [evaluate $committed 0.1] stopped
+    dict exists [evaluate $case_point 0.1] stopped
 } -result 1
 test evaluate-floor-equal "a margin equal to the floor goes on" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 11.0
-    dict exists [evaluate $committed 0.1] stopped
+    dict exists [evaluate $case_point 0.1] stopped
 } -result 0
 test evaluate-floor-just-inside "a margin just over the floor goes on" -setup $fresh -body {
     stub_figures sf_3v0_125 ugf_mhz 11.01
-    set result [evaluate $committed 0.1]
+    set result [evaluate $case_point 0.1]
     list [dict exists $result stopped] [llength [evaluated $result]]
 } -result {0 7}
 
@@ -238,9 +244,9 @@ test evaluate-floor-just-inside "a margin just over the floor goes on" -setup $f
 
 # The load row is the widest, so the mirror count sets the row area. An
 # odd count is drawn at the next even one.
-set large $committed
-set small [dict replace $committed mirror_units 2]
-set odd [dict replace $committed mirror_units 1]
+set large $case_point
+set small [dict replace $case_point mirror_units 2]
+set odd [dict replace $case_point mirror_units 1]
 
 test tie-areas "the cases rest on the odd and small points having less area" -body {
     list [expr {[row_area $small] < [row_area $large]}] [expr {[row_area $odd] == [row_area $small]}]
@@ -322,8 +328,8 @@ test search-no-ratio "a ratio index past the list stops" -body {
 # Sizes, wiring and search parts
 # ----------------------------------------------------------------------------
 
-test read-sizes "the committed sizes are read" -body {
-    lmap name {pair_w pair_units mirror_units tail_units} {dict get $committed $name}
+test read-sizes "the sizes of the case are read" -body {
+    lmap name {pair_w pair_units mirror_units tail_units} {dict get $case_point $name}
 } -result {7.5 12 4 8}
 test read-sizes-missing-file "a missing sizes file stops" -body {
     error_of {read_sizes [list [file join $cases none.tcl]]}
@@ -369,7 +375,7 @@ foreach {name expected} {
 }
 
 test write-sizes-round-trip "sizes written are read back equal" -body {
-    set design [dict replace $committed pair_l 1.5 load_w 2 sink_l 0.5 mirror_units 6]
+    set design [dict replace $case_point pair_l 1.5 load_w 2 sink_l 0.5 mirror_units 6]
     set path [file join $work round_trip.tcl]
     write_sizes $path $design
     set read [read_sizes [list $path]]
@@ -377,11 +383,11 @@ test write-sizes-round-trip "sizes written are read back equal" -body {
 } -result [lrepeat 18 1]
 test write-sizes-committed "the committed sizes written again are the same text" -body {
     set path [file join $work committed.tcl]
-    write_sizes $path [read_sizes [lrange $sizes_files 0 0]]
+    write_sizes $path [read_sizes [lrange $adopted_files 0 0]]
     set channel [open $path]
     set written [read $channel]
     close $channel
-    set channel [open [lindex $sizes_files 0]]
+    set channel [open [lindex $adopted_files 0]]
     set held [read $channel]
     close $channel
     expr {$written eq $held}
@@ -394,7 +400,7 @@ test write-sizes-committed "the committed sizes written again are the same text"
 # sizing/wiring.tcl holds the lengths of the layout it names, and the sizes
 # file is the same at that commit and now.
 test lengths-wiring-file "the committed sizes give the lengths of sizing/wiring.tcl" -body {
-    set lengths [track_lengths $committed]
+    set lengths [track_lengths $adopted]
     lmap net {n1 n2 n5 out} {
         expr {abs([dict get $lengths $net] - [dict get $wiring wiring_length($net)]) <= 0.005}
     }
@@ -402,19 +408,19 @@ test lengths-wiring-file "the committed sizes give the lengths of sizing/wiring.
 test lengths-wiring-commit "the sizes file is that of the layout sizing/wiring.tcl names" -body {
     set commit [dict get $wiring commit]
     set status [catch {exec git -C $project show $commit:cells/aartil_ota/sizes.tcl} then]
-    set channel [open [lindex $sizes_files 0]]
+    set channel [open [lindex $adopted_files 0]]
     set now [string trimright [read $channel] \n]
     close $channel
     list $status [expr {$then eq $now}]
 } -result {0 1}
 test lengths-odd-mirror "an odd mirror count is taken at the next even one" -body {
-    list [expr {[track_lengths [dict replace $committed mirror_units 3]] eq [track_lengths $committed]}] \
-         [expr {[track_lengths [dict replace $committed mirror_units 3]] eq [track_lengths $small]}] \
-         [expr {[row_area [dict replace $committed mirror_units 3]] == [row_area $committed]}]
+    list [expr {[track_lengths [dict replace $case_point mirror_units 3]] eq [track_lengths $case_point]}] \
+         [expr {[track_lengths [dict replace $case_point mirror_units 3]] eq [track_lengths $small]}] \
+         [expr {[row_area [dict replace $case_point mirror_units 3]] == [row_area $case_point]}]
 } -result {1 0 1}
 test lengths-bigger-pair "a bigger pair lengthens n1 and n2 only" -body {
-    set base [track_lengths $committed]
-    set more [track_lengths [dict replace $committed pair_units 16]]
+    set base [track_lengths $case_point]
+    set more [track_lengths [dict replace $case_point pair_units 16]]
     lmap net {n1 n2 n5 out} {
         set step [expr {[dict get $more $net] - [dict get $base $net]}]
         expr {$step > 0 ? "longer" : $step == 0 ? "same" : "shorter"}
@@ -423,15 +429,15 @@ test lengths-bigger-pair "a bigger pair lengthens n1 and n2 only" -body {
 test row-area-boxes "row area is the widest row by the summed heights" -body {
     set widest 0
     set height 0
-    dict for {row plan} [aartil_ota::rows $committed] {
+    dict for {row plan} [aartil_ota::rows $case_point] {
         lassign [aartil::row_box $plan] x1 y1 x2 y2
         set widest [expr {max($widest, $x2 - $x1)}]
         set height [expr {$height + $y2 - $y1}]
     }
-    rounded [expr {$widest * $height / 1e6 - [row_area $committed]}] 9
+    rounded [expr {$widest * $height / 1e6 - [row_area $case_point]}] 9
 } -result [rounded 0 9]
 test row-area-wider-pair "a wider pair makes the rows taller" -body {
-    expr {[row_area [dict replace $committed pair_w 15]] > [row_area $committed]}
+    expr {[row_area [dict replace $case_point pair_w 15]] > [row_area $case_point]}
 } -result 1
 
 # ----------------------------------------------------------------------------
