@@ -52,10 +52,10 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - high
      - Size with the per-device coefficients for 2.5 mV at tt_3v0_125.
      - The sizing report against the mc bench, and make mc200.
-     - mc bench and acceptance check built (make size-check, not yet in make
-       test). In ``signoff run signoff/ota.toml --only spec`` the offset
-       row is met on the RC netlist with 40 samples (2.16 mV at tt_3v0_m40,
-       2.48 mV at tt_3v0_125), so ota:spec:offset left pending. The sizing script and make mc200 are not built yet.
+     - Sizing built (make size sizes for 2.5 mV at tt_3v0_125 and predicts
+       2.31 mV there), acceptance check in make test (the prediction within
+       0.7 to 1.4 times a 40-sample schematic run). The RC figures are in
+       README.md Section 1.4. make mc200 is not built yet.
    * - 4
      - Junctions and wiring on n1 and n2 take the phase margin at ss_3v0_m40
        below 60 degrees, and more bias current does not buy it back.
@@ -68,8 +68,9 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - spec:pm on the RC netlist at 21 corners (met in the run, by 1.14
        degrees); make caps (n1 29.5 fF, n2 26.8 fF, n5 13.0 fF of wiring,
        coupling included). The sizing with a 20 fF allowance is not built.
-     - layout part built. n1 and n2 exceed the 20 fF allowance that the
-       sizing is to use; the sizing issue must take the extracted figures.
+     - built. The sizing takes the extracted wiring of sizing/wiring.tcl,
+       scaled by track length, in place of the 20 fF allowance (case 4 of
+       Section 4).
    * - 5
      - The OTA would have been signed off on a C-only netlist.
      - medium
@@ -102,9 +103,10 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - Supply current and unity-gain frequency margins vanished over the
        bias range.
      - medium
-     - Tail ratio 6, held in sizes.tcl.
-     - spec:idd and spec:ugf at 21 corners (39.47 µA and 11.37 MHz in the
-       run); fault tail_half_width (spec:ugf, caught in the run).
+     - The tail ratio is sized with the rest (8 at the adopted point) and
+       held in sizes.tcl.
+     - spec:idd and spec:ugf at 21 corners (README.md Section 1.4); fault
+       tail_half_width (spec:ugf).
      - built. The datasheet bias sweep is not built yet.
    * - 10
      - 40 or 200 samples cannot support a 99 % yield claim.
@@ -221,3 +223,82 @@ case, the severity, the fix and the test that covers it.
        between the schematic netlist and the extracted layout.
      - tests/test_fingers.sh and make finger-check; the fault
        schematic_fingers in signoff's fault run.
+
+4 Cases of the sizing
+=====================
+
+The gm/ID model of sizing/model.tcl was compared with the ac bench on the
+schematic and with the sign-off runs on the RC netlist while the sizing was
+built. Each disagreement that came out of it is held in the table below
+with its failing case, the severity, the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model gave 48.8 dB of gain at ff_3v6_125 on the first cut, the
+       bench 44.5 dB. BSIM4's gds leaves out the impact-ionization current,
+       which the thick-oxide pfet passes from drain to body: 50 nA in M6 and
+       0.87 µA in M5 (vds 2.9 V) at that corner, and about as much drain
+       conductance again as gds.
+     - high
+     - The sweep writes isub_w, the reader returns it and its slope in vds
+       (gisub_w), and the model adds both to each drain.
+     - tests/test_lut_sim.tcl (isub_w within 30 %, gisub_w within 20 % and
+       the total drain conductance within 10 % of ngspice).
+   * - 2
+     - The tail current came out 3 % low and the supply current 8 % high at
+       some process corners. The kit scales its corner shift of the
+       threshold with the width of each instance, so a multi-finger device
+       differs from the one-finger table device, and the schematic (one
+       instance of the whole width) differs from the extracted netlist (one
+       instance per finger): 42.3 µA against 39.3 µA at fs_3v6_m40.
+     - medium
+     - make lut probes the shift against total width (TYPE_CORNER_width.csv).
+       The schematic view applies it at each device's width and the layout
+       view at one finger's.
+     - tests/test_lut_sim.tcl (width shift within 20 % or 1 mV of ngspice);
+       the layout predictions against the RC run in README.md Section 1.2.
+   * - 3
+     - The model counted each drain's gate-drain overlap twice (cgd beside
+       cdd, which holds it), took the Miller gain at the output as gm3/gm1
+       where the output moves 2 gm3/gm1 times n2 at the crossing, and left
+       out M1's overlap from inn into n1. The errors cancelled to within
+       0.7 degrees at ss_3v0_m40 on one design and not on another.
+     - medium
+     - Overlap counted once at drains, Miller factors taken at the crossing,
+       and M1's overlap added at n1 with its right-half-plane zero at
+       gm1/(2 cgd1). The model then reads the schematic's phase margin 0.6
+       degrees high and the RC netlist's 1.1 to 1.4 degrees high.
+     - make size-check (phase margin at ss_3v0_m40 within a quarter of the
+       phase the loop gives up); tests/test_sizing.tcl holds the gain, the
+       unity-gain frequency and the phase margin with one far and one near
+       pole to hand values, with the gate-drain terms left at zero.
+   * - 4
+     - A fixed wiring per net let the search prefer long rows, whose wiring
+       it did not see: the wiring extracted at B = 2 (n1 29.5 fF) was 52.7
+       fF at B = 4/3 with 12 pair units.
+     - medium
+     - The wiring of each net is scaled by its metal2 track length in the
+       rows of each point (cells/aartil_ota/rows.tcl, read by the layout and
+       the sizing). Scaled from the B = 4/3 layout, n1 was predicted at
+       41.0 fF for the B = 1 layout and extracted at 41.3 fF, n2 at 35.3 fF
+       (37.9 fF), n5 at 13.7 fF (16.5 fF).
+     - make caps fails when n1, n2 or n5 is more than 2 fF from
+       sizing/wiring.tcl; tests/test_sizing.tcl holds the track lengths of
+       the adopted sizes to those of the wiring file.
+   * - 5
+     - The search judged each row at a few corners, and a design's worst
+       corner moved: the B = 1 point was worst in unity-gain frequency at
+       fs_3v0_125 (10.41 MHz) and in gain at ss_3v6_125.
+     - medium
+     - make lut sweeps every process at both temperatures, and the points
+       that the search hands on are judged at every corner of each row.
+     - The adopted point's worst corner per row in build/sizing/report.md.
+
