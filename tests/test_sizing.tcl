@@ -473,20 +473,21 @@ proc ota::op {design corner {view schematic}} {
     return $::stub_op
 }
 
-proc device {w l id gm_id vea cgs_w} {
+proc device {w l id gm_id vea cgs_w {cgd_w 0.0} {cdd_w 0.0}} {
     return [dict create w $w l $l fw $w nf 2 id $id id_w [expr {$id / $w}] gm_id $gm_id \
-        vea $vea gisub_w 0.0 cgg_w $cgs_w cgs_w $cgs_w cgd_w 0.0 cdd_w 0.0 vds 1.0 vsb 0.0]
+        vea $vea gisub_w 0.0 cgg_w [expr {$cgs_w + $cgd_w}] cgs_w $cgs_w cgd_w $cgd_w \
+        cdd_w $cdd_w vds 1.0 vsb 0.0]
 }
 
-proc stub_op {cgs3_w} {
+proc stub_op {cgs3_w {cgd_w 0.0} {cdd_w 0.0}} {
     global stub_op
     set stub_op [dict create table tt_27 ibias 2e-6 vtail 0.5 \
-        M1  [device 16  1    10e-6 10.0  20.0 0.0] \
-        M3  [device 10  0.9  10e-6 5.0   20.0 $cgs3_w] \
-        M5  [device 18  2    20e-6 5.0   20.0 0.0] \
-        M6  [device 18  2    30e-6 5.0   30.0 0.0] \
-        M7  [device 4   1    20e-6 2.5   20.0 0.0] \
-        M8  [device 4   1    20e-6 5.0   10.0 0.0] \
+        M1  [device 16  1    10e-6 10.0  20.0 0.0     $cgd_w $cdd_w] \
+        M3  [device 10  0.9  10e-6 5.0   20.0 $cgs3_w $cgd_w $cdd_w] \
+        M5  [device 18  2    20e-6 5.0   20.0 0.0     $cgd_w $cdd_w] \
+        M6  [device 18  2    30e-6 5.0   30.0 0.0     $cgd_w $cdd_w] \
+        M7  [device 4   1    20e-6 2.5   20.0 0.0     $cgd_w $cdd_w] \
+        M8  [device 4   1    20e-6 5.0   10.0 0.0     $cgd_w $cdd_w] \
         M10 [dict create id 20e-6]]
 }
 
@@ -544,6 +545,23 @@ test model-systematic-offset "systematic offset is (i6 - i8) / Gm" -body {
 test model-wiring-out "layout wiring adds to the output node" -body {
     near [dict get [hand_figures 0.0 layout {n1 0.0 n2 0.0 n5 0.0 out 100.0}] c_out_ff] 1100.0 1e-6
 } -result ok
+
+# Gate-drain terms, cgd 0.1 fF/um and cdd 0.2 fF/um on every device, no
+# other capacitance. The drain of a device takes its cdd alone, a gate
+# takes cgd at its Miller factor: 1 + gm5/gm7 = 3 for M5 at n1,
+# 1 + 2 gm3/gm1 = 2 for M6 at n2, 1 + 2 gm3 gm7/(gm1 gm5) = 1.5 for M8 at
+# n5, and M1's overlap at n1 takes 2 gm3/gm1 = 1 more.
+#   n1  cgd5 3 + cdd1 + cgd1 = 5.4 + 3.2 + 1.6 = 10.2 fF
+#   n2  cgd6 2 + cdd1        = 3.6 + 3.2       =  6.8 fF
+#   n5  cgd8 1.5 + cdd5      = 0.6 + 3.6       =  4.2 fF
+#   out CL + cgg1 + cdd6 + cdd8 = 1000 + 1.6 + 3.6 + 0.8 = 1006.0 fF
+test model-node-capacitance "node capacitances with gate-drain terms" -body {
+    stub_op 0.0 1e-16 2e-16
+    set figures [ota::model_figures $::hand_design $::hand_corner schematic {} 0.5]
+    lmap {name expected} {c_n1_ff 10.2 c_n2_ff 6.8 c_n5_ff 4.2 c_out_ff 1006.0} {
+        near [dict get $figures $name] $expected 1e-6
+    }
+} -result {ok ok ok ok}
 
 # ----------------------------------------------------------------------------
 # Summary
