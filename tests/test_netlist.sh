@@ -37,10 +37,15 @@ run_case ports_swapped    fail 's/{name=p1 lab=inp}/{name=p1 lab=inn}/; s/{name=
 run_case size_misspelled  fail 's/\$pair_w /$pair_width /'
 run_case label_unconnected fail '$a C {devices/lab_pin.sym} 900 900 0 0 {name=l99 sig_type=std_logic lab=dangling}'
 
-# the clean netlist has the ports in order and both pair devices at 8 fingers
+# the clean netlist has the ports in order and both pair devices at the
+# width and finger count of the sizes file
+pair=$(printf 'source %s\nputs "[expr {$pair_w * $pair_units}] [expr {$pair_units * $pair_fingers}]"\n' \
+    "$root/cells/aartil_ota/sizes.tcl" > "$work/pair.tcl" && tclsh "$work/pair.tcl")
+read -r pair_width pair_nf <<< "$pair"
+pair_width=${pair_width%.0}
 line=$(grep -m1 '^\.subckt aartil_ota ' "$work/clean/out.spice" 2>/dev/null)
-if [ "$line" = ".subckt aartil_ota inp inn out ibias vdd vss" ] &&
-   [ "$(grep -cE '^XM[12] .* W=60(\.0)? nf=8 ' "$work/clean/out.spice")" = 2 ]; then
+if [ -n "$pair_nf" ] && [ "$line" = ".subckt aartil_ota inp inn out ibias vdd vss" ] &&
+   [ "$(grep -cE "^XM[12] .* W=${pair_width//./\\.}(\\.0)? nf=$pair_nf " "$work/clean/out.spice")" = 2 ]; then
     echo "ok clean_content"
     passed=$((passed + 1))
 else
