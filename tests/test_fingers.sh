@@ -87,9 +87,18 @@ else
     report "real-ota (status $status): $output" 1
 fi
 
-# counts from sizes.tcl: M10 is 6 units of 2 fingers of 1 um, M1 is 8 units
-# of 1 finger of 7.5 um
-for row in "M10 12 1 12 1 ok" "M1 8 7.5 8 7.5 ok"; do
+# counts and finger widths of M10 and M1 as sizes.tcl gives them
+mkdir -p build/tests
+printf '%s\n' "source cells/aartil_ota/sizes.tcl" \
+    'set tail [expr {$tail_units * $bias_fingers}]' \
+    'set tail_w [expr {$bias_w / double($bias_fingers)}]' \
+    'set pair [expr {$pair_units * $pair_fingers}]' \
+    'set pair_fw [expr {$pair_w / double($pair_fingers)}]' \
+    'puts "M10 $tail [format %g $tail_w] $tail [format %g $tail_w] ok"' \
+    'puts "M1 $pair [format %g $pair_fw] $pair [format %g $pair_fw] ok"' > build/tests/finger_counts.tcl
+mapfile -t rows < <(tclsh build/tests/finger_counts.tcl)
+[ ${#rows[@]} -eq 2 ] || report "real-ota-count sizes unread" 1
+for row in "${rows[@]}"; do
     name=${row%% *}
     found=$(awk -v name="$name" '$1 == name { print $1, $6, $7, $8, $9, $10 }' <<<"$output")
     if [ "$found" = "$row" ]; then
