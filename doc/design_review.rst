@@ -65,9 +65,10 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
        between them, aligns the rows on the trunk side, and reports the
        capacitance. The first extraction gave 58.67 degrees at ss_3v0_m40;
        with these changes the run gives 61.14 degrees.
-     - spec:pm on the RC netlist at 21 corners (met in the run, by 1.14
-       degrees); make caps (n1 29.5 fF, n2 26.8 fF, n5 13.0 fF of wiring,
-       coupling included). The sizing with a 20 fF allowance is not built.
+     - spec:pm on the RC netlist at 21 corners (met by 1.14 degrees in the
+       run of the first layout, by 3.01 degrees on the sized layout); make
+       caps (n1 29.5 fF, n2 26.8 fF, n5 13.0 fF of wiring on the first
+       layout, coupling included).
      - built. The sizing takes the extracted wiring of sizing/wiring.tcl,
        scaled by track length, in place of the 20 fF allowance (case 4 of
        Section 4).

@@ -700,7 +700,7 @@ proc command_size {} {
     set best [lindex $exact 0]
     set best_drawable [adopted_point $exact]
 
-    # the hand-set first cut, for comparison
+    # the committed sizes, for comparison
     set start [design_of [read_sizes [list [option start [file join $root cells aartil_ota sizes.tcl]]]]]
     write_sizes [file join $out sizes.tcl] [lindex $best_drawable 1]
     write_report [file join $out report.md] $totals $start $best $best_drawable $exact
