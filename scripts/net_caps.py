@@ -109,8 +109,8 @@ def read_wiring(path):
                 raise ValueError(f"{path}, line {number}: wiring_length({length_net}) is none of {', '.join(WIRING_NETS)}")
             if length_net in lengths:
                 raise ValueError(f"{path}, line {number}: wiring_length({length_net}) set twice")
-            if not WIRING_VALUE.fullmatch(value):
-                raise ValueError(f"{path}, line {number}: wiring_length({length_net}) '{value}' is not a number of um")
+            if not WIRING_VALUE.fullmatch(value) or float(value) <= 0:
+                raise ValueError(f"{path}, line {number}: wiring_length({length_net}) '{value}' is not a length above zero in um")
             lengths[length_net] = float(value)
             continue
         if net is None:

@@ -42,7 +42,10 @@ proc read_sizes {files} {
             interp delete $reader
             error "size_ota: no sizes file at $file"
         }
-        $reader eval [list source $file]
+        if {[catch {$reader eval [list source $file]} message]} {
+            interp delete $reader
+            error "size_ota: $file: $message"
+        }
     }
     set design {}
     foreach name $size_names {
@@ -61,7 +64,10 @@ proc read_wiring {file} {
         error "size_ota: no wiring file at $file"
     }
     set reader [interp create]
-    $reader eval [list source $file]
+    if {[catch {$reader eval [list source $file]} message]} {
+        interp delete $reader
+        error "size_ota: $file: $message"
+    }
     set wiring {}
     foreach net {n1 n2 n5 out} {
         foreach name [list wiring($net) wiring_length($net)] {

@@ -188,7 +188,9 @@ has wiring-length-twice-message "error: $cases/wiring_length_twice.tcl, line 11:
 expect wiring-length-unknown fail $cases/wiring.spice n1 --against $cases/wiring_length_unknown.tcl
 has wiring-length-unknown-message "error: $cases/wiring_length_unknown.tcl, line 9: wiring_length(n6) is none of n1, n2, n5, out"
 expect wiring-length-garbled fail $cases/wiring.spice n1 --against $cases/wiring_length_garbled.tcl
-has wiring-length-garbled-message "error: $cases/wiring_length_garbled.tcl, line 9: wiring_length(n5) '60.00um' is not a number of um"
+has wiring-length-garbled-message "error: $cases/wiring_length_garbled.tcl, line 9: wiring_length(n5) '60.00um' is not a length above zero in um"
+expect wiring-length-zero    fail $cases/wiring.spice n1 --against $cases/wiring_length_zero.tcl
+has wiring-length-zero-message "error: $cases/wiring_length_zero.tcl, line 9: wiring_length(n5) '0.00' is not a length above zero in um"
 expect wiring-length-some    fail $cases/wiring.spice n1 --against $cases/wiring_length_some.tcl
 has wiring-length-some-message "error: $cases/wiring_length_some.tcl: no wiring_length(n5), wiring_length(out)"
 

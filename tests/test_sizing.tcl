@@ -341,6 +341,12 @@ test read-sizes-garbled "a garbled size stops at the rows" -body {
     error_of {track_lengths [design_of [read_sizes [list [file join $cases sizes_garbled.tcl]]]]}
 } -result "aartil::mos: L must be a number in um, not '1.O'"
 
+test read-sizes-error "a sizes file in error stops, naming the file, and leaves no interpreter" -body {
+    set before [llength [interp children]]
+    set message [error_of {read_sizes [list [file join $cases sizes_error.tcl]]}]
+    list [string match "size_ota: */sizes_error.tcl: *" $message] [expr {[llength [interp children]] - $before}]
+} -result {1 0}
+
 test read-wiring "a whole wiring file is read" -body {
     set read [read_wiring [file join $cases wiring_exact.tcl]]
     lmap name {commit wiring(n1) wiring(out) wiring_length(n5) wiring_length(out)} {dict get $read $name}
