@@ -32,8 +32,8 @@ all: signoff
 LUT_RUNS      := $(shell tclsh sizing/sweep.tcl runs)
 LUT_TABLES     = $(LUT_RUNS:%=build/lut/%.csv) $(LUT_RUNS:%=build/lut/%_junction.csv) \
                  $(LUT_RUNS:%=build/lut/%_width.csv)
-LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/sweep_csv.awk sizing/junction_csv.awk \
-                 sizing/width_csv.awk
+LUT_SOURCES    = sizing/sweep.tcl sizing/sweep.sh sizing/csv.awk sizing/sweep_csv.awk \
+                 sizing/junction_csv.awk sizing/width_csv.awk
 
 # Every run is one single-threaded ngspice process, so the runs are spread
 # over all the cores this make may use.
@@ -149,8 +149,8 @@ finger-check: $(NETLIST) $(GDS) build/ports.toml
 
 # The predictions of sizing/size_ota.tcl against signoff sim on the schematic:
 # ac at tt and ss_3v0_m40, and 40 mismatch samples of mc at tt_3v0_125.
-# The section is added to build/sizing/report.md.
-size-check: lut $(NETLIST) $(BENCHES) build/ports.toml
+# The section is added to build/sizing/report.md, so make size runs first.
+size-check: size $(NETLIST) $(BENCHES) build/ports.toml
 	tclsh sizing/check.tcl
 
 # ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # junction_csv.awk  Drain junction table from the three probe instances
 # ----------------------------------------------------------------------------
-# awk -v run=RUN -f sizing/junction_csv.awk plan.txt junction.txt > TYPE_CORNER_junction.csv
+# awk -v run=RUN -f sizing/csv.awk -f sizing/junction_csv.awk plan.txt junction.txt > TYPE_CORNER_junction.csv
 #
 # The kit's models set permod = 1, so pd includes the gate edge and BSIM4
 # takes W of it at the gate-edge rate (cjswg) and pd - W at the field-side
@@ -15,27 +15,6 @@
 # pd = W rather than 0 keeps pd - Weff just positive: below zero, ngspice's
 # BSIM4 keeps the negative side term at zero and forward bias, and capbd
 # came out negative at vr = 0.
-
-function fail(message) {
-    print "sweep " run ": " message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-
-function number(text) {
-    return text ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/
-}
-
-function magnitude(value) {
-    return value < 0 ? -value : value
-}
-
-BEGIN {
-    OFS = ","
-    if (run == "") {
-        run = "(unnamed)"
-    }
-}
 
 # plan
 FNR == NR {

@@ -351,21 +351,30 @@ proc lut::blend {a b weight} {
     return [lmap x $a y $b {expr {$x + $weight * ($y - $x)}}]
 }
 
+# Index of the lower of the two rows of a rising list around a value and
+# the weight of the upper one. A value past either end stops with the
+# message what, held to the list's ends.
+proc lut::segment {values value what} {
+    set low [lsearch -sorted -increasing -real -bisect $values $value]
+    set last [expr {[llength $values] - 1}]
+    if {$low < 0 || $low >= $last} {
+        if {$value < [lindex $values 0] - 1e-12 || $value > [lindex $values end] + 1e-12} {
+            error $what
+        }
+        set low [expr {$low < 0 ? 0 : $last - 1}]
+    }
+    set first [lindex $values $low]
+    return [list $low [expr {min(1.0, max(0.0, ($value - $first) / ([lindex $values $low+1] - $first)))}]]
+}
+
 # one sweep's row at log(id_w), interpolated between its two rows
 proc lut::on_sweep_current {key sweep log id_w where} {
     variable curve
     variable logs
     set log_list $logs($key,$sweep)
-    set low [lsearch -sorted -increasing -real -bisect $log_list $log]
-    set last [expr {[llength $log_list] - 1}]
-    if {$low < 0 || $low >= $last} {
-        if {$log < [lindex $log_list 0] - 1e-12 || $log > [lindex $log_list end] + 1e-12} {
-            error "lut: $where: current density $id_w A/um is outside the table ([format %.3g [expr {exp([lindex $log_list 0])}]] to [format %.3g [expr {exp([lindex $log_list end])}]] A/um)"
-        }
-        set low [expr {$low < 0 ? 0 : $last - 1}]
-    }
-    set first [lindex $log_list $low]
-    set weight [expr {min(1.0, max(0.0, ($log - $first) / ([lindex $log_list $low+1] - $first)))}]
+    lassign [segment $log_list $log \
+        "lut: $where: current density $id_w A/um is outside the table ([format %.3g [expr {exp([lindex $log_list 0])}]] to [format %.3g [expr {exp([lindex $log_list end])}]] A/um)"] \
+        low weight
     set rows $curve($key,$sweep)
     return [blend [lindex $rows $low] [lindex $rows $low+1] $weight]
 }
@@ -375,16 +384,9 @@ proc lut::on_sweep_vgs {key sweep vgs where} {
     variable curve
     variable gates
     set gate_list $gates($key,$sweep)
-    set low [lsearch -sorted -increasing -real -bisect $gate_list $vgs]
-    set last [expr {[llength $gate_list] - 1}]
-    if {$low < 0 || $low >= $last} {
-        if {$vgs < [lindex $gate_list 0] - 1e-12 || $vgs > [lindex $gate_list end] + 1e-12} {
-            error "lut: $where: vgs $vgs V is outside the table ([lindex $gate_list 0] V to [lindex $gate_list end] V)"
-        }
-        set low [expr {$low < 0 ? 0 : $last - 1}]
-    }
-    set first [lindex $gate_list $low]
-    set weight [expr {min(1.0, max(0.0, ($vgs - $first) / ([lindex $gate_list $low+1] - $first)))}]
+    lassign [segment $gate_list $vgs \
+        "lut: $where: vgs $vgs V is outside the table ([lindex $gate_list 0] V to [lindex $gate_list end] V)"] \
+        low weight
     set rows $curve($key,$sweep)
     set a [lindex $rows $low]
     set b [lindex $rows $low+1]
@@ -446,33 +448,30 @@ proc lut::grid_slope {key l wf vsb vds table value} {
 # Lookups
 # ----------------------------------------------------------------------------
 
-# every column and gisub_w at one body voltage and log(id_w)
-proc lut::body_at_current {key where l wf vsb d0 d1 wd log id_w} {
-    set row [on_sweep_current $key [list $l $wf $vsb $d0] $log $id_w $where]
+# Every column and gisub_w at one body voltage, along the sweeps' log(id_w)
+# (logs, value log(id_w)) or their gate voltage (gates, value vgs).
+proc lut::body_at {key where l wf vsb d0 d1 wd along value {id_w {}}} {
+    if {$along eq "logs"} {
+        set read [list on_sweep_current $key]
+        set tail [list $value $id_w $where]
+    } else {
+        set read [list on_sweep_vgs $key]
+        set tail [list $value $where]
+    }
+    set row [{*}$read [list $l $wf $vsb $d0] {*}$tail]
     if {$wd > 0} {
-        set upper [on_sweep_current $key [list $l $wf $vsb $d1] $log $id_w $where]
+        set upper [{*}$read [list $l $wf $vsb $d1] {*}$tail]
         return [drain_blend $row $upper $d0 $d1 $wd]
     }
-    lappend row [expr {[lindex $row end] * [grid_slope $key $l $wf $vsb $d0 logs $log]}]
-    return $row
-}
-
-# every column and gisub_w at one body voltage and a gate voltage
-proc lut::body_at_gate {key where l wf vsb d0 d1 wd vgs} {
-    set row [on_sweep_vgs $key [list $l $wf $vsb $d0] $vgs $where]
-    if {$wd > 0} {
-        set upper [on_sweep_vgs $key [list $l $wf $vsb $d1] $vgs $where]
-        return [drain_blend $row $upper $d0 $d1 $wd]
-    }
-    lappend row [expr {[lindex $row end] * [grid_slope $key $l $wf $vsb $d0 gates $vgs]}]
+    lappend row [expr {[lindex $row end] * [grid_slope $key $l $wf $vsb $d0 $along $value]}]
     return $row
 }
 
 # every column and gisub_w at log(id_w), blended over vsb
 proc lut::mix {key where l wf b0 b1 wb d0 d1 wd log id_w} {
-    set row [body_at_current $key $where $l $wf $b0 $d0 $d1 $wd $log $id_w]
+    set row [body_at $key $where $l $wf $b0 $d0 $d1 $wd logs $log $id_w]
     if {$wb > 0} {
-        set row [blend $row [body_at_current $key $where $l $wf $b1 $d0 $d1 $wd $log $id_w] $wb]
+        set row [blend $row [body_at $key $where $l $wf $b1 $d0 $d1 $wd logs $log $id_w] $wb]
     }
     lset row 1 $id_w
     return $row
@@ -516,7 +515,7 @@ proc lut::at_vgs {type corner l wf vsb vds vgs} {
     }
     lassign [place $type $corner $l $wf $vsb $vds] key where l wf b0 b1 wb d0 d1 wd
     if {$wb == 0} {
-        set row [body_at_gate $key $where $l $wf $b0 $d0 $d1 $wd $vgs]
+        set row [body_at $key $where $l $wf $b0 $d0 $d1 $wd gates $vgs]
         if {[lindex $row 1] < $floor} {
             error "lut: $type $corner at vgs $vgs V the current density is under the 10 nA/um floor"
         }

@@ -260,7 +260,7 @@ proc ota::junction {op device view diffusion} {
 
 # Loop gain in unity gain, split into the path through M2, M4, M6 and the
 # path through M1, M3, M5, M7, M8, each with its poles and the feedforward
-# zero of the output device's gate-drain capacitance.
+# zeros of the gate-drain capacitances of its output device and of M1.
 proc ota::figures {design corner view wiring diffusion} {
     variable pi
     set op [op $design $corner $view]

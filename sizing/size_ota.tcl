@@ -1,21 +1,18 @@
 # ----------------------------------------------------------------------------
 # size_ota.tcl  gm/ID sizing of aartil_ota from its targets
 # ----------------------------------------------------------------------------
+# tclsh sizing/size_ota.tcl search --part N --out FILE
 # tclsh sizing/size_ota.tcl size ?options?
 # tclsh sizing/size_ota.tcl predict --sizes FILE ?--overrides FILE? --corner NAME ?--view V?
+# tclsh sizing/size_ota.tcl lengths --sizes FILE ?--overrides FILE?
+# tclsh sizing/size_ota.tcl parts
 
 set sizing_dir [file dirname [file normalize [info script]]]
 set root [file dirname $sizing_dir]
 source [file join $sizing_dir lut.tcl]
 source [file join $sizing_dir limits.tcl]
 source [file join $sizing_dir model.tcl]
-
-set size_names {
-    pair_w pair_l pair_units pair_fingers
-    load_w load_l load_units load_fingers mirror_units
-    sink_w sink_l sink_units sink_fingers
-    bias_w bias_l bias_units bias_fingers tail_units
-}
+source [file join $root cells aartil_ota rows.tcl]
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -35,7 +32,6 @@ proc option {name default} {
 # Sizes files are sourced in an interpreter of their own, so that nothing
 # they set reaches the script.
 proc read_sizes {files} {
-    global size_names
     set reader [interp create]
     foreach file $files {
         if {![file isfile $file]} {
@@ -48,7 +44,7 @@ proc read_sizes {files} {
         }
     }
     set design {}
-    foreach name $size_names {
+    foreach name $aartil_ota::size_names {
         if {![$reader eval [list info exists $name]]} {
             interp delete $reader
             error "size_ota: [join $files {, }] sets no $name"
@@ -101,12 +97,7 @@ proc row_memo {design} {
         dict incr design mirror_units
     }
     set keys {}
-    foreach {row names} {
-        load_row {load_w load_l load_units load_fingers mirror_units}
-        pair_row {pair_w pair_l pair_units pair_fingers}
-        sink_row {sink_w sink_l sink_units sink_fingers}
-        bias_row {bias_w bias_l bias_units bias_fingers tail_units}
-    } {
+    dict for {row names} $aartil_ota::row_sizes {
         set sizes {}
         foreach name $names {
             dict set sizes $name [dict get $design $name]
@@ -173,9 +164,6 @@ proc design_wiring {design} {
 
 # diffusion between two gates as drawn: a contact and its gate spacing twice
 proc drawn_diffusion {} {
-    global root
-    namespace eval aartil {}
-    source [file join $root aartil rules.tcl]
     return [expr {($aartil::rule(licon_size) + 2 * $aartil::rule(licon_gate_space)) / 1000.0}]
 }
 
@@ -233,7 +221,7 @@ proc evaluate_all {design} {
 }
 
 proc evaluate_checks {design floor list_name} {
-    global target wiring diffusion
+    global diffusion
     upvar #0 $list_name checks
     set result [dict create least Inf rows {}]
     set scaled [design_wiring $design]
@@ -285,7 +273,7 @@ proc nominal_idd {load_units mirror_units tail_units} {
 # varied innermost, so that the tail, pair and load part of the operating
 # point is worked out once for all of them.
 proc search_part {index} {
-    global search
+    global search fixed
     set ratio [lindex $search(ratios) $index]
     if {$ratio eq ""} {
         error "size_ota: no ratio $index (0 to [expr {[llength $search(ratios)] - 1}])"
@@ -315,9 +303,9 @@ proc search_part {index} {
                     incr count
                     set design [design_of [dict create \
                         pair_w $pair_w pair_l $pair_l pair_units $pair_units \
-                        load_w [expr {$load_fw * 2}] load_l $load_l \
+                        load_w [expr {$load_fw * $fixed(load_fingers)}] load_l $load_l \
                         load_units $load_units mirror_units $mirror_units \
-                        sink_w [expr {$sink_fw * 2}] sink_l $sink_l sink_units $sink_units \
+                        sink_w [expr {$sink_fw * $fixed(sink_fingers)}] sink_l $sink_l sink_units $sink_units \
                         tail_units $tail_units]]
                     if {[catch {evaluate $design $floor} result options]} {
                       # only a lookup outside the tables drops a point
@@ -375,14 +363,14 @@ proc write_sizes {path design} {
     lappend lines "# Widths and lengths are in um, counts are whole unit devices. A unit is"
     lappend lines "# drawn as *_fingers fingers of equal width, and the schematic gives each"
     lappend lines "# device nf = units x fingers."
-    set groups {
-        "input pair M1, M2"                     {pair_w pair_l pair_units pair_fingers}
-        "pmos loads M3, M4 and mirrors M5, M6"  {load_w load_l load_units load_fingers mirror_units}
-        "nmos mirror M7, M8"                    {sink_w sink_l sink_units sink_fingers}
-        "bias diode M9 and tail M10"            {bias_w bias_l bias_units bias_fingers tail_units}
+    set labels {
+        pair_row "input pair M1, M2"
+        load_row "pmos loads M3, M4 and mirrors M5, M6"
+        sink_row "nmos mirror M7, M8"
+        bias_row "bias diode M9 and tail M10"
     }
-    foreach {label names} $groups {
-        lappend lines "" "# $label"
+    dict for {row names} $aartil_ota::row_sizes {
+        lappend lines "" "# [dict get $labels $row]"
         foreach name $names {
             lappend lines [format "set %-15s %s" $name [format_value [dict get $design $name]]]
         }
@@ -528,7 +516,6 @@ proc setup {{wiring_too 1}} {
     source [option targets [file join $sizing_dir targets.tcl]]
     lappend ::auto_path [file join $root aartil]
     package require aartil
-    source [file join $root cells aartil_ota rows.tcl]
     if {!$wiring_too} {
         return
     }

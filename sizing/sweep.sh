@@ -41,11 +41,11 @@ for file in sweep.txt junction.txt width.txt; do
 done
 
 # the tables are written beside each other, the junction table last
-awk -v run="$run" -f "$root/sizing/sweep_csv.awk" plan.txt sweep.txt > table.csv ||
+awk -v run="$run" -f "$root/sizing/csv.awk" -f "$root/sizing/sweep_csv.awk" plan.txt sweep.txt > table.csv ||
     stop "device table not written"
-awk -v run="$run" -f "$root/sizing/junction_csv.awk" plan.txt junction.txt > junction.csv ||
+awk -v run="$run" -f "$root/sizing/csv.awk" -f "$root/sizing/junction_csv.awk" plan.txt junction.txt > junction.csv ||
     stop "junction table not written"
-awk -v run="$run" -f "$root/sizing/width_csv.awk" plan.txt width.txt > width.csv ||
+awk -v run="$run" -f "$root/sizing/csv.awk" -f "$root/sizing/width_csv.awk" plan.txt width.txt > width.csv ||
     stop "width table not written"
 rm sweep.txt
 mv table.csv "$tables/$run.csv"

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # sweep_csv.awk  Device table from the wrdata output of one sweep
 # ----------------------------------------------------------------------------
-# awk -v run=RUN -f sizing/sweep_csv.awk plan.txt sweep.txt > TYPE_CORNER.csv
+# awk -v run=RUN -f sizing/csv.awk -f sizing/sweep_csv.awk plan.txt sweep.txt > TYPE_CORNER.csv
 #
 # Capacitances in the table are the ones a node sees, so the overlap terms
 # that BSIM4 lists apart from its intrinsic matrix are added back:
@@ -21,27 +21,6 @@
 # Rows under the floor current of the plan are left out. The floor lies a
 # decade under the lowest current the reader looks up, so that every lookup
 # still finds a row on each side.
-
-function fail(message) {
-    print "sweep " run ": " message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-
-function number(text) {
-    return text ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/
-}
-
-function magnitude(value) {
-    return value < 0 ? -value : value
-}
-
-BEGIN {
-    OFS = ","
-    if (run == "") {
-        run = "(unnamed)"
-    }
-}
 
 # plan
 FNR == NR {

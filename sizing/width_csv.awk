@@ -1,30 +1,10 @@
 # ----------------------------------------------------------------------------
 # width_csv.awk  Threshold shift with total width
 # ----------------------------------------------------------------------------
-# awk -v run=RUN -f sizing/width_csv.awk plan.txt width.txt > TYPE_CORNER_width.csv
+# awk -v run=RUN -f sizing/csv.awk -f sizing/width_csv.awk plan.txt width.txt > TYPE_CORNER_width.csv
 #
 # dvth is the threshold magnitude of a device of total width w, drawn as
 # 1 um fingers, less that of a single 1 um finger of the same length.
-
-function fail(message) {
-    print "sweep " run ": " message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-
-function number(text) {
-    return text ~ /^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/
-}
-
-function magnitude(value) {
-    return value < 0 ? -value : value
-}
-
-BEGIN {
-    if (run == "") {
-        run = "(unnamed)"
-    }
-}
 
 # plan
 FNR == NR {

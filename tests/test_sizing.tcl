@@ -385,7 +385,7 @@ test write-sizes-round-trip "sizes written are read back equal" -body {
     set path [file join $work round_trip.tcl]
     write_sizes $path $design
     set read [read_sizes [list $path]]
-    lmap name $size_names {expr {[dict get $read $name] == [dict get $design $name]}}
+    lmap name $aartil_ota::size_names {expr {[dict get $read $name] == [dict get $design $name]}}
 } -result [lrepeat 18 1]
 test write-sizes-committed "the committed sizes written again are the same text" -body {
     set path [file join $work committed.tcl]

@@ -4,13 +4,15 @@
 # Read by the layout and by the sizing, which takes the row lengths for its
 # wiring. Needs the aartil package.
 
+# the sizes that each row is drawn from
 namespace eval aartil_ota {
-    variable size_names {
-        pair_w pair_l pair_units pair_fingers
-        load_w load_l load_units load_fingers mirror_units
-        sink_w sink_l sink_units sink_fingers
-        bias_w bias_l bias_units bias_fingers tail_units
+    variable row_sizes {
+        pair_row {pair_w pair_l pair_units pair_fingers}
+        load_row {load_w load_l load_units load_fingers mirror_units}
+        sink_row {sink_w sink_l sink_units sink_fingers}
+        bias_row {bias_w bias_l bias_units bias_fingers tail_units}
     }
+    variable size_names [concat {*}[dict values $row_sizes]]
 }
 
 proc aartil_ota::repeat_each {count items} {
