@@ -12,7 +12,6 @@ set root [file dirname $sizing_dir]
 source [file join $sizing_dir lut.tcl]
 source [file join $sizing_dir limits.tcl]
 source [file join $sizing_dir model.tcl]
-source [file join $root cells aartil_ota rows.tcl]
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -516,6 +515,7 @@ proc setup {{wiring_too 1}} {
     source [option targets [file join $sizing_dir targets.tcl]]
     lappend ::auto_path [file join $root aartil]
     package require aartil
+    source [file join $root cells aartil_ota rows.tcl]
     if {!$wiring_too} {
         return
     }
