@@ -21,7 +21,8 @@ WIRING    = sizing/wiring.tcl
 .PHONY: all lut lut-tables lut-test size adopt-sizes size-check
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
-.PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test sizing-test
+.PHONY: loopgain-test acfig-test mc-test large-test pass-test settling-hand-test settling-hand
+.PHONY: lef-test finger-test size-check-test sizing-test
 
 all: signoff
 
@@ -165,7 +166,7 @@ magic-test:
 	AARTIL_SCRIPT=tests/test_mos_magic.tcl $(MAGIC) scripts/magic_batch.tcl > build/tests/magic.log 2>&1 || { cat build/tests/magic.log; exit 1; }
 	@grep -E "^(ok|FAIL)|passed," build/tests/magic.log
 
-loopgain-test:
+loopgain-test: build/benches/mc.spice
 	bash tests/test_loopgain.sh
 
 caps-test:
@@ -186,6 +187,15 @@ acfig-test:
 mc-test:
 	bash tests/test_mc_bench.sh
 
+large-test: build/benches/large.spice build/benches/mc.spice
+	bash tests/test_large_bench.sh
+
+pass-test:
+	bash tests/test_pass.sh
+
+settling-hand-test:
+	bash tests/test_settling_hand.sh
+
 lef-test: layout
 	bash tests/test_lef.sh
 
@@ -205,7 +215,9 @@ lut-test: lut
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test sizing-test size-check-test size-check signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test \
+      large-test pass-test settling-hand-test lef-test finger-test lut-test sizing-test size-check-test \
+      size-check signoff caps settling-hand
 
 clean:
 	rm -rf build
@@ -226,6 +238,11 @@ caps:
 	python3 scripts/net_caps.py $(EXTRACTED) n1 n2 n5 out tail --total-ff "$$($(WIRING_TOTAL))" \
 	    --against $(WIRING) > build/reports/net_caps.md || status=$$?; \
 	cat build/reports/net_caps.md; exit $$status
+
+# Slew and linear settling at tt by hand against the large bench of the
+# last sign-off run.
+settling-hand: build/benches/large.spice
+	tclsh benches/checks/settling_hand.tcl
 
 # The commit is marked dirty when cells/ or aartil/ differ from it, because
 # the layout that signoff extracted then belongs to no commit.

@@ -7,6 +7,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 toy=$root/tests/cases/loopgain_toy.spice
 bench=$root/benches/ac.sch
+mc_deck=$root/build/benches/mc.spice
 run=$root/build/tests/loopgain
 export OMP_NUM_THREADS=1
 
@@ -87,5 +88,52 @@ clean_run inverted_runs inverted.spice inverted.log
 check inverted_gain "$(value gain_db inverted.log)" 0 0
 check inverted_ugf "$(value ugf_mhz inverted.log)" 0 0
 check inverted_pm "$(value pm_deg inverted.log)" 0 0
+
+# ============================================================================
+# Control block of the mc bench on the toy circuit
+# ============================================================================
+# The mc bench ends with a step, so the toy's input gets the bench's pulse
+# and levels. The step leaves the loop gain alone, which must equal that of
+# the ac bench.
+mc_splice() {
+    sed '/^\.control/,$d' "$toy" |
+        sed 's/^\(Vinp .*\)$/\1 PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)/'
+    echo ".param vlo=1.3 vhi=2.3"
+    echo "Vdd     vdd     0       DC 3.3 AC 0"
+    echo "Rsupply vdd     out     1G"
+    sed -n '/^\.control/,/^\.endc/p' "$mc_deck" 2> /dev/null || true
+    echo ".end"
+}
+
+status=1
+grep -q '^print pm_deg$' "$mc_deck" 2> /dev/null && grep -q '^print settle_ns$' "$mc_deck" && status=0
+report mc_control "$status"
+
+mc_splice > mc.spice
+clean_run mc_runs mc.spice mc.log
+check mc_gain "$(value gain_db mc.log)" "$(value gain_db bench.log)" 0.001
+check mc_ugf "$(value ugf_mhz mc.log)" "$(value ugf_mhz bench.log)" 0.001%
+check mc_pm "$(value pm_deg mc.log)" "$(value pm_deg bench.log)" 0.001
+check mc_hand_ugf "$(value ugf_mhz mc.log)" "$hand_ugf" 1%
+check mc_hand_pm "$(value pm_deg mc.log)" "$hand_pm" 0.5
+
+mc_splice | sed 's/^\(G2 .*\) 200u$/\1 200n/' > mc_flat.spice
+clean_run mc_flat_runs mc_flat.spice mc_flat.log
+check mc_flat_ugf "$(value ugf_mhz mc_flat.log)" 0 0
+check mc_flat_pm "$(value pm_deg mc_flat.log)" 0 0
+
+mc_splice | sed 's/^\(G2 .*\) 200u$/\1 -200u/' > mc_inverted.spice
+clean_run mc_inverted_runs mc_inverted.spice mc_inverted.log
+check mc_inverted_gain "$(value gain_db mc_inverted.log)" 0 0
+check mc_inverted_ugf "$(value ugf_mhz mc_inverted.log)" 0 0
+check mc_inverted_pm "$(value pm_deg mc_inverted.log)" 0 0
+
+# A copy of the block with the voltage probe alone must miss the margin.
+mc_splice | sed 's/^let loopgain = (ac1\.tv\*ti - 1)\/(ac1\.tv + ti + 2)$/let loopgain = ac1.tv/' > mc_voltage.spice
+status=1
+cmp -s mc.spice mc_voltage.spice || status=0
+report mc_voltage_planted "$status"
+clean_run mc_voltage_runs mc_voltage.spice mc_voltage.log
+check_off mc_voltage_off "$(value pm_deg mc_voltage.log)" "$hand_pm" 0.5
 
 summary

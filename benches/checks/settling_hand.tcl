@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# settling_hand.tcl  Hand estimate of settling against the large bench
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root sizing limits.tcl]
+
+# ============================================================================
+# Band
+# ============================================================================
+# A factor of 2 in the tail current, the mirror ratio or the load moves the
+# hand figure by 29 % or more, and one in the unity-gain frequency by 18 %
+# or more, so a band of 15 % on hand / bench catches each.
+set band          0.15
+set ratio_limits  [list [expr {1 - $band}] [expr {1 + $band}]]
+
+# output band of the bench's settling measure
+set settle_band   1e-3
+
+# ============================================================================
+# Arguments
+# ============================================================================
+
+set usage "usage: tclsh benches/checks/settling_hand.tcl ?--values FILE?... ?--sizes FILE? ?--overrides FILE? ?--bench FILE? ?--limits FILE? ?--corner NAME?"
+array set option {
+    --sizes     cells/aartil_ota/sizes.tcl
+    --overrides cells/aartil_ota/overrides.tcl
+    --bench     build/benches/large.spice
+    --limits    signoff/ota.limits.toml
+    --corner    tt
+}
+set values_files {}
+if {[llength $argv] % 2 != 0} {
+    puts stderr $usage
+    exit 2
+}
+# Paths given are taken from the caller's folder, the defaults from the root.
+foreach {key value} $argv {
+    if {$key eq "--values"} {
+        lappend values_files [file normalize $value]
+    } elseif {$key eq "--corner"} {
+        set option($key) $value
+    } elseif {[info exists option($key)]} {
+        set option($key) [file normalize $value]
+    } else {
+        puts stderr "settling_hand.tcl: unknown option $key"
+        puts stderr $usage
+        exit 2
+    }
+}
+if {[llength $values_files] == 0} {
+    set values_files [list build/signoff/ota/spec/values.csv]
+}
+cd $root
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc positive {name value where} {
+    if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+        error "$name in $where is not a positive number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# unit counts after the sizes and their overrides
+proc read_sizes {sizes overrides} {
+    set interp [interp create -safe]
+    set counts {}
+    try {
+        foreach file [list $sizes $overrides] {
+            if {![file isfile $file]} {
+                error "no file $file"
+            }
+            set handle [open $file]
+            set text [read $handle]
+            close $handle
+            if {[catch {$interp eval $text} message]} {
+                error "$file: $message"
+            }
+        }
+        foreach name {tail_units bias_units mirror_units load_units} {
+            if {![$interp eval [list info exists $name]]} {
+                error "$sizes and $overrides set no $name"
+            }
+            dict set counts $name [positive $name [$interp eval [list set $name]] "$sizes and $overrides"]
+        }
+    } finally {
+        interp delete $interp
+    }
+    return $counts
+}
+
+# bias current of the bench, in A
+proc read_bias {bench} {
+    if {![file isfile $bench]} {
+        error "no bench netlist $bench"
+    }
+    set handle [open $bench]
+    set found [regexp -all -inline -line -nocase {^Ibias\s+\S+\s+\S+\s+(?:DC\s+)?(\S+)\s*$} [read $handle]]
+    close $handle
+    if {[llength $found] != 2} {
+        error "$bench holds no single line 'Ibias PLUS MINUS VALUE'"
+    }
+    set text [string tolower [lindex $found 1]]
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp {^([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?a?$} $text -> number suffix]} {
+        error "$bench: cannot read the bias current '[lindex $found 1]'"
+    }
+    set factor [expr {$suffix eq "" ? 1 : $scale($suffix)}]
+    return [positive Ibias [expr {$number * $factor}] $bench]
+}
+
+# figures {ROW UNIT}... of CORNER from signoff's values tables, as a dict of
+# ROW to value, and the netlist they were taken on
+proc read_values {files corner wanted} {
+    set found {}
+    foreach file $files {
+        if {![file isfile $file]} {
+            error "no values table $file"
+        }
+        set handle [open $file]
+        set lines [split [string trimright [read $handle] \n] \n]
+        close $handle
+        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+            error "$file does not start with row,where,value,unit,netlist"
+        }
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [split $line ,]
+            if {[llength $fields] != 5} {
+                error "$file:$number: cannot read '$line'"
+            }
+            lassign $fields row where value unit netlist
+            if {$where ne $corner || ![dict exists $wanted $row]} {
+                continue
+            }
+            if {[dict exists $found $row]} {
+                error "$file:$number: $row at $corner is given twice"
+            }
+            if {$unit ne [dict get $wanted $row]} {
+                error "$file:$number: $row is in '$unit', not [dict get $wanted $row]"
+            }
+            if {![is_number $value]} {
+                error "$file:$number: $row is not a number: '$value'"
+            }
+            dict set found $row [list [positive $row $value $file:$number] $netlist]
+        }
+    }
+    set netlists {}
+    dict for {row unit} $wanted {
+        if {![dict exists $found $row]} {
+            error "no row $row at $corner in [join $files {, }]"
+        }
+        lappend netlists [lindex [dict get $found $row] 1]
+    }
+    if {[llength [lsort -unique $netlists]] != 1} {
+        error "the rows at $corner come from different netlists: [join $netlists {, }]"
+    }
+    set figures [dict map {row entry} $found { lindex $entry 0 }]
+    return [list $figures [lindex $netlists 0]]
+}
+
+# ============================================================================
+# Hand estimate
+# ============================================================================
+# The output slews at the mirrored tail current until it is within
+# V_linear = SR tau of its final value, then settles with tau = 1 / (2 pi ugf).
+
+proc hand_settling {counts ibias cload step ugf_mhz band} {
+    set itail  [expr {$ibias * [dict get $counts tail_units] / [dict get $counts bias_units]}]
+    set mirror [expr {double([dict get $counts mirror_units]) / [dict get $counts load_units]}]
+    set slew   [expr {$itail * $mirror / $cload}]
+    set tau    [expr {1 / (2 * acos(-1) * $ugf_mhz * 1e6)}]
+    set linear [expr {$slew * $tau}]
+    if {$linear >= $step} {
+        set slew_time 0.0
+        set linear_time [expr {$tau * log($step / $band)}]
+    } else {
+        set slew_time [expr {($step - $linear) / $slew}]
+        set linear_time [expr {$tau * log($linear / $band)}]
+    }
+    return [dict create itail_ua [expr {$itail * 1e6}] mirror_ratio $mirror \
+        slew_v_per_us [expr {$slew * 1e-6}] tau_ns [expr {$tau * 1e9}] \
+        vlinear_v $linear slew_ns [expr {$slew_time * 1e9}] \
+        linear_ns [expr {$linear_time * 1e9}] hand_ns [expr {($slew_time + $linear_time) * 1e9}]]
+}
+
+# ============================================================================
+# Check
+# ============================================================================
+
+set corner $option(--corner)
+if {[catch {
+    set counts [read_sizes $option(--sizes) $option(--overrides)]
+    set ibias  [read_bias $option(--bench)]
+    limits::load $option(--limits)
+    set params [dict get [limits::corner $corner] params]
+    foreach name {cload vlo vhi} {
+        if {![dict exists $params $name]} {
+            error "corner $corner of $option(--limits) has no $name"
+        }
+    }
+    set cload [positive cload [dict get $params cload] $option(--limits)]
+    set step  [positive step [expr {abs([dict get $params vhi] - [dict get $params vlo])}] $option(--limits)]
+    lassign [read_values $values_files $corner {ugf MHz settling ns}] figures netlist
+    set hand  [hand_settling $counts $ibias $cload $step [dict get $figures ugf] $settle_band]
+} message]} {
+    puts "FAIL settling_hand: $message"
+    exit 1
+}
+
+set bench [dict get $figures settling]
+set ratio [expr {[dict get $hand hand_ns] / $bench}]
+
+puts "settling at $corner on the $netlist netlist"
+puts [format "  %-14s %12.6g" ibias_ua [expr {$ibias * 1e6}]]
+puts [format "  %-14s %12.6g" tail_ratio [expr {double([dict get $counts tail_units]) / [dict get $counts bias_units]}]]
+foreach name {itail_ua mirror_ratio slew_v_per_us} {
+    puts [format "  %-14s %12.6g" $name [dict get $hand $name]]
+}
+puts [format "  %-14s %12.6g" cload_pf [expr {$cload * 1e12}]]
+puts [format "  %-14s %12.6g" ugf_mhz [dict get $figures ugf]]
+foreach name {tau_ns vlinear_v slew_ns linear_ns hand_ns} {
+    puts [format "  %-14s %12.6g" $name [dict get $hand $name]]
+}
+puts [format "  %-14s %12.6g" bench_ns $bench]
+puts [format "  %-14s %10.4f" ratio $ratio]
+
+set detail [format "hand %.1f ns, bench %.1f ns, ratio %.3f, band %.2f to %.2f" \
+    [dict get $hand hand_ns] $bench $ratio {*}$ratio_limits]
+if {$ratio < [lindex $ratio_limits 0] || $ratio > [lindex $ratio_limits 1]} {
+    puts "FAIL settling_hand: $detail"
+    exit 1
+}
+puts "ok settling_hand: $detail"

@@ -1,0 +1,6 @@
+** large bench lines that the settling hand check reads
+x1 inp out out ibias vdd GND aartil_ota
+Vdd vdd GND DC {vdd}
+Vinp inp GND DC {vcm} PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)
+Cload out GND {cload} m=1
+.end

@@ -138,7 +138,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 
 ## 4 Tests
 
-`make test` runs the tests below before the sign-off run. Each prints one line per case and fails on any failed case.
+`make test` runs the tests below before the sign-off run, except make settling-hand, which reads that run. Each prints one line per case and fails on any failed case.
 
 | Test | Checks |
 |---|---|
@@ -147,17 +147,21 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
-| tests/test_loopgain.sh | the loop-gain probe of the ac bench against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign |
+| tests/test_loopgain.sh | the loop-gain probe of the ac and mc benches against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign, and the mc bench's figures equal to the ac bench's |
 | tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
 | tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
 | tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
 | tests/test_layout_sizes.sh | the layout drawn with 4 mirror units and with an override of the tail, and refused with an odd, zero, fractional, negative, garbled or missing mirror count, or with overrides.tcl missing or in error |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
+| tests/test_large_bench.sh | the swing and settling measures of the large and mc benches against toy buffers with closed-form waveforms: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, a swing just under and over 1.5 V, an input with fewer than two edges, and copies of the measures with one defect each, which must miss |
+| tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures and missing or incomplete limits, which must exit non-zero |
+| tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
+| make settling-hand | after the sign-off run, the settling at tt against slew plus linear settling by hand (benches/README.md, Section 8) |
 
 The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml. They are listed in the table below.
 
@@ -182,7 +186,7 @@ The documents beside this README are listed in the table below.
 
 | File | Holds |
 |---|---|
-| benches/README.md | the ac bench, its elements, loop probe and printed figures, and the checks of the probe and the figures |
-| benches/checks/ | run_loopgain.sh and its decks, which compare the loop probe with a loaded open loop on the OTA netlist at tt and ss_3v0_m40 in plain ngspice (run on its own, outside `make test`) |
+| benches/README.md | the ac, large and mc benches, their elements, loop probe, measures and printed figures, the pass script, the checks of the probe and the measures, and the hand check of the settling |
+| benches/checks/ | run_loopgain.sh and its decks, which compare the loop probe with a loaded open loop on the OTA netlist at tt and ss_3v0_m40 in plain ngspice (run on its own, outside `make test`), and settling_hand.tcl, the hand check of the settling that `make test` runs after the sign-off run |
 | doc/design_review.rst | the review findings and later cases, each with its failing case, severity, fix and the test that covers it |
 | doc/ci_time.md | the time of each part of CI on two cores and on all cores |

@@ -74,9 +74,46 @@ The results for the first-cut sizes are given in the table below.
 
 The double injection agrees with the loaded open loop within 0.0001 degrees. The open loop without a replica leaves out the inn load, so it reads the margin low.
 
-## 5 mc bench
+## 5 large bench
 
-The mc bench (benches/mc.sch) holds aartil_ota in unity gain with out tied to inn, the 2 pF load and the 2 µA bias from vdd, as the ac bench does without its probe. It makes one operating point and prints the offset. signoff runs the deck once for each mismatch sample with that sample's seed, at the corners of the offset row, and takes the sigma of the 40 samples.
+The large bench (benches/large.sch) holds aartil_ota in unity gain with out tied to inn, the 2 pF load and the 2 µA bias from vdd. One deck makes a DC sweep of the input for the swing and a 1 V step for the settling, and signoff runs it at every corner of the specification.
+
+    scripts/netlist.sh benches/large.sch build/benches/large.spice
+    signoff sim signoff/ota.toml large --corner tt
+
+The bench elements are listed in the table below.
+
+| Element | Nodes | Value |
+|---|---|---|
+| Vdd | vdd, ground | {vdd} |
+| Vinp | inp, ground | DC {vcm}, PULSE from {vlo} to {vhi} at 10 ns, 1 ns edges, 1999 ns wide, period 8 µs |
+| Ibias | from vdd into ibias | 2 µA |
+| Cload | out, ground | {cload} |
+
+The printed figures are given in the table below.
+
+| Figure | Unit | Analysis | Definition |
+|---|---|---|---|
+| swing_v | V | DC sweep of Vinp from 0 to vdd in 10 mV steps | range of inp around vcm over which out − inp stays within 10 mV of its value at vcm |
+| settle_rise_ns | ns | transient to 4011 ns, step limit 1 ns, reltol 1e-4 | settling of the edge that ends high |
+| settle_fall_ns | ns | same | settling of the edge that ends low |
+| settle_ns | ns | same | the larger of the two |
+
+### 5.1 Swing
+
+The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the first sweep point within 5 mV of vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
+
+### 5.2 Settling
+
+Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 2010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
+
+When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (2000 ns). A latched buffer therefore reads 2000 ns even though its output is flat, and a buffer that slews out of range does the same.
+
+An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run.
+
+## 6 mc bench
+
+The mc bench (benches/mc.sch) holds the ac bench's circuit with its probe at inn and the large bench's step on the input, in one deck that signoff runs once for each mismatch sample with that sample's seed. It prints the offset at vcm, the supply current, the loop-gain figures of Section 2 and the settling figures of Section 5.2. The deck's post script, benches/pass.py, then prints the per-sample pass from the same run log.
 
     scripts/netlist.sh benches/mc.sch build/benches/mc.spice
     signoff sim signoff/ota.toml mc --schematic --corner tt_3v0_125 --samples 40
@@ -85,16 +122,114 @@ The bench elements are listed in the table below.
 
 | Element | Nodes | Value |
 |---|---|---|
-| Vdd | vdd, ground | {vdd} |
-| Vinp | inp, ground | {vcm} |
+| Vdd | vdd, ground | {vdd}, AC 0 |
+| Vinp | inp, ground | DC {vcm}, AC 0, the pulse of the large bench |
 | Ibias | from vdd into ibias | 2 µA |
 | Cload | out, ground | {cload} |
+| Vinj | inn (+), out (−) | 0 V, AC 1 in the voltage-injection run only |
+| Iinj | from ground into inn | AC 1 in the current-injection run only |
 
-The printed figure is given in the table below.
+The printed figures are given in the table below. The loop-gain and settling figures are computed by the same lines as in the ac and large benches.
 
 | Figure | Unit | Analysis | Definition |
 |---|---|---|---|
 | vos_mv | mV | operating point | v(out) − v(inp) |
+| idd_ua | µA | operating point | current drawn from Vdd, bias included |
+| gain_db, ugf_mhz, pm_deg | dB, MHz, degrees | AC, 1 Hz to 1 GHz | as in the ac bench (Section 3) |
+| settle_rise_ns, settle_fall_ns, settle_ns | ns | transient | as in the large bench (Section 5.2) |
+| pass | 0 or 1 | post script | 1 when gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns all meet their rows |
+
+benches/pass.py reads the rows gain, ugf, pm, idd and settling from signoff/ota.limits.toml and takes each figure's name from the row's figure key, so every limit is written once. A figure meets its row at the limit itself. A figure that meets a lone maximum only by being negative (a supply current with its sign turned) fails, as it does in signoff. A missing figure, a value that is not a number, a figure printed twice, an unreadable limits file or a missing row stops the script with status 1 and no pass line. The offset row is a population figure and is not part of the pass.
 
 tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It netlists the bench, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
 
+
+## 7 Checks of the large-signal measures
+
+tests/test_large_bench.sh runs the control blocks of build/benches/large.spice and build/benches/mc.spice on toy buffers in tests/cases/large, whose waveforms are known in closed form. Each toy carries the bench's input pulse, and the script fails when the pulse of either bench differs from it.
+
+slew_toy.spice is a transconductor of 200 µS, clipped at +iup and −idn, into 2.2 pF (the 2 pF load and 0.2 pF at inn) with an input offset vos. An edge of step V (1 V) and ramp time Tr (1 ns) settles in a linear start, a slew at SR = I/C and a linear tail with τ = C/gm = 11 ns, where I is iup on a rising edge and idn on a falling one. From the start of the ramp,
+
+    ts = −τ ln(1 − Vlin / (a τ))                  a = V / Tr, Vlin = I / gm
+    te = ts + (V − Vlin − (a ts − Vlin)) / SR
+    t  = te + τ ln(Vlin / 1 mV)
+
+and the settling is t − Tr/2. The same toy with inp and inn swapped latches at a rail. clipped_toy.spice is a follower with 20 mV of offset clipped at the voltages low and high, whose swing is high − low + 20 mV exactly. The cases are listed in the table below. Each settling case runs on both benches.
+
+| Case | Toy | settle_rise_ns | settle_fall_ns | Checks |
+|---|---|---|---|---|
+| rise_worse | iup 4 µA, idn 6 µA | 571.4631 | 392.5949 | the worse edge rising, rising first |
+| rise_worse_falling_first | same, vlo and vhi turned round | 571.4631 | 392.5949 | the worse edge rising, falling first |
+| fall_worse | iup 7 µA, idn 5 µA | 341.9121 | 463.9201 | the worse edge falling, rising first |
+| fall_worse_falling_first | same, vlo and vhi turned round | 341.9121 | 463.9201 | the worse edge falling, falling first |
+| limit_499 | iup 4.6224 µA | 498.9987 | 392.5949 | meets the 500 ns row, and pass = 1 from pass.py |
+| limit_501 | iup 4.6026 µA | 500.9989 | 392.5949 | misses the row, and pass = 0 |
+| offset_29mv | vos 29 mV | 392.5949 | 392.5949 | settles normally inside the 30 mV latch test |
+| offset_31mv | vos 31 mV | 2000 | 2000 | the whole window just past the latch test |
+| latched | inp and inn swapped | 2000 | 2000 | the whole window on a flat output, misses the row, pass = 0 |
+| one_edge, no_edge | pulse 8 µs wide, or no pulse | | | the run fails with no settling figure |
+
+The settling figures must lie within 0.1 ns of the closed form, and the toys meet it within 0.04 ns in ngspice 45. The swing cases are given in the table below, within 0.2 mV.
+
+| Case | low | high | swing_v | Row of 1.5 V |
+|---|---|---|---|---|
+| swing_under | 0.6033 V | 2.0823 V | 1.4990 V | missed |
+| swing_over | 0.6013 V | 2.0823 V | 1.5010 V | met |
+
+Copies of the control blocks with one defect each must run clean and read their figure outside tolerance. The defects are listed in the table below with the reading of the large bench, and the mc bench reads the same.
+
+| Defect | Case | Reading | Closed form |
+|---|---|---|---|
+| band of 2 mV | rise_worse | 563.83 ns | 571.46 ns |
+| latch test removed | latched | 473.97 ns | 2000 ns |
+| latch test at 50 mV | offset_31mv | 392.57 ns | 2000 ns |
+| latch test at 20 mV | offset_29mv | 2000 ns | 392.59 ns |
+| settling counted from the end of the level | rise_worse | 1607.93 ns | 571.46 ns |
+| edge taken at the last sample before the midpoint | rise_worse | 571.65 ns | 571.46 ns |
+| first level read 2 ns past the second edge | rise_worse | 2000 ns | 571.46 ns |
+| rising and falling labels turned | rise_worse | 392.57 ns rising | 571.46 ns |
+| better edge reported | rise_worse | 392.57 ns | 571.46 ns |
+| first edge reported | rise_worse_falling_first | 392.57 ns | 571.46 ns |
+| swing band of 20 mV | swing_under | 1.5190 V | 1.4990 V |
+| swing offset not removed | swing_under | 0 V | 1.4990 V |
+
+Without the latch test the latched toy reads 474 ns and meets the row, which is the failure the test was added for. A band around the input's value instead of the output's own is never entered by a buffer with an offset, so the interpolation reads past the last sample. That copy must show an ngspice error, and it does, although ngspice exits 0 and prints settle_ns = 0.
+
+tests/test_loopgain.sh also runs the control block of the mc bench on the toy loop of Section 4, with the bench's pulse on its input. Its gain_db, ugf_mhz and pm_deg must equal those of the ac bench within 0.001 dB, 0.001 % and 0.001 degrees, the loop without a crossing and the loop of the wrong sign must print zeros, and a copy that takes the loop gain from the voltage probe alone must miss the phase margin.
+
+tests/test_pass.sh runs benches/pass.py on the logs in tests/cases/pass and on one run log of the mc bench from signoff (tests/fixtures/pass). Every figure at its limit gives pass = 1. Each of gain_db, ugf_mhz and pm_deg one step of the ten-digit print under its limit, idd_ua and settle_ns one step over, and a negative idd_ua give pass = 0 with that row alone named. A missing settle_ns, a value of nan or 1.2.3, settle_ns printed twice, a missing log, a missing limits file, a limits file without the settling row and a row without a bound each exit non-zero with no pass line. The script is also run as signoff runs it, on run.log in $SIGNOFF_DIR, and without a log or SIGNOFF_DIR it must fail.
+
+## 8 Hand check of the settling
+
+benches/checks/settling_hand.tcl estimates the settling at tt from slew and linear settling and compares it with the large bench. The output slews at the mirrored tail current until it is within Vlin of its final value, and then settles as a single pole at the unity-gain frequency.
+
+    Itail = Ibias × tail_units / bias_units
+    SR    = Itail × B / CL                  B = mirror_units / load_units
+    τ     = 1 / (2π ugf)
+    Vlin  = SR τ
+    t     = (V − Vlin) / SR + τ ln(Vlin / 1 mV)
+
+Ibias is read from the bench netlist, the unit counts from cells/aartil_ota/sizes.tcl after overrides.tcl, CL and the step V = vhi − vlo from the tt corner of signoff/ota.limits.toml, and ugf_mhz and settle_ns at tt from the values table that signoff writes. The check fails when the hand figure over settle_ns leaves 0.85 to 1.15. A factor of 2 in the tail current, the mirror ratio or the load moves the hand figure by 29 % or more, and one in the unity-gain frequency by 18 % or more, so each lands outside the band. The hand model leaves out the second pole and the capacitance at out beyond the load.
+
+    make settling-hand        # after make signoff, reads build/signoff/ota/spec/values.csv
+    tclsh benches/checks/settling_hand.tcl --values build/signoff/ota.sim.ac/spec/values.csv \
+        --values build/signoff/ota.sim.large/spec/values.csv
+
+The figures in the table below come from the second command, after `signoff sim signoff/ota.toml large --corner tt` and `signoff sim signoff/ota.toml ac --corner tt` on the layout of commit 6a2d0c4 with the RC netlist that signoff extracts.
+
+| Quantity | Value |
+|---|---|
+| Ibias, tail ratio | 2 µA, 8 |
+| Itail | 16 µA |
+| B | 4/3 |
+| SR | 10.67 V/µs |
+| ugf_mhz (ac bench) | 14.155 MHz |
+| τ | 11.24 ns |
+| Vlin | 0.120 V |
+| slew time | 82.5 ns |
+| linear settling | 53.8 ns |
+| hand estimate | 136.3 ns |
+| settle_rise_ns, settle_fall_ns (large bench) | 131.43 ns, 140.59 ns |
+| hand estimate over settle_ns | 0.970 |
+
+With a factor of 2 the ratio would be 0.69 (tail, mirror ratio or load doubled), 1.58 (halved), 0.79 (ugf doubled) or 1.38 (ugf halved). tests/test_settling_hand.sh runs the check on stored sizes and values tables at both edges of the band, at each of these factors, and on missing, garbled, repeated or mixed inputs, each of which must fail.
