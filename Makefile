@@ -22,6 +22,7 @@ WIRING    = sizing/wiring.tcl
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
 .PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test sizing-test
+.PHONY: mc200 mc-summary-test
 
 all: signoff
 
@@ -132,6 +133,34 @@ build/ports.toml: $(PORTS) scripts/port_order.tcl
 	tclsh scripts/port_order.tcl $(PORTS) toml > $@.tmp && mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
+# Monte Carlo, 200 samples
+# ----------------------------------------------------------------------------
+
+MC200_SAMPLES = 200
+MC200_CORES   = 3
+MC200         = build/mc200
+
+# signoff sim runs the corners of the offset row on the extracted netlist.
+# Its exit status is kept in the run record rather than stopping make, so the
+# summary still names what was read and fails on the failed runs.
+mc200: netlist layout views build/ports.toml
+	rm -rf $(MC200)
+	@mkdir -p $(MC200)
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit=$$commit-dirty; fi; \
+	command="signoff sim signoff/ota.toml mc --samples $(MC200_SAMPLES) -j $(MC200_CORES) --out $(MC200)/runs"; \
+	echo "$$command"; \
+	started=$$(date -u '+%Y-%m-%d %H:%M:%S UTC'); \
+	status=0; \
+	OMP_NUM_THREADS=1 $$command > $(MC200)/sim.log 2>&1 || status=$$?; \
+	finished=$$(date -u '+%Y-%m-%d %H:%M:%S UTC'); \
+	tail -n 4 $(MC200)/sim.log; \
+	printf '%-10s%s\n' folder runs log sim.log commit "$$commit" started "$$started" finished "$$finished" \
+	    command "$$command" status "$$status" > $(MC200)/run.txt
+	python3 scripts/mc_summary.py $(MC200)/run.txt --samples $(MC200_SAMPLES) \
+	    --limits signoff/ota.limits.toml --out $(MC200)/summary.md
+
+# ----------------------------------------------------------------------------
 # Finger check
 # ----------------------------------------------------------------------------
 
@@ -192,6 +221,9 @@ lef-test: layout
 finger-test:
 	bash tests/test_fingers.sh
 
+mc-summary-test:
+	python3 tests/test_mc_summary.py
+
 # The model runs on a stub operating point, so no device table is needed.
 sizing-test:
 	tclsh tests/test_sizing.tcl
@@ -205,7 +237,7 @@ lut-test: lut
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test sizing-test size-check-test size-check signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test mc-summary-test lef-test finger-test lut-test sizing-test size-check-test size-check signoff caps
 
 clean:
 	rm -rf build

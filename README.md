@@ -123,6 +123,24 @@ After `make layout`, the layout is opened with the kit's Magic setup:
 
 `make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies are left out. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
 
+### 2.3 Monte Carlo with 200 samples
+
+`make mc200` builds the netlists, the layout, the LEF and build/ports.toml as `make signoff` does, without the sizing. It then runs the mc bench through `signoff sim` on the extracted netlist with 200 fixed-seed mismatch samples at both corners of the offset row (tt_3v0_m40 and tt_3v0_125), three runs at a time, and writes build/mc200/summary.md with scripts/mc_summary.py. The target is not part of `make test`. The sample count and the number of cores can be set on the command line:
+
+    make mc200
+    make mc200 MC200_SAMPLES=40 MC200_CORES=2
+
+The summary gives, for each corner, the mean and sigma of vos_mv with the two-sided 95 % interval of sigma (chi-square with n − 1 degrees of freedom), the pass count k of n samples with its one-sided 95 % lower bound (Clopper-Pearson), and the worst value of each figure with the sample that gave it and the count of samples past the figure's limit. It names the commit, the command and the start and end of the run. No yield of 99 % is claimed from 40 or 200 samples. With no failed sample the bound is 92.8 % for 40 samples and 98.5 % for 200.
+
+Every sample must print vos_mv, gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns from the deck and pass (0 or 1) from the bench's post script. The summary is not written, and the target fails, when a run is missing or failed, the count of samples differs from the one asked for, or a figure is missing, printed twice or not a number. `signoff sim` also exits with status 1 when a row is missed, which is a result and not a failed run. Its status is therefore recorded in the summary, and a corner counts as run only when sim.log holds the line of figures that `signoff sim` prints for it. The files of a run are listed in the table below.
+
+| File | Holds |
+|---|---|
+| build/mc200/runs/ | the folder of `signoff sim`, with each sample's deck, run.log and post.log under spec/mc |
+| build/mc200/sim.log | the output of `signoff sim`, with its row verdicts |
+| build/mc200/run.txt | the run record that make writes: folder, log, commit, start, end, command and exit status |
+| build/mc200/summary.md | the summary |
+
 ## 3 Library
 
 The package aartil is loaded in Magic with `lappend auto_path aartil; package require aartil`. Shapes are planned as Tcl lists in nm, so that plans can be tested in plain tclsh, and are painted with Magic's own layers. No kit generator or kit cell is used. The procedures are listed in the table below.
@@ -152,6 +170,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
 | tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
 | tests/test_layout_sizes.sh | the layout drawn with 4 mirror units and with an override of the tail, and refused with an odd, zero, fractional, negative, garbled or missing mirror count, or with overrides.tcl missing or in error |
+| tests/test_mc_summary.py | the Clopper-Pearson bound (40 and 200 of 200, 195 of 200) and the sigma interval against hand values, a hand case of two corners in both sample orders, figures at and just past their limits, one sample short and one over, and missing, garbled, repeated or failed runs and figures, each of which must fail |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
