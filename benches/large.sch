@@ -55,12 +55,15 @@ let vos = v(out) - v(inp)
 * swing
 * The range runs both ways from vcm while out - inp stays within 10 mV of
 * its value at vcm.
-dc vinp 0 $&vsupply 10m
+* Each point of the sweep costs about 0.1 s of CPU with the kit's models in
+* the hsa mode of ngspice, so the sweep takes 20 mV steps and interpolates.
+dc vinp 0 $&vsupply 20m
 let n = length(v(inp))
 let idx = vector(n)
 let dev = abs(v(out) - v(inp) - op1.vos)
 let bad = dev gt 10m
-let k0 = vecmin(idx + n*(abs(v(inp) - op1.vmid) gt 5m))
+let dist = abs(v(inp) - op1.vmid)
+let k0 = vecmin(idx + n*(dist gt vecmin(dist)))
 let swing_v = 0
 if bad[k0] = 0
   let klo = vecmax((idx + 1)*bad*(idx lt k0)) - 1

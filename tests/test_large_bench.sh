@@ -6,7 +6,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cases=$root/tests/cases/large
 slew_toy=$cases/slew_toy.spice
-clipped_toy=$cases/clipped_toy.spice
+bowed_toy=$cases/bowed_toy.spice
 limits=$root/signoff/ota.limits.toml
 work=$root/build/tests/large_bench
 export OMP_NUM_THREADS=1
@@ -14,8 +14,8 @@ export OMP_NUM_THREADS=1
 # The toys meet their closed forms within 0.04 ns and 1 uV in ngspice 45.
 # The settling tolerance keeps the 499 ns and 501 ns cases on their own
 # sides of 500 ns, and catches an edge time taken from the last sample
-# before the midpoint (0.2 ns late on the toy). The swing is exact on a
-# piecewise-linear follower.
+# before the midpoint (0.2 ns late on the toy). The swing of the bowed toy
+# reads 0.17 mV short (see its header).
 settle_tolerance=0.1
 swing_tolerance=0.0002
 window=2000
@@ -44,11 +44,11 @@ settling_cases="
     latched                   1.3  2.3  6u       6u  5m   swapped  $window   $window
 "
 
-# Swing on the clipped follower, and whether it meets the row.
+# Swing on the bowed follower, and whether it meets the row.
 #   case         low     high    swing   meets
 swing_cases="
-    swing_under  0.6033  2.0823  1.4990  0
-    swing_over   0.6013  2.0823  1.5010  1
+    swing_under  0.5500  2.0490  1.4990  0
+    swing_over   0.5500  2.0510  1.5010  1
 "
 
 # ============================================================================
@@ -87,7 +87,7 @@ toy_pulse=$(pulse "$slew_toy")
 for bench in large mc; do
     status=1
     bench_pulse=$(pulse "$root/build/benches/$bench.spice")
-    [ -n "$toy_pulse" ] && [ "$toy_pulse" = "$bench_pulse" ] && [ "$(pulse "$clipped_toy")" = "$toy_pulse" ] &&
+    [ -n "$toy_pulse" ] && [ "$toy_pulse" = "$bench_pulse" ] && [ "$(pulse "$bowed_toy")" = "$toy_pulse" ] &&
         status=0
     report stimulus_$bench "$status" "${bench_pulse:-no Vinp pulse}"
 done
@@ -146,7 +146,7 @@ case_deck() {
     }
     set -- "$1" $line
     if [ $# -eq 6 ]; then
-        start "$1" "$clipped_toy" &&
+        start "$1" "$bowed_toy" &&
             with_line "$1/circuit.spice" ".param low=" ".param low=$3 high=$4 vos=20m"
         return
     fi
