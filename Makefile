@@ -17,11 +17,15 @@ BENCHES   = build/benches/ac.spice build/benches/mc.spice
 GDS       = build/gds/aartil_ota.gds
 EXTRACTED = build/signoff/ota/netlists/aartil_ota.spice
 WIRING    = sizing/wiring.tcl
+CACE_ENV  = .venv
+CACE      = $(CACE_ENV)/bin/cace
+DATASHEET = benches/cace/aartil_ota.yaml
 
 .PHONY: all lut lut-tables lut-test size adopt-sizes size-check
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
 .PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test sizing-test
+.PHONY: cace-install cace-smoke datasheet cace-deck-test cace-smoke-test
 
 all: signoff
 
@@ -89,8 +93,8 @@ netlist: $(NETLIST) $(BENCHES)
 $(NETLIST): cells/aartil_ota/aartil_ota.sch $(SETUP)
 	scripts/netlist.sh $< $@ --subckt
 
-build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP)
-	scripts/netlist.sh $< $@
+build/benches/%.spice: benches/%.sch cells/aartil_ota/aartil_ota.sym $(SETUP) scripts/bench_deck.sh scripts/cace_deck.py
+	scripts/bench_deck.sh $< $@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -154,6 +158,28 @@ size-check: size $(NETLIST) $(BENCHES) build/ports.toml
 	tclsh sizing/check.tcl
 
 # ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# CACE lives in its own environment outside build/, which make clean and CI
+# empty.
+cace-install: $(CACE)
+
+$(CACE):
+	python3 -m venv $(CACE_ENV)
+	$(CACE_ENV)/bin/pip install --quiet 'cace==2.13.*'
+
+# ac at tt on the schematic, with CACE's own netlists of the bench and cell
+cace-smoke: $(CACE)
+	$(CACE_ENV)/bin/python scripts/cace_smoke.py $(DATASHEET) ac build/cace/smoke
+
+# Every parameter of the datasheet on the schematic, not run in CI. The
+# extracted figures come from signoff.
+datasheet: $(CACE)
+	@mkdir -p build/cace/home/.xschem
+	HOME=$(CURDIR)/build/cace/home OMP_NUM_THREADS=1 $(CACE) $(DATASHEET) -s schematic -j 3 --no-progress-bar
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -192,6 +218,13 @@ lef-test: layout
 finger-test:
 	bash tests/test_fingers.sh
 
+cace-deck-test:
+	bash tests/test_cace_deck.sh
+
+# The comparison with signoff sim reads the figures of the smoke run.
+cace-smoke-test: cace-smoke $(NETLIST) build/benches/ac.spice build/ports.toml
+	bash tests/test_cace_smoke.sh
+
 # The model runs on a stub operating point, so no device table is needed.
 sizing-test:
 	tclsh tests/test_sizing.tcl
@@ -205,7 +238,7 @@ lut-test: lut
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test lut-test sizing-test size-check-test size-check signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test cace-deck-test cace-smoke-test lut-test sizing-test size-check-test size-check signoff caps
 
 clean:
 	rm -rf build

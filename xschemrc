@@ -17,7 +17,10 @@ if {![file isfile $aartil_kit_rcfile]} {
 source $aartil_kit_rcfile
 
 # project cells
+# The benches place the OTA as aartil_ota.sym, the name that CACE gives its
+# primitive copy of the symbol in each run folder.
 append XSCHEM_LIBRARY_PATH :$aartil_root/cells
+append XSCHEM_LIBRARY_PATH :$aartil_root/cells/aartil_ota
 
 # device sizes and their overrides
 # xschem reports an error in this file and netlists on, so the sizes are

@@ -25,11 +25,11 @@ N 660 -120 720 -120 {lab=inn}
 N 720 -120 720 -90 {lab=inn}
 N 720 -120 840 -120 {lab=inn}
 N 840 -120 840 -90 {lab=inn}
-C {aartil_ota/aartil_ota.sym} 400 0 0 0 {name=x1}
-C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC \{vdd\} AC 0" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC \{vcm\} AC 0" savecurrent=false}
-C {devices/isource.sym} 40 0 0 0 {name=Ibias value=2u}
-C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=\{cload\}}
+C {aartil_ota.sym} 400 0 0 0 {name=x1}
+C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\} AC 0" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} AC 0" savecurrent=false}
+C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
+C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/vsource.sym} 720 -60 0 0 {name=Vinj value="DC 0 AC 1" savecurrent=false}
 C {devices/isource.sym} 840 -60 2 0 {name=Iinj value="DC 0 AC 0"}
 C {devices/lab_pin.sym} -200 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -55,6 +55,7 @@ set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
 print idd_ua
+echo -n $&idd_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * voltage injection
 * Plots are cleared first so the two injection runs are ac1 and ac2.
@@ -108,6 +109,7 @@ end
 print gain_db
 print ugf_mhz
 print pm_deg
+echo -n ' ' $&gain_db $&ugf_mhz $&pm_deg >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * supply rejection
 alter iinj acmag=0
@@ -115,6 +117,7 @@ alter vdd acmag=1
 ac lin 1 10k 10k
 let psrr_db = -db(v(out)/v(vdd))
 print psrr_db
+echo -n ' ' $&psrr_db >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * input noise
 * noise leaves the integrated plot current, and the spectra sit one plot back.
@@ -123,6 +126,14 @@ noise v(out) vinp dec 10 10k 100k
 setplot previous
 let vn_nv = inoise_spectrum[0]*1e9
 print vn_nv
+echo ' ' $&vn_nv >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
+C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+"}
+T {CACE only: models, DUT and temperature. The echo lines in the control block
+write the row of CACE's data file in pieces, because destroy all drops the op plot.} -200 -480 0 0 0.3 0.3 {}
 T {Loop probe at inn: Vinj in series, Iinj into the node} 640 -200 0 0 0.3 0.3 {}

@@ -22,11 +22,11 @@ N 540 0 540 -100 {lab=out}
 N 280 -100 540 -100 {lab=out}
 N 280 -100 280 0 {lab=out}
 N 280 0 300 0 {lab=out}
-C {aartil_ota/aartil_ota.sym} 400 0 0 0 {name=x1}
-C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC \{vdd\}" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC \{vcm\}" savecurrent=false}
-C {devices/isource.sym} 40 0 0 0 {name=Ibias value=2u}
-C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=\{cload\}}
+C {aartil_ota.sym} 400 0 0 0 {name=x1}
+C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\}" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\}" savecurrent=false}
+C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
+C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/lab_pin.sym} -200 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -200 30 0 0 {name=l2 lab=GND}
 C {devices/lab_pin.sym} -80 -60 0 0 {name=l3 sig_type=std_logic lab=inp}
@@ -47,5 +47,14 @@ set num_threads=1
 op
 let vos_mv = (v(out) - v(inp))*1e3
 print vos_mv
+echo $&vos_mv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
+C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+.option seed=CACE\{iterations\}
+"}
+T {CACE only: models, DUT, temperature and the seed of each mismatch sample.
+The echo line in the control block writes CACE's data file.} -200 -480 0 0 0.3 0.3 {}

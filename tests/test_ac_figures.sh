@@ -134,7 +134,10 @@ check equivalent_vn vn_nv equivalent/run.log "$closed_vn" "$vn_limit"
 # ============================================================================
 # Control block of the ac bench on the toy
 # ============================================================================
-sed -n '/^\.control/,/^\.endc/p' "$bench" > control.spice || true
+# The block is read from the deck that signoff runs, netlisted and
+# translated, so the lines that only CACE runs are not in it.
+"$root/scripts/bench_deck.sh" "$bench" "$run/deck/ac.spice" > netlist.log 2>&1 || true
+sed -n '/^\.control/,/^\.endc/p' "$run/deck/ac.spice" > control.spice 2> /dev/null || true
 status=1
 grep -q '^\.endc' control.spice && status=0
 report bench_control "$status"

@@ -65,9 +65,15 @@ splice() {
     sed '/^\.control/,$d' "$toy"
     echo "Vdd     vdd     0       DC 3.3 AC 0"
     echo "Rsupply vdd     out     1G"
-    sed -n '/^\.control/,/^\.endc/p' "$bench"
+    sed -n '/^\.control/,/^\.endc/p' "$run/deck/ac.spice"
     echo ".end"
 }
+
+# The block is read from the deck that signoff runs, netlisted and
+# translated, so the lines that only CACE runs are not in it.
+status=0
+"$root/scripts/bench_deck.sh" "$bench" "$run/deck/ac.spice" > netlist.log 2>&1 || status=1
+report bench_deck "$status"
 
 splice > bench.spice
 clean_run bench_runs bench.spice bench.log

@@ -119,7 +119,7 @@ runs_clean() {
 # ============================================================================
 
 status=0
-"$root/scripts/netlist.sh" "$root/benches/mc.sch" "$work/mc.spice" > netlist.log 2>&1 || status=1
+"$root/scripts/bench_deck.sh" "$root/benches/mc.sch" "$work/mc.spice" > netlist.log 2>&1 || status=1
 report bench_netlist "$status"
 
 # The body is the control block without its own .control and .endc, so the

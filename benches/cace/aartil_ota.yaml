@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# aartil_ota.yaml  CACE datasheet of aartil_ota
+# ----------------------------------------------------------------------------
+
+name: aartil_ota
+description: Single-stage symmetrical OTA on the SKY130 5 V devices
+PDK: sky130A
+cace_format: 5.2
+
+paths:
+  root: ../..
+  schematic: cells/aartil_ota
+  templates: benches
+  scripts: benches/cace/scripts
+  netlist: build/cace/netlist
+  runs: build/cace/runs
+  documentation: build/cace/doc
+
+pins:
+  inp:
+    description: Non-inverting input
+    type: signal
+    direction: input
+  inn:
+    description: Inverting input
+    type: signal
+    direction: input
+  out:
+    description: Output
+    type: signal
+    direction: output
+  ibias:
+    description: Bias current input, 2 uA into the pin
+    type: signal
+    direction: input
+  vdd:
+    description: Supply
+    type: power
+    direction: inout
+    Vmin: 3.0
+    Vmax: 3.6
+  vss:
+    description: Ground
+    type: ground
+    direction: inout
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+
+# Limits carry no unit field, because CACE scales a limit by its unit and
+# the benches print their figures already scaled (idd_ua in uA).
+default_conditions:
+  corner:
+    display: Corner
+    typical: tt
+  temperature:
+    display: Temperature
+    unit: °C
+    typical: 27
+  vdd:
+    display: Supply
+    unit: V
+    typical: 3.3
+  vcm:
+    display: Input common mode
+    unit: V
+    typical: 1.65
+  vlo:
+    display: Low step level
+    unit: V
+    typical: 1.3
+  vhi:
+    display: High step level
+    unit: V
+    typical: 2.3
+  cload:
+    display: Load
+    unit: pF
+    typical: 2
+  ibias:
+    display: Bias current
+    unit: uA
+    typical: 2
+  iterations:
+    display: Mismatch sample
+    typical: 1
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+parameters:
+  ac:
+    display: Small-signal figures
+    description: Unity-gain buffer with 2 pF load, loop gain by double injection
+    spec:
+      idd_ua:
+        display: Supply current (uA)
+        description: Current from vdd, bias input current included
+        maximum:
+          value: 50
+      gain_db:
+        display: DC gain (dB)
+        description: Loop gain at 10 Hz
+        minimum:
+          value: 40
+      ugf_mhz:
+        display: Unity-gain frequency (MHz)
+        minimum:
+          value: 10
+      pm_deg:
+        display: Phase margin (deg)
+        minimum:
+          value: 60
+      psrr_db:
+        display: Supply rejection at 10 kHz (dB)
+        minimum:
+          value: 60
+          fail: false
+      vn_nv:
+        display: Input noise at 10 kHz (nV/rtHz)
+        maximum:
+          value: 50
+          fail: false
+    tool: &ac_tool
+      ngspice:
+        template: ac.sch
+        format: ascii
+        suffix: .data
+        variables: [idd_ua, gain_db, ugf_mhz, pm_deg, psrr_db, vn_nv]
+    # process, supply and temperature of the sign-off corners, and their
+    # mid points
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff, sf, fs]
+      vdd:
+        minimum: 3.0
+        typical: 3.3
+        maximum: 3.6
+      temperature:
+        minimum: -40
+        typical: 27
+        maximum: 125
+
+  offset:
+    display: Offset from mismatch
+    description: Sigma of 40 mismatch samples on the typical process at 3.0 V
+    spec:
+      vos_sigma_mv:
+        display: Offset sigma (mV)
+        maximum:
+          value: 3
+    tool:
+      ngspice:
+        template: mc.sch
+        format: ascii
+        suffix: .data
+        variables: [vos_mv]
+        collate: iterations
+        script: sigma.py
+        script_variables: [vos_sigma_mv]
+    conditions:
+      corner:
+        typical: tt_mm
+      vdd:
+        typical: 3.0
+      temperature:
+        enumerate: [-40, 125]
+      iterations:
+        minimum: 1
+        maximum: 40
+        step: linear
+
+  # Load and bias sweeps at the corner where each row is worst. The limits
+  # hold at 2 uA and 2 pF only, so they are shown and do not fail.
+  idd_sweep:
+    display: Supply current against load and bias
+    description: At fs, 3.6 V, -40 °C
+    spec:
+      idd_ua:
+        display: Supply current (uA)
+        maximum:
+          value: 50
+          fail: false
+    tool: *ac_tool
+    conditions:
+      ibias: &bias_sweep
+        enumerate: [1.6, 2.0, 2.4]
+      cload: &load_sweep
+        minimum: 1
+        maximum: 4
+        step: linear
+        stepsize: 1
+      corner:
+        typical: fs
+      vdd:
+        typical: 3.6
+      temperature:
+        typical: -40
+    plot:
+      idd_vs_load:
+        type: xyplot
+        xaxis: cload
+        yaxis: idd_ua
+
+  ugf_sweep:
+    display: Unity-gain frequency against load and bias
+    description: At sf, 3.0 V, 125 °C
+    spec:
+      ugf_mhz:
+        display: Unity-gain frequency (MHz)
+        minimum:
+          value: 10
+          fail: false
+    tool: *ac_tool
+    conditions:
+      ibias: *bias_sweep
+      cload: *load_sweep
+      corner:
+        typical: sf
+      vdd:
+        typical: 3.0
+      temperature:
+        typical: 125
+    plot:
+      ugf_vs_load:
+        type: xyplot
+        xaxis: cload
+        yaxis: ugf_mhz
+
+  pm_sweep:
+    display: Phase margin against load and bias
+    description: At ss, 3.0 V, -40 °C
+    spec:
+      pm_deg:
+        display: Phase margin (deg)
+        minimum:
+          value: 60
+          fail: false
+    tool: *ac_tool
+    conditions:
+      ibias: *bias_sweep
+      cload: *load_sweep
+      corner:
+        typical: ss
+      vdd:
+        typical: 3.0
+      temperature:
+        typical: -40
+    plot:
+      pm_vs_load:
+        type: xyplot
+        xaxis: cload
+        yaxis: pm_deg

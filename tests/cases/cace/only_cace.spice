@@ -1,0 +1,1 @@
+.temp CACE{temperature}

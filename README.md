@@ -107,7 +107,7 @@ Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views
 
 ### 2.1 The symbol in a testbench
 
-A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym. The project's xschemrc sources the kit's xschemrc, puts cells/ on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
+A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym or as aartil_ota.sym, the name that the benches use because CACE gives it to its own copy of the symbol (Section 2.3). The project's xschemrc sources the kit's xschemrc, puts cells/ and cells/aartil_ota on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
 
     xschem --rcfile xschemrc tests/cases/symbol_tb/buffer_tb.sch
     xschem -n -s -q -x --rcfile xschemrc -o build/symbol_tb -N buffer_tb.spice tests/cases/symbol_tb/buffer_tb.sch
@@ -122,6 +122,40 @@ After `make layout`, the layout is opened with the kit's Magic setup:
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc aartil_ota.mag
 
 `make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies are left out. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
+
+### 2.3 Characterisation with CACE
+
+The bench schematics are also templates of CACE 2, so CACE runs the same schematics that signoff runs. Every value that signoff supplies is written CACE\{vdd\}, CACE\{vcm\}, CACE\{vlo\}, CACE\{vhi\} or CACE\{cload\} in the schematic, and the bias current is CACE\{ibias\}, a condition that only CACE sweeps. A second code block, named cace, holds the lines that only CACE needs: the combined model library at CACE\{corner\}, the cell's netlist at CACE\{DUT_path\}, the temperature and, in the mc bench, the seed of each sample. Echo lines in the control block write CACE's data file, and the figures are still printed as `name = number` for signoff.
+
+`make` builds each deck in two steps (scripts/bench_deck.sh). scripts/netlist.sh writes the netlist of the template into build/benches/template, and scripts/cace_deck.py translates it into build/benches/NAME.spice by the map in the table below.
+
+| Placeholder | In the deck that signoff runs |
+|---|---|
+| vdd, vcm, vlo, vhi, cload | {name}, set by signoff at each corner |
+| ibias | {ibias}, with `.param ibias=2u` after the title line |
+| filename, simpath, root, templates, random, DUT_name, DUT_path, include_DUT, netlist_source, PDK, PDK_ROOT, jobs, N, corner, temperature, iterations | the line is dropped, with its continuation lines |
+
+A placeholder outside the map, an expression CACE[...], a placeholder that xschem left escaped and an unclosed brace stop the translation with the file and line named, and no deck is left. The decks differ from the plain netlists of the benches only in the comment that names the translator, the .param line, {ibias} in place of 2u and the blank lines of the cace block.
+
+The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schematic, symbol and xschemrc in cells/aartil_ota, and that xschemrc sources the project's, so CACE's netlist of the cell has the sizes resolved. In each run folder CACE netlists the bench with the kit's xschemrc and a primitive copy of the symbol, and it includes the cell's netlist through CACE\{DUT_path\}. The parameters are listed in the table below.
+
+| Parameter | Bench | Figures and limits | Conditions | Runs |
+|---|---|---|---|---|
+| ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows) | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C | 45 |
+| offset | mc | sigma of vos_mv (benches/cace/scripts/sigma.py, n − 1 in the denominator), at most 3 mV | tt_mm, 3.0 V, -40 and 125 °C, seeds 1 to 40 | 80 |
+| idd_sweep | ac | idd_ua | fs, 3.6 V, -40 °C; bias 1.6, 2.0 and 2.4 µA; load 1, 2, 3 and 4 pF | 12 |
+| ugf_sweep | ac | ugf_mhz | sf, 3.0 V, 125 °C; the same bias and load | 12 |
+| pm_sweep | ac | pm_deg | ss, 3.0 V, -40 °C; the same bias and load | 12 |
+
+Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The limits and corners repeat those of signoff/ota.limits.toml and are kept equal by hand.
+
+CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, which .ci/run calls. From the project's root:
+
+    make cace-install   # .venv with cace 2.13
+    make cace-smoke     # the ac parameter at tt on the schematic
+    make datasheet      # every parameter on the schematic, three simulations at a time
+
+`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
 ## 3 Library
 
@@ -156,6 +190,8 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
+| tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
+| tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the six figures of `make cace-smoke` against `signoff sim` of the ac bench at tt on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 

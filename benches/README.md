@@ -5,16 +5,16 @@
 The ac bench (benches/ac.sch) holds aartil_ota in unity gain with its 2 pF load and measures the operating point, the loop gain, the supply rejection and the input noise in one ngspice deck. It is netlisted with the cell as below, and signoff runs the deck with its own models, temperature, seed and corner parameters.
 
     scripts/netlist.sh cells/aartil_ota/aartil_ota.sch build/netlist/aartil_ota.spice --subckt
-    scripts/netlist.sh benches/ac.sch build/benches/ac.spice
+    scripts/bench_deck.sh benches/ac.sch build/benches/ac.spice
     signoff sim signoff/ota.toml ac --schematic --corner tt
 
-The deck sets no model, temperature or corner parameter. The bench elements are listed in the table below.
+The schematic is also a CACE template. Its parameters are written CACE\{name\}, and its cace block and echo lines serve CACE alone. scripts/bench_deck.sh netlists it and translates the netlist into the deck (README, Section 2.3), which sets no model, temperature or corner parameter. The elements of the deck are listed in the table below.
 
 | Element | Nodes | Value |
 |---|---|---|
 | Vdd | vdd, ground | {vdd}, AC 1 in the supply run only |
 | Vinp | inp, ground | {vcm} |
-| Ibias | from vdd into ibias | 2 µA |
+| Ibias | from vdd into ibias | {ibias}, 2 µA |
 | Cload | out, ground | {cload} |
 | Vinj | inn (+), out (−) | 0 V, AC 1 in the voltage-injection run only |
 | Iinj | from ground into inn | AC 1 in the current-injection run only |
@@ -48,7 +48,7 @@ Each figure is printed as `name = number` on its own line. The figures are liste
 
 ## 4 Checks of the probe
 
-tests/test_loopgain.sh runs tests/cases/loopgain_toy.spice, a two-pole loop of ideal transconductors with 0.2 pF at the probe node, whose loop gain is written out in the deck. The injection result must match it within 0.5 degrees of phase margin and 1 % of unity-gain frequency, and the voltage probe must miss it by more than 0.5 degrees. The script also runs the control block of benches/ac.sch on the toy and on a copy whose loop gain never reaches 0 dB, which must print zeros without an ngspice error.
+tests/test_loopgain.sh runs tests/cases/loopgain_toy.spice, a two-pole loop of ideal transconductors with 0.2 pF at the probe node, whose loop gain is written out in the deck. The injection result must match it within 0.5 degrees of phase margin and 1 % of unity-gain frequency, and the voltage probe must miss it by more than 0.5 degrees. The script also runs the control block of the ac deck, as scripts/bench_deck.sh builds it, on the toy and on a copy whose loop gain never reaches 0 dB, which must print zeros without an ngspice error.
 
 tests/test_ac_figures.sh runs the same control block on tests/cases/ac_toy.spice, a buffer of one ideal transconductor in unity gain. A 100 kΩ resistor is placed across the 3.3 V supply, a source of 0.01 v(vdd) is placed in series with the non-inverting input, and a 10 kΩ source resistor is the only element with noise. The closed-loop pole is at 15.9 kHz, so the rejection at 10 kHz differs from that at 1 kHz by 1.4 dB. The closed-form values and the limits are given in the table below. tests/cases/ac_toy_equivalent.spice draws the same closed loop as one stage without feedback and must give the same values.
 
@@ -78,7 +78,7 @@ The double injection agrees with the loaded open loop within 0.0001 degrees. The
 
 The mc bench (benches/mc.sch) holds aartil_ota in unity gain with out tied to inn, the 2 pF load and the 2 µA bias from vdd, as the ac bench does without its probe. It makes one operating point and prints the offset. signoff runs the deck once for each mismatch sample with that sample's seed, at the corners of the offset row, and takes the sigma of the 40 samples.
 
-    scripts/netlist.sh benches/mc.sch build/benches/mc.spice
+    scripts/bench_deck.sh benches/mc.sch build/benches/mc.spice
     signoff sim signoff/ota.toml mc --schematic --corner tt_3v0_125 --samples 40
 
 The bench elements are listed in the table below.
@@ -87,7 +87,7 @@ The bench elements are listed in the table below.
 |---|---|---|
 | Vdd | vdd, ground | {vdd} |
 | Vinp | inp, ground | {vcm} |
-| Ibias | from vdd into ibias | 2 µA |
+| Ibias | from vdd into ibias | {ibias}, 2 µA |
 | Cload | out, ground | {cload} |
 
 The printed figure is given in the table below.
@@ -96,5 +96,5 @@ The printed figure is given in the table below.
 |---|---|---|---|
 | vos_mv | mV | operating point | v(out) − v(inp) |
 
-tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It netlists the bench, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
+tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It builds the bench's deck with scripts/bench_deck.sh, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
 
