@@ -25,7 +25,7 @@ DATASHEET = benches/cace/aartil_ota.yaml
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
 .PHONY: loopgain-test acfig-test mc-test lef-test finger-test size-check-test sizing-test
-.PHONY: cace-install cace-smoke datasheet cace-deck-test cace-smoke-test
+.PHONY: cace-install cace-smoke datasheet cace-deck-test cace-datasheet-test cace-smoke-test
 
 all: signoff
 
@@ -221,6 +221,9 @@ finger-test:
 cace-deck-test:
 	bash tests/test_cace_deck.sh
 
+cace-datasheet-test: $(CACE)
+	bash tests/test_cace_datasheet.sh
+
 # The comparison with signoff sim reads the figures of the smoke run.
 cace-smoke-test: cace-smoke $(NETLIST) build/benches/ac.spice build/ports.toml
 	bash tests/test_cace_smoke.sh
@@ -238,7 +241,7 @@ lut-test: lut
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test cace-deck-test cace-smoke-test lut-test sizing-test size-check-test size-check signoff caps
+test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test lef-test finger-test cace-deck-test cace-datasheet-test cace-smoke-test lut-test sizing-test size-check-test size-check signoff caps
 
 clean:
 	rm -rf build

@@ -147,7 +147,7 @@ The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schemat
 | ugf_sweep | ac | ugf_mhz | sf, 3.0 V, 125 °C; the same bias and load | 12 |
 | pm_sweep | ac | pm_deg | ss, 3.0 V, -40 °C; the same bias and load | 12 |
 
-Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The limits and corners repeat those of signoff/ota.limits.toml and are kept equal by hand.
+Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The limits, corners and default conditions repeat those of signoff/ota.limits.toml, and tests/test_cace_datasheet.sh holds them equal.
 
 CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, which .ci/run calls. From the project's root:
 
@@ -156,6 +156,23 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
     make datasheet      # every parameter on the schematic, three simulations at a time
 
 `make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
+
+`make datasheet` on the schematic of commit 6205a88 took 6 min 20 s with three simulations at a time (161 runs). Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
+
+| Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
+|---|---|---|---|
+| 1.6 µA | 1 pF | 15.61 MHz | 57.37 degrees |
+| 2.0 µA | 1 pF | 19.16 MHz | 55.01 degrees |
+| 2.4 µA | 1 pF | 22.55 MHz | 53.05 degrees |
+| 1.6 µA | 2 pF | 8.78 MHz | 70.66 degrees |
+| 2.0 µA | 2 pF | 10.87 MHz | 68.96 degrees |
+| 2.4 µA | 2 pF | 12.88 MHz | 67.49 degrees |
+| 1.6 µA | 3 pF | 6.09 MHz | 76.41 degrees |
+| 2.0 µA | 3 pF | 7.55 MHz | 75.13 degrees |
+| 2.4 µA | 3 pF | 8.97 MHz | 74.01 degrees |
+| 1.6 µA | 4 pF | 4.65 MHz | 79.56 degrees |
+| 2.0 µA | 4 pF | 5.78 MHz | 78.55 degrees |
+| 2.4 µA | 4 pF | 6.87 MHz | 77.66 degrees |
 
 ## 3 Library
 
@@ -191,6 +208,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
 | tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
+| tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, and copies with a limit moved, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
 | tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the six figures of `make cace-smoke` against `signoff sim` of the ac bench at tt on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
