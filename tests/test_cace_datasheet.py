@@ -27,6 +27,8 @@ ROWS = {
     "idd":      ("ac", "idd_ua"),
     "psrr":     ("ac", "psrr_db"),
     "noise":    ("ac", "vn_nv"),
+    "settling": ("large", "settle_ns"),
+    "swing":    ("large", "swing_v"),
     "offset":   ("offset", "vos_sigma_mv"),
 }
 
@@ -34,8 +36,6 @@ ROWS = {
 NOT_CARRIED = {
     "yield":    "a 0/1 figure of every row, counted by signoff",
     "area":     "a layout figure",
-    "settling": "the large bench is not built",
-    "swing":    "the large bench is not built",
 }
 
 SPICE_SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -99,18 +99,19 @@ def check(datasheet_path, limits_path):
                 report(f"row-{name}-{key}-fails", entry.get("fail", True) != stretch,
                        f"fail is {entry.get('fail', True)}, stretch is {stretch}")
 
-    # corners of the ac parameter
-    conditions = parameters["ac"]["conditions"]
+    # corners of the parameters that run at every corner
     corners = limits["corner"]
     processes = sorted({corner["process"] for corner in corners})
-    report("corner-processes", sorted(conditions["corner"]["enumerate"]) == processes,
-           f"{conditions['corner']['enumerate']} against {processes}")
-    for condition, key in (("vdd", "vdd"), ("temperature", "temp")):
-        values = [corner[key] for corner in corners]
-        given = conditions[condition]
-        for end, value in (("minimum", min(values)), ("maximum", max(values))):
-            report(f"corner-{condition}-{end}", close(float(given[end]), float(value)),
-                   f"{given[end]} against {value}")
+    for parameter in ("ac", "large"):
+        conditions = parameters[parameter]["conditions"]
+        report(f"{parameter}-corner-processes", sorted(conditions["corner"]["enumerate"]) == processes,
+               f"{conditions['corner']['enumerate']} against {processes}")
+        for condition, key in (("vdd", "vdd"), ("temperature", "temp")):
+            values = [corner[key] for corner in corners]
+            given = conditions[condition]
+            for end, value in (("minimum", min(values)), ("maximum", max(values))):
+                report(f"{parameter}-corner-{condition}-{end}", close(float(given[end]), float(value)),
+                       f"{given[end]} against {value}")
 
     # default conditions at tt
     typical = [corner for corner in corners if corner["name"] == "tt"]

@@ -44,8 +44,8 @@ psrr=$(($(line "psrr_db:") + 4))
 planted gain-raised   $gain   "value: 40$/value: 40.5/"    row-gain-minimum
 planted idd-lowered   $idd    "value: 50$/value: 49.9/"    row-idd-maximum
 planted psrr-binding  $psrr   "fail: false/fail: true/"   row-psrr-minimum-fails
-planted no-fs         "$(line 'enumerate: \[tt')" "sf, fs\]/sf]/" corner-processes
-planted vdd-short     "$(line 'maximum: 3.6')" "3.6/3.5/"  corner-vdd-maximum
+planted no-fs         "$(line 'enumerate: \[tt')" "sf, fs\]/sf]/" ac-corner-processes
+planted vdd-short     "$(line 'maximum: 3.6')" "3.6/3.5/"  ac-corner-vdd-maximum
 planted cload-1pf     "$(($(line 'display: Load$') + 2))" "typical: 2/typical: 1/" default-cload
 planted ibias-2u4     "$(($(line 'display: Bias current$') + 2))" "typical: 2/typical: 2.4/" sweep-ibias
 planted garbled       1 "^/parameters: [/" read

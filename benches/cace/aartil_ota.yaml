@@ -131,7 +131,7 @@ parameters:
         variables: [idd_ua, gain_db, ugf_mhz, pm_deg, psrr_db, vn_nv]
     # process, supply and temperature of the sign-off corners, and their
     # mid points
-    conditions:
+    conditions: &corners
       corner:
         enumerate: [tt, ss, ff, sf, fs]
       vdd:
@@ -142,6 +142,29 @@ parameters:
         minimum: -40
         typical: 27
         maximum: 125
+
+  large:
+    display: Large-signal figures
+    description: Unity-gain buffer with 2 pF load, DC sweep of the input and a 1 V step
+    spec:
+      swing_v:
+        display: Unity-gain range (V)
+        description: Input range with out - inp within 10 mV of its value at vcm
+        minimum:
+          value: 1.5
+          fail: false
+      settle_ns:
+        display: Settling to 1 mV (ns)
+        description: Worse of the two edges of the 1 V step
+        maximum:
+          value: 500
+    tool:
+      ngspice:
+        template: large.sch
+        format: ascii
+        suffix: .data
+        variables: [swing_v, settle_rise_ns, settle_fall_ns, settle_ns]
+    conditions: *corners
 
   offset:
     display: Offset from mismatch
