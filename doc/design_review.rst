@@ -92,14 +92,17 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - medium
      - A translator with an explicit map.
      - Its unit tests.
-     - not built yet (aartil:cace is pending).
+     - built (scripts/cace_deck.py, tests/test_cace_deck.sh), with the CACE
+       smoke run in make test.
    * - 8
      - The crossings at 1 pF and 4 pF were certain misses.
      - medium
      - The crossings stay inside the specification; the load and bias sweeps
        move to the datasheet.
      - The datasheet's sweep tables.
-     - not built yet (aartil:crossings, aartil:views:datasheet).
+     - the sweeps are built in the CACE datasheet (make datasheet, README.md
+       Section 2.3); the generated datasheet is not (aartil:crossings,
+       aartil:views:datasheet).
    * - 9
      - Supply current and unity-gain frequency margins vanished over the
        bias range.
@@ -108,7 +111,8 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
        held in sizes.tcl.
      - spec:idd and spec:ugf at 21 corners (README.md Section 1.4); fault
        tail_half_width (spec:ugf).
-     - built. The datasheet bias sweep is not built yet.
+     - built. The bias sweep is in the CACE datasheet (README.md Section
+       2.3).
    * - 10
      - 40 or 200 samples cannot support a 99 % yield claim.
      - medium
