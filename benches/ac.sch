@@ -75,6 +75,7 @@ let loopgain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(abs(loopgain) + 1e-30)
 let tph = cph(loopgain)*180/pi
 let lf = log10(real(frequency))
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.bode tdb tph
 
 * gain at 10 Hz and first 0 dB crossing
 * A loop with no crossing keeps ugf_mhz and pm_deg at 0 instead of failing a measure.
@@ -135,5 +136,6 @@ C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
 .temp CACE\{temperature\}
 "}
 T {CACE only: models, DUT and temperature. The echo lines in the control block
-write the row of CACE's data file in pieces, because destroy all drops the op plot.} -200 -480 0 0 0.3 0.3 {}
+write the row of CACE's data file in pieces, because destroy all drops the op plot,
+and wrdata writes the loop gain for its plot.} -200 -480 0 0 0.3 0.3 {}
 T {Loop probe at inn: Vinj in series, Iinj into the node} 640 -200 0 0 0.3 0.3 {}

@@ -87,6 +87,7 @@ let n = length(time)
 let idx = vector(n)
 let vin = v(inp)
 let vout = v(out)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.step vin vout
 
 * edges at the input's midpoint
 let mid = (vecmax(vin) + vecmin(vin))/2
@@ -154,4 +155,5 @@ C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
 .temp CACE\{temperature\}
 "}
 T {CACE only: models, DUT and temperature. The echo lines in the control block
-write the row of CACE's data file in pieces, because the analyses change the plot.} -200 -480 0 0 0.3 0.3 {}
+write the row of CACE's data file in pieces, because the analyses change the plot,
+and wrdata writes the step for its plot.} -200 -480 0 0 0.3 0.3 {}

@@ -195,6 +195,61 @@ parameters:
         maximum: 40
         step: linear
 
+  # curves at the default conditions, for their plots
+  loop_gain:
+    display: Loop gain
+    description: Loop gain of the unity-gain buffer with 2 pF load, by double injection
+    tool:
+      ngspice:
+        template: ac.sch
+        format: ascii
+        suffix: .bode
+        variables: [frequency, loop_gain_db, null, loop_phase_deg]
+    variables:
+      frequency:
+        display: Frequency
+        unit: Hz
+      loop_gain_db:
+        display: Magnitude
+        unit: dB
+      loop_phase_deg:
+        display: Phase
+        unit: deg
+    plot:
+      loop_gain_magnitude:
+        type: semilogx
+        xaxis: frequency
+        yaxis: loop_gain_db
+      loop_gain_phase:
+        type: semilogx
+        xaxis: frequency
+        yaxis: loop_phase_deg
+
+  step:
+    display: Step response
+    description: 1 V step at the input of the unity-gain buffer with 2 pF load
+    tool:
+      ngspice:
+        template: large.sch
+        format: ascii
+        suffix: .step
+        variables: [time, vin, null, vout]
+    variables:
+      time:
+        display: Time
+        unit: s
+      vin:
+        display: Input
+        unit: V
+      vout:
+        display: Output
+        unit: V
+    plot:
+      step_response:
+        type: xyplot
+        xaxis: time
+        yaxis: [vin, vout]
+
   # Load and bias sweeps at the corner where each row is worst. The limits
   # hold at 2 uA and 2 pF only, so they are shown and do not fail.
   idd_sweep:

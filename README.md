@@ -125,7 +125,7 @@ After `make layout`, the layout is opened with the kit's Magic setup:
 
 ### 2.3 Characterisation with CACE
 
-The bench schematics are also templates of CACE 2, so CACE runs the same schematics that signoff runs. Every value that signoff supplies is written CACE\{vdd\}, CACE\{vcm\}, CACE\{vlo\}, CACE\{vhi\} or CACE\{cload\} in the schematic, and the bias current is CACE\{ibias\}, a condition that only CACE sweeps. A second code block, named cace, holds the lines that only CACE needs: the combined model library at CACE\{corner\}, the cell's netlist at CACE\{DUT_path\}, the temperature and, in the mc bench, the seed of each sample. Echo lines in the control block write CACE's data file, and the figures are still printed as `name = number` for signoff.
+The bench schematics are also templates of CACE 2, so CACE runs the same schematics that signoff runs. Every value that signoff supplies is written CACE\{vdd\}, CACE\{vcm\}, CACE\{vlo\}, CACE\{vhi\} or CACE\{cload\} in the schematic, and the bias current is CACE\{ibias\}, a condition that only CACE sweeps. A second code block, named cace, holds the lines that only CACE needs: the combined model library at CACE\{corner\}, the cell's netlist at CACE\{DUT_path\}, the temperature and, in the mc bench, the seed of each sample. Echo lines in the control block write CACE's data file, wrdata lines write the curves of the loop gain and the step to files of their own, and the figures are still printed as `name = number` for signoff.
 
 `make` builds each deck in two steps (scripts/bench_deck.sh). scripts/netlist.sh writes the netlist of the template into build/benches/template, and scripts/cace_deck.py translates it into build/benches/NAME.spice by the map in the table below.
 
@@ -144,6 +144,8 @@ The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schemat
 | ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows) | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C | 45 |
 | large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and settle_rise_ns and settle_fall_ns without limits | as ac | 45 |
 | offset | mc | sigma of vos_mv (benches/cace/scripts/sigma.py, n − 1 in the denominator), at most 3 mV | tt_mm, 3.0 V, -40 and 125 °C, seeds 1 to 40 | 80 |
+| loop_gain | ac | magnitude and phase of the loop gain against frequency, plotted, without limits | default (tt, 3.3 V, 27 °C) | 1 |
+| step | large | input and output of the 1 V step against time, plotted, without limits | default | 1 |
 | idd_sweep | ac | idd_ua | fs, 3.6 V, -40 °C; bias 1.6, 2.0 and 2.4 µA; load 1, 2, 3 and 4 pF | 12 |
 | ugf_sweep | ac | ugf_mhz | sf, 3.0 V, 125 °C; the same bias and load | 12 |
 | pm_sweep | ac | pm_deg | ss, 3.0 V, -40 °C; the same bias and load | 12 |
@@ -156,7 +158,7 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
     make cace-smoke     # the ac parameter at tt on the schematic
     make datasheet      # every parameter on the schematic, three simulations at a time
 
-`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
+`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
 `make datasheet` on the schematic of commit 6205a88, before the large parameter was added, took 6 min 20 s with three simulations at a time (161 runs). Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
 
