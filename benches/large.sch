@@ -22,11 +22,11 @@ N 540 0 540 -100 {lab=out}
 N 280 -100 540 -100 {lab=out}
 N 280 -100 280 0 {lab=out}
 N 280 0 300 0 {lab=out}
-C {aartil_ota/aartil_ota.sym} 400 0 0 0 {name=x1}
-C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC \{vdd\}" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC \{vcm\} PULSE(\{vlo\} \{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
-C {devices/isource.sym} 40 0 0 0 {name=Ibias value=2u}
-C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=\{cload\}}
+C {aartil_ota.sym} 400 0 0 0 {name=x1}
+C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\}" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
+C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
+C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/lab_pin.sym} -200 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -200 30 0 0 {name=l2 lab=GND}
 C {devices/lab_pin.sym} -80 -60 0 0 {name=l3 sig_type=std_logic lab=inp}
@@ -81,6 +81,7 @@ if bad[k0] = 0
   let swing_v = vhigh - vlow
 end
 print swing_v
+echo -n $&swing_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * step
 option reltol=1e-4
@@ -89,6 +90,7 @@ let n = length(time)
 let idx = vector(n)
 let vin = v(inp)
 let vout = v(out)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.step vin vout
 
 * edges at the input's midpoint
 let mid = (vecmax(vin) + vecmin(vin))/2
@@ -147,5 +149,14 @@ let settle_ns = vecmax(settle)*1e9
 print settle_rise_ns
 print settle_fall_ns
 print settle_ns
+echo ' ' $&settle_rise_ns $&settle_fall_ns $&settle_ns >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
+C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+"}
+T {CACE only: models, DUT and temperature. The echo lines in the control block
+write the row of CACE's data file in pieces, because the analyses change the plot,
+and wrdata writes the step for its plot.} -200 -480 0 0 0.3 0.3 {}

@@ -25,11 +25,11 @@ N 660 -120 720 -120 {lab=inn}
 N 720 -120 720 -90 {lab=inn}
 N 720 -120 840 -120 {lab=inn}
 N 840 -120 840 -90 {lab=inn}
-C {aartil_ota/aartil_ota.sym} 400 0 0 0 {name=x1}
-C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC \{vdd\} AC 0" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC \{vcm\} AC 0 PULSE(\{vlo\} \{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
-C {devices/isource.sym} 40 0 0 0 {name=Ibias value=2u}
-C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=\{cload\}}
+C {aartil_ota.sym} 400 0 0 0 {name=x1}
+C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\} AC 0" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} AC 0 PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
+C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
+C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/vsource.sym} 720 -60 0 0 {name=Vinj value="DC 0 AC 1" savecurrent=false}
 C {devices/isource.sym} 840 -60 2 0 {name=Iinj value="DC 0 AC 0"}
 C {devices/lab_pin.sym} -200 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -60,6 +60,7 @@ let vos_mv = (v(out) - v(inp))*1e3
 let idd_ua = -i(vdd)*1e6
 print vos_mv
 print idd_ua
+echo $&vos_mv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * voltage injection
 ac dec 40 1 1g
@@ -180,3 +181,11 @@ print settle_ns
 .endc
 "}
 T {Loop probe at inn: Vinj in series, Iinj into the node} 640 -200 0 0 0.3 0.3 {}
+C {devices/code_shown.sym} -200 -400 0 0 {name=cace only_toplevel=false value="
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+.option seed=CACE\{iterations\}
+"}
+T {CACE only: models, DUT, temperature and the seed of each mismatch sample.
+The echo line in the control block writes CACE's data file.} -200 -480 0 0 0.3 0.3 {}

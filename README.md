@@ -107,7 +107,7 @@ Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views
 
 ### 2.1 The symbol in a testbench
 
-A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym. The project's xschemrc sources the kit's xschemrc, puts cells/ on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
+A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym or as aartil_ota.sym, the name that the benches use because CACE gives it to its own copy of the symbol (Section 2.3). The project's xschemrc sources the kit's xschemrc, puts cells/ and cells/aartil_ota on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
 
     xschem --rcfile xschemrc tests/cases/symbol_tb/buffer_tb.sch
     xschem -n -s -q -x --rcfile xschemrc -o build/symbol_tb -N buffer_tb.spice tests/cases/symbol_tb/buffer_tb.sch
@@ -140,6 +140,60 @@ Every sample must print vos_mv, gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns f
 | build/mc200/sim.log | the output of `signoff sim`, with its row verdicts |
 | build/mc200/run.txt | the run record that make writes: folder, log, commit, start, end, command and exit status |
 | build/mc200/summary.md | the summary |
+
+### 2.4 Characterisation with CACE
+
+The bench schematics are also templates of CACE 2, so CACE runs the same schematics that signoff runs. Every value that signoff supplies is written CACE\{vdd\}, CACE\{vcm\}, CACE\{vlo\}, CACE\{vhi\} or CACE\{cload\} in the schematic, and the bias current is CACE\{ibias\}, a condition that only CACE sweeps. A second code block, named cace, holds the lines that only CACE needs: the combined model library at CACE\{corner\}, the cell's netlist at CACE\{DUT_path\}, the temperature and, in the mc bench, the seed of each sample. Echo lines in the control block write CACE's data file, wrdata lines write the curves of the loop gain and the step to files of their own, and the figures are still printed as `name = number` for signoff.
+
+`make` builds each deck in two steps (scripts/bench_deck.sh). scripts/netlist.sh writes the netlist of the template into build/benches/template, and scripts/cace_deck.py translates it into build/benches/NAME.spice by the map in the table below.
+
+| Placeholder | In the deck that signoff runs |
+|---|---|
+| vdd, vcm, vlo, vhi, cload | {name}, set by signoff at each corner |
+| ibias | {ibias}, with `.param ibias=2u` after the title line |
+| filename, simpath, root, templates, random, DUT_name, DUT_path, include_DUT, netlist_source, PDK, PDK_ROOT, jobs, N, corner, temperature, iterations | the line is dropped, with its continuation lines |
+
+A placeholder outside the map, an expression CACE[...], a placeholder that xschem left escaped and an unclosed brace stop the translation with the file and line named, and no deck is left. The decks differ from the plain netlists of the benches only in the comment that names the translator, the .param line, {ibias} in place of 2u and the blank lines of the cace block.
+
+The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schematic, symbol and xschemrc in cells/aartil_ota, and that xschemrc sources the project's, so CACE's netlist of the cell has the sizes resolved. In each run folder CACE netlists the bench with the kit's xschemrc and a primitive copy of the symbol, and it includes the cell's netlist through CACE\{DUT_path\}. The parameters are listed in the table below.
+
+| Parameter | Bench | Figures and limits | Conditions | Runs |
+|---|---|---|---|---|
+| ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows) | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C | 45 |
+| large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and settle_rise_ns and settle_fall_ns without limits | as ac | 45 |
+| offset | mc | sigma of vos_mv (benches/cace/scripts/sigma.py, n − 1 in the denominator), at most 3 mV | tt_mm, 3.0 V, -40 and 125 °C, seeds 1 to 40 | 80 |
+| loop_gain | ac | magnitude and phase of the loop gain against frequency, plotted, without limits | default (tt, 3.3 V, 27 °C) | 1 |
+| step | large | input and output of the 1 V step against time, plotted, without limits | default | 1 |
+| idd_sweep | ac | idd_ua | fs, 3.6 V, -40 °C; bias 1.6, 2.0 and 2.4 µA; load 1, 2, 3 and 4 pF | 12 |
+| ugf_sweep | ac | ugf_mhz | sf, 3.0 V, 125 °C; the same bias and load | 12 |
+| pm_sweep | ac | pm_deg | ss, 3.0 V, -40 °C; the same bias and load | 12 |
+
+Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The limits, corners and default conditions repeat those of signoff/ota.limits.toml, and tests/test_cace_datasheet.sh holds them equal.
+
+CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, which .ci/run calls. From the project's root:
+
+    make cace-install   # .venv with cace 2.13
+    make cace-smoke     # the ac parameter at tt on the schematic
+    make datasheet      # every parameter on the schematic, three simulations at a time
+
+`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
+
+`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
+
+| Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
+|---|---|---|---|
+| 1.6 µA | 1 pF | 15.61 MHz | 57.37 degrees |
+| 2.0 µA | 1 pF | 19.16 MHz | 55.01 degrees |
+| 2.4 µA | 1 pF | 22.55 MHz | 53.05 degrees |
+| 1.6 µA | 2 pF | 8.78 MHz | 70.66 degrees |
+| 2.0 µA | 2 pF | 10.87 MHz | 68.96 degrees |
+| 2.4 µA | 2 pF | 12.88 MHz | 67.49 degrees |
+| 1.6 µA | 3 pF | 6.09 MHz | 76.41 degrees |
+| 2.0 µA | 3 pF | 7.55 MHz | 75.13 degrees |
+| 2.4 µA | 3 pF | 8.97 MHz | 74.01 degrees |
+| 1.6 µA | 4 pF | 4.65 MHz | 79.56 degrees |
+| 2.0 µA | 4 pF | 5.78 MHz | 78.55 degrees |
+| 2.4 µA | 4 pF | 6.87 MHz | 77.66 degrees |
 
 ## 3 Library
 
@@ -178,6 +232,9 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
+| tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
+| tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, and copies with a limit moved, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
+| tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the six figures of `make cace-smoke` against `signoff sim` of the ac bench at tt on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 | make settling-hand | after the sign-off run, the settling at tt against slew plus linear settling by hand (benches/README.md, Section 8) |
