@@ -90,7 +90,7 @@ hand_deck() {
         echo "* mc bench with a series source at inp"
         header || return 1
         sed '/^\.control$/,/^\.endc$/d; /^\.end$/d' mc.spice |
-            sed "s/^x1 inp out out /x1 inp_dut out out /" |
+            sed "s/^x1 inp inn out /x1 inp_dut inn out /" |
             sed "/^x1 inp_dut /a Vseries inp_dut inp DC ${source_mv}m"
         echo ".control"
         for step in "plus ${source_mv}m" "zero 0" "minus -${source_mv}m"; do
@@ -122,9 +122,11 @@ status=0
 "$root/scripts/bench_deck.sh" "$root/benches/mc.sch" "$work/mc.spice" > netlist.log 2>&1 || status=1
 report bench_netlist "$status"
 
-# The body is the control block without its own .control and .endc, so the
-# hand deck can run it once for each source value.
-sed -n '/^\.control$/,/^\.endc$/p' mc.spice 2> /dev/null | sed '1d;$d' > body.spice
+# The body is the control block from its start to the offset, without its
+# own .control, so the hand deck can run it once for each source value. The
+# loop gain and the step that follow have their own tests
+# (tests/test_loopgain.sh and tests/test_large_bench.sh).
+sed -n '/^\.control$/,/^print vos_mv$/p' mc.spice 2> /dev/null | sed '1d' > body.spice
 status=1
 grep -q '^print vos_mv$' body.spice && status=0
 report bench_control "$status"
