@@ -8,8 +8,9 @@ usage: pass.py LIMITS [LOG]
 
 LIMITS is the specification's limits file. LOG is the ngspice output of
 the sample, $SIGNOFF_DIR/run.log when it is not given. A missing or garbled
-figure, a figure printed twice or a row missing from LIMITS stops the script
-with status 1, so the sample fails instead of reading as a pass.
+figure, a figure printed twice, an error line in LOG or a row missing from
+LIMITS stops the script with status 1, so the sample fails instead of
+reading as a pass.
 """
 
 import os
@@ -23,6 +24,10 @@ ROWS = ("gain", "ugf", "pm", "idd", "settling")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# ngspice goes on after an error in a control block and prints the figures
+# it still has, so a log with an error line is refused.
+ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 class PassError(Exception):
@@ -61,6 +66,8 @@ def read_figures(path, wanted):
 
     figures = {}
     for number, line in enumerate(lines, 1):
+        if ERROR.match(line):
+            raise PassError(f"{path}:{number}: {line.strip()}")
         match = FIGURE.match(line)
         if not match or match.group(1) not in wanted:
             continue

@@ -72,6 +72,7 @@ refused settle_missing "no figure settle_ns" "$limits" "$cases/settle_missing.tx
 refused gain_nan "gain_db is not a number" "$limits" "$cases/gain_nan.txt"
 refused ugf_garbled "ugf_mhz is not a number" "$limits" "$cases/ugf_garbled.txt"
 refused settle_twice "settle_ns printed twice" "$limits" "$cases/settle_twice.txt"
+refused control_error "Error: RHS" "$limits" "$cases/control_error.txt"
 refused log_missing "cannot read .*no_such.txt" "$limits" "$cases/no_such.txt"
 refused limits_missing "cannot read .*no_such.limits.toml" "$cases/no_such.limits.toml" "$cases/at_limits.txt"
 refused limits_no_settling "has no row settling" "$cases/no_settling.limits.toml" "$cases/at_limits.txt"
