@@ -94,22 +94,24 @@ The printed figures are given in the table below.
 
 | Figure | Unit | Analysis | Definition |
 |---|---|---|---|
-| swing_v | V | DC sweep of Vinp from 0 to vdd in 10 mV steps | range of inp around vcm over which out − inp stays within 10 mV of its value at vcm |
+| swing_v | V | DC sweep of Vinp from 0 to vdd in 20 mV steps | range of inp around vcm over which out − inp stays within 10 mV of its value at vcm |
 | settle_rise_ns | ns | transient to 4011 ns, step limit 1 ns, reltol 1e-4 | settling of the edge that ends high |
 | settle_fall_ns | ns | same | settling of the edge that ends low |
 | settle_ns | ns | same | the larger of the two |
 
 ### 5.1 Swing
 
-The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the first sweep point within 5 mV of vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
+The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the sweep point nearest vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. The sweep takes 20 mV steps because each DC point costs about 0.1 s of CPU on the RC netlist in the hsa mode that signoff runs ngspice in (331 points at 10 mV took 39 s at tt, against 2 s without hsa), and the smooth deviation of the buffer is read within a fraction of a millivolt by the interpolation. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
 
 ### 5.2 Settling
+
+The deck selects the KLU solver, which halves the time of the transient on the RC netlist and gives the same figures. The ac bench keeps the default solver, because its noise analysis stops without a message under KLU.
 
 Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 2010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
 
 When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (2000 ns). A latched buffer therefore reads 2000 ns even though its output is flat, and a buffer that slews out of range does the same.
 
-An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run.
+An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run. benches/pass.py refuses a log with an error line as well.
 
 ## 6 mc bench
 
@@ -139,9 +141,9 @@ The printed figures are given in the table below. The loop-gain and settling fig
 | settle_rise_ns, settle_fall_ns, settle_ns | ns | transient | as in the large bench (Section 5.2) |
 | pass | 0 or 1 | post script | 1 when gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns all meet their rows |
 
-benches/pass.py reads the rows gain, ugf, pm, idd and settling from signoff/ota.limits.toml and takes each figure's name from the row's figure key, so every limit is written once. A figure meets its row at the limit itself. A figure that meets a lone maximum only by being negative (a supply current with its sign turned) fails, as it does in signoff. A missing figure, a value that is not a number, a figure printed twice, an unreadable limits file or a missing row stops the script with status 1 and no pass line. The offset row is a population figure and is not part of the pass.
+benches/pass.py reads the rows gain, ugf, pm, idd and settling from signoff/ota.limits.toml and takes each figure's name from the row's figure key, so every limit is written once. A figure meets its row at the limit itself. A figure that meets a lone maximum only by being negative (a supply current with its sign turned) fails, as it does in signoff. A missing figure, a value that is not a number, a figure printed twice, an error line in the log, an unreadable limits file or a missing row stops the script with status 1 and no pass line. The offset row is a population figure and is not part of the pass.
 
-tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It builds the bench's deck with scripts/bench_deck.sh, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
+tests/test_mc_bench.sh checks the sign and the unit of vos_mv. It builds the bench's deck with scripts/bench_deck.sh, places a source Vseries between inp and the inp pin of x1, and runs the bench's control block up to the offset at tt without mismatch in plain ngspice, with the source at +5 mV, 0 and −5 mV. The pin then sits 5 mV above inp, so vos_mv must rise by 5 mV less 1/(1 + A) of it. The shift must lie within 0.1 mV of the source in both directions, which holds for any loop gain above 40 dB. On the first-cut sizes vos_mv read −2.244 mV and moved by +4.985 mV and −4.983 mV. Copies of the control block with the sign turned and with the offset in volts must run clean and miss.
 
 
 ## 7 Checks of the large-signal measures
@@ -154,7 +156,7 @@ slew_toy.spice is a transconductor of 200 µS, clipped at +iup and −idn, into 
     te = ts + (V − Vlin − (a ts − Vlin)) / SR
     t  = te + τ ln(Vlin / 1 mV)
 
-and the settling is t − Tr/2. The same toy with inp and inn swapped latches at a rail. clipped_toy.spice is a follower with 20 mV of offset clipped at the voltages low and high, whose swing is high − low + 20 mV exactly. The cases are listed in the table below. Each settling case runs on both benches.
+and the settling is t − Tr/2. The same toy with inp and inn swapped latches at a rail. bowed_toy.spice is a follower with 20 mV of offset and a bow quadratic in vinp − vcm, with one coefficient below vcm and one above, that reaches 10 mV at the voltages low and high, so its swing is high − low. Linear interpolation between the 20 mV steps reads a convex bow short by at most a h²/4 over the slope 2 a d at each end (h the step, a the coefficient and d the distance of the end from vcm), 0.17 mV for both cases below. The toy tightens reltol to 1e-9, because Newton otherwise takes a sweep point on its first step and leaves the bow 25 µV short. The cases are listed in the table below. Each settling case runs on both benches.
 
 | Case | Toy | settle_rise_ns | settle_fall_ns | Checks |
 |---|---|---|---|---|
@@ -173,8 +175,8 @@ The settling figures must lie within 0.1 ns of the closed form, and the toys mee
 
 | Case | low | high | swing_v | Row of 1.5 V |
 |---|---|---|---|---|
-| swing_under | 0.6033 V | 2.0823 V | 1.4990 V | missed |
-| swing_over | 0.6013 V | 2.0823 V | 1.5010 V | met |
+| swing_under | 0.5500 V | 2.0490 V | 1.4990 V | missed |
+| swing_over | 0.5500 V | 2.0510 V | 1.5010 V | met |
 
 Copies of the control blocks with one defect each must run clean and read their figure outside tolerance. The defects are listed in the table below with the reading of the large bench, and the mc bench reads the same.
 
@@ -190,14 +192,14 @@ Copies of the control blocks with one defect each must run clean and read their 
 | rising and falling labels turned | rise_worse | 392.57 ns rising | 571.46 ns |
 | better edge reported | rise_worse | 392.57 ns | 571.46 ns |
 | first edge reported | rise_worse_falling_first | 392.57 ns | 571.46 ns |
-| swing band of 20 mV | swing_under | 1.5190 V | 1.4990 V |
+| swing band of 20 mV | swing_under | 2.1198 V | 1.4990 V |
 | swing offset not removed | swing_under | 0 V | 1.4990 V |
 
 Without the latch test the latched toy reads 474 ns and meets the row, which is the failure the test was added for. A band around the input's value instead of the output's own is never entered by a buffer with an offset, so the interpolation reads past the last sample. That copy must show an ngspice error, and it does, although ngspice exits 0 and prints settle_ns = 0.
 
 tests/test_loopgain.sh also runs the control block of the mc bench on the toy loop of Section 4, with the bench's pulse on its input. Its gain_db, ugf_mhz and pm_deg must equal those of the ac bench within 0.001 dB, 0.001 % and 0.001 degrees, the loop without a crossing and the loop of the wrong sign must print zeros, and a copy that takes the loop gain from the voltage probe alone must miss the phase margin.
 
-tests/test_pass.sh runs benches/pass.py on the logs in tests/cases/pass and on one run log of the mc bench from signoff (tests/fixtures/pass). Every figure at its limit gives pass = 1. Each of gain_db, ugf_mhz and pm_deg one step of the ten-digit print under its limit, idd_ua and settle_ns one step over, and a negative idd_ua give pass = 0 with that row alone named. A missing settle_ns, a value of nan or 1.2.3, settle_ns printed twice, a missing log, a missing limits file, a limits file without the settling row and a row without a bound each exit non-zero with no pass line. The script is also run as signoff runs it, on run.log in $SIGNOFF_DIR, and without a log or SIGNOFF_DIR it must fail.
+tests/test_pass.sh runs benches/pass.py on the logs in tests/cases/pass and on one run log of the mc bench from signoff (tests/fixtures/pass). Every figure at its limit gives pass = 1. Each of gain_db, ugf_mhz and pm_deg one step of the ten-digit print under its limit, idd_ua and settle_ns one step over, and a negative idd_ua give pass = 0 with that row alone named. A missing settle_ns, a value of nan or 1.2.3, settle_ns printed twice, an ngspice error line, a missing log, a missing limits file, a limits file without the settling row and a row without a bound each exit non-zero with no pass line. The script is also run as signoff runs it, on run.log in $SIGNOFF_DIR, and without a log or SIGNOFF_DIR it must fail.
 
 ## 8 Hand check of the settling
 
