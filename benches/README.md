@@ -105,7 +105,7 @@ The operating point at vcm gives the offset out − inp, which is removed from e
 
 ### 5.2 Settling
 
-The deck selects the KLU solver, which halves the time of the transient on the RC netlist and gives the same figures. The ac bench keeps the default solver, because its noise analysis stops without a message under KLU.
+The deck selects the KLU solver. On the RC netlist at tt, run in plain ngspice without the hsa mode, it cut the 4 µs transient from 36 s to 13 s and changed no sample of the output by more than 10 nV. The ac bench keeps the default solver, because its noise analysis stops without a message under KLU.
 
 Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 2010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
 
