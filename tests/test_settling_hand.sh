@@ -127,6 +127,13 @@ values netlists_differ "ugf,tt,$ugf,MHz,schematic" "settling,tt,140.58504662,ns,
 fails netlists_differ "different netlists" --values netlists_differ.csv
 values short_line "ugf,tt,$ugf,MHz" "settling,tt,140.58504662,ns,layout"
 fails short_line "cannot read" --values short_line.csv
+# signoff quotes the where field of a mismatch row, which holds a comma.
+values quoted "ugf,tt,$ugf,MHz,layout" "settling,tt,140.58504662,ns,layout" \
+    'offset,"tt_3v0_125, sigma of 40 samples",2.5531705396,mV,layout'
+passes quoted --values quoted.csv
+values quote_open "ugf,tt,$ugf,MHz,layout" "settling,tt,140.58504662,ns,layout" \
+    'offset,"tt_3v0_125, sigma of 40 samples,2.5531705396,mV,layout'
+fails quote_open "cannot read" --values quote_open.csv
 printf 'ugf,tt,%s,MHz,layout\n' "$ugf" > no_header.csv
 fails no_header "does not start with" --values no_header.csv
 
@@ -136,6 +143,9 @@ fails tail_garbled "tail_units in .*tail_garbled.tcl is not a positive number" -
     --overrides "$cases/tail_garbled.tcl"
 fails bias_missing "no single line 'Ibias" --values current.csv --bench "$cases/bench_no_bias.spice"
 passes bias_plain --values current.csv --bench "$cases/bench_plain.spice"
+passes bias_param --values current.csv --bench "$cases/bench_param.spice"
+fails bias_param_missing "no single line '.param ibias=VALUE'" --values current.csv \
+    --bench "$cases/bench_param_missing.spice"
 fails bench_missing "no bench netlist" --values current.csv --bench no_such.spice
 fails corner_missing "no corner named no_such_corner" --values current.csv --corner no_such_corner
 

@@ -102,18 +102,46 @@ proc read_bias {bench} {
         error "no bench netlist $bench"
     }
     set handle [open $bench]
-    set found [regexp -all -inline -line -nocase {^Ibias\s+\S+\s+\S+\s+(?:DC\s+)?(\S+)\s*$} [read $handle]]
+    set deck [read $handle]
     close $handle
+    set found [regexp -all -inline -line -nocase {^Ibias\s+\S+\s+\S+\s+(?:DC\s+)?(\S+)\s*$} $deck]
     if {[llength $found] != 2} {
         error "$bench holds no single line 'Ibias PLUS MINUS VALUE'"
     }
     set text [string tolower [lindex $found 1]]
+
+    # value from a .param line of the deck
+    if {[regexp {^\{([a-z_][a-z0-9_]*)\}$} $text -> name]} {
+        set found [regexp -all -inline -line -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $deck]
+        if {[llength $found] != 2} {
+            error "$bench holds no single line '.param $name=VALUE' for the bias current"
+        }
+        set text [string tolower [lindex $found 1]]
+    }
     array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
     if {![regexp {^([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?a?$} $text -> number suffix]} {
         error "$bench: cannot read the bias current '[lindex $found 1]'"
     }
     set factor [expr {$suffix eq "" ? 1 : $scale($suffix)}]
     return [positive Ibias [expr {$number * $factor}] $bench]
+}
+
+# fields of one CSV line; a quoted field may hold commas and doubled quotes
+proc split_csv {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields [string map {{""} {"}} $field]
+        } elseif {[regexp {^([^",]*)(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields $field
+        } else {
+            return -code error "unbalanced quote"
+        }
+        if {$separator eq ""} {
+            return $fields
+        }
+    }
 }
 
 # figures {ROW UNIT}... of CORNER from signoff's values tables, as a dict of
@@ -133,8 +161,7 @@ proc read_values {files corner wanted} {
         set number 1
         foreach line [lrange $lines 1 end] {
             incr number
-            set fields [split $line ,]
-            if {[llength $fields] != 5} {
+            if {[catch {split_csv $line} fields] || [llength $fields] != 5} {
                 error "$file:$number: cannot read '$line'"
             }
             lassign $fields row where value unit netlist

@@ -1,0 +1,8 @@
+** large bench lines that the settling hand check reads, bias set by a .param
+.param ibias=2u
+x1 inp out out ibias vdd GND aartil_ota
+Vdd vdd GND DC {vdd}
+Vinp inp GND DC {vcm} PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)
+Ibias vdd ibias {ibias}
+Cload out GND {cload} m=1
+.end
