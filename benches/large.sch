@@ -24,7 +24,7 @@ N 280 -100 280 0 {lab=out}
 N 280 0 300 0 {lab=out}
 C {aartil_ota.sym} 400 0 0 0 {name=x1}
 C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\}" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 999n 8000n)" savecurrent=false}
 C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
 C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/lab_pin.sym} -200 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -54,38 +54,42 @@ let vos = v(out) - v(inp)
 
 * swing
 * The range runs both ways from vcm while out - inp stays within 10 mV of
-* its value at vcm.
+* its value at vcm. An output more than 30 mV from the input at vcm does not
+* follow it, so its swing is 0 and the sweep is not made.
 * Each point of the sweep costs about 0.1 s of CPU with the kit's models in
 * the hsa mode of ngspice, so the sweep takes 20 mV steps and interpolates.
-dc vinp 0 $&vsupply 20m
-let n = length(v(inp))
-let idx = vector(n)
-let dev = abs(v(out) - v(inp) - op1.vos)
-let bad = dev gt 10m
-let dist = abs(v(inp) - op1.vmid)
-let k0 = vecmin(idx + n*(dist gt vecmin(dist)))
 let swing_v = 0
-if bad[k0] = 0
-  let klo = vecmax((idx + 1)*bad*(idx lt k0)) - 1
-  let khi = vecmin(idx + 2*n*(1 - bad*(idx gt k0)))
-  let vlow = v(inp)[0]
-  if klo ge 0
-    let r = (dev[klo] - 10m)/(dev[klo] - dev[klo+1])
-    let vlow = v(inp)[klo] + r*(v(inp)[klo+1] - v(inp)[klo])
+if abs(vos) le 30m
+  dc vinp 0 $&vsupply 20m
+  let n = length(v(inp))
+  let idx = vector(n)
+  let dev = abs(v(out) - v(inp) - op1.vos)
+  let bad = dev gt 10m
+  let dist = abs(v(inp) - op1.vmid)
+  let k0 = vecmin(idx + n*(dist gt vecmin(dist)))
+  let swing_v = 0
+  if bad[k0] = 0
+    let klo = vecmax((idx + 1)*bad*(idx lt k0)) - 1
+    let khi = vecmin(idx + 2*n*(1 - bad*(idx gt k0)))
+    let vlow = v(inp)[0]
+    if klo ge 0
+      let r = (dev[klo] - 10m)/(dev[klo] - dev[klo+1])
+      let vlow = v(inp)[klo] + r*(v(inp)[klo+1] - v(inp)[klo])
+    end
+    let vhigh = v(inp)[n-1]
+    if khi lt n
+      let r = (10m - dev[khi-1])/(dev[khi] - dev[khi-1])
+      let vhigh = v(inp)[khi-1] + r*(v(inp)[khi] - v(inp)[khi-1])
+    end
+    let swing_v = vhigh - vlow
   end
-  let vhigh = v(inp)[n-1]
-  if khi lt n
-    let r = (10m - dev[khi-1])/(dev[khi] - dev[khi-1])
-    let vhigh = v(inp)[khi-1] + r*(v(inp)[khi] - v(inp)[khi-1])
-  end
-  let swing_v = vhigh - vlow
 end
 print swing_v
 echo -n $&swing_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * step
 option reltol=1e-4
-tran 1n 4011n 0 1n
+tran 1n 2011n 0 1n
 let n = length(time)
 let idx = vector(n)
 let vin = v(inp)

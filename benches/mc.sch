@@ -27,7 +27,7 @@ N 720 -120 840 -120 {lab=inn}
 N 840 -120 840 -90 {lab=inn}
 C {aartil_ota.sym} 400 0 0 0 {name=x1}
 C {devices/vsource.sym} -200 0 0 0 {name=Vdd value="DC CACE\{vdd\} AC 0" savecurrent=false}
-C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} AC 0 PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 1999n 8000n)" savecurrent=false}
+C {devices/vsource.sym} -80 0 0 0 {name=Vinp value="DC CACE\{vcm\} AC 0 PULSE(CACE\{vlo\} CACE\{vhi\} 10n 1n 1n 999n 8000n)" savecurrent=false}
 C {devices/isource.sym} 40 0 0 0 {name=Ibias value=CACE\{ibias\}}
 C {devices/capa.sym} 600 60 0 0 {name=Cload m=1 value=CACE\{cload\}}
 C {devices/vsource.sym} 720 -60 0 0 {name=Vinj value="DC 0 AC 1" savecurrent=false}
@@ -115,7 +115,7 @@ print pm_deg
 
 * step
 option reltol=1e-4
-tran 1n 4011n 0 1n
+tran 1n 2011n 0 1n
 let n = length(time)
 let idx = vector(n)
 let vin = v(inp)

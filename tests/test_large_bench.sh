@@ -18,7 +18,7 @@ export OMP_NUM_THREADS=1
 # reads 0.17 mV short (see its header).
 settle_tolerance=0.1
 swing_tolerance=0.0002
-window=2000
+window=1000
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -44,11 +44,14 @@ settling_cases="
     latched                   1.3  2.3  6u       6u  5m   swapped  $window   $window
 "
 
-# Swing on the bowed follower, and whether it meets the row.
-#   case         low     high    swing   meets
+# Swing on the bowed follower, and whether it meets the row. An offset at
+# vcm past the 30 mV latch test gives 0 without a sweep.
+#   case          low     high    vos  swing   meets
 swing_cases="
-    swing_under  0.5500  2.0490  1.4990  0
-    swing_over   0.5500  2.0510  1.5010  1
+    swing_under   0.5500  2.0490  20m  1.4990  0
+    swing_over    0.5500  2.0510  20m  1.5010  1
+    swing_vos_29  0.5500  2.0510  29m  1.5010  1
+    swing_vos_31  0.5500  2.0510  31m  0       0
 "
 
 # ============================================================================
@@ -145,9 +148,9 @@ case_deck() {
         return 1
     }
     set -- "$1" $line
-    if [ $# -eq 6 ]; then
+    if [ $# -eq 7 ]; then
         start "$1" "$bowed_toy" &&
-            with_line "$1/circuit.spice" ".param low=" ".param low=$3 high=$4 vos=20m"
+            with_line "$1/circuit.spice" ".param low=" ".param low=$3 high=$4 vos=$5"
         return
     fi
     start "$1" "$slew_toy" &&
@@ -161,7 +164,7 @@ case_deck() {
 # closed_form CASE FIGURE
 closed_form() {
     awk -v name="$1" -v figure="$2" '$1 == name {
-        if (NF == 5) { print $4; exit }
+        if (NF == 6) { print $5; exit }
         if (figure == "settle_rise_ns") print $8
         else if (figure == "settle_fall_ns") print $9
         else print ($8 > $9) ? $8 : $9
@@ -243,7 +246,7 @@ done
 # ============================================================================
 # ngspice must exit non-zero with the bench's message and no settling figure.
 
-for case in "one_edge|s/1999n 8000n)$/8000n 16000n)/" "no_edge|s/ PULSE(.*)$//"; do
+for case in "one_edge|s/999n 8000n)$/8000n 16000n)/" "no_edge|s/ PULSE(.*)$//"; do
     IFS='|' read -r name edit <<< "$case"
     for bench in large mc; do
         folder=${bench}_$name
@@ -261,7 +264,7 @@ done
 # Swing
 # ============================================================================
 
-while read -r name low high swing want; do
+while read -r name low high vos swing want; do
     [ -n "$name" ] || continue
     folder=large_$name
     status=0
@@ -315,9 +318,9 @@ for bench in large mc; do
 done
 
 planted swing_band_20mv large swing_under swing_v \
-    '/^let bad = dev gt 10m$/s/10m/20m/; /^    let r = .*dev\[/s/10m/20m/'
+    '/^  let bad = dev gt 10m$/s/10m/20m/; /^      let r = .*dev\[/s/10m/20m/'
 planted swing_offset_kept large swing_under swing_v \
-    's/^let dev = abs(v(out) - v(inp) - op1.vos)$/let dev = abs(v(out) - v(inp))/'
+    's/^  let dev = abs(v(out) - v(inp) - op1.vos)$/  let dev = abs(v(out) - v(inp))/'
 
 # A band around the input's value is never entered when the buffer has an
 # offset, so the interpolation reads past the last sample. That must show

@@ -103,7 +103,7 @@ check inverted_pm "$(value pm_deg inverted.log)" 0 0
 # the ac bench.
 mc_splice() {
     sed '/^\.control/,$d' "$toy" |
-        sed 's/^\(Vinp .*\)$/\1 PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)/'
+        sed 's/^\(Vinp .*\)$/\1 PULSE({vlo} {vhi} 10n 1n 1n 999n 8000n)/'
     echo ".param vlo=1.3 vhi=2.3"
     echo "Vdd     vdd     0       DC 3.3 AC 0"
     echo "Rsupply vdd     out     1G"

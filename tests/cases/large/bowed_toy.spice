@@ -41,7 +41,7 @@
 * Supply and input
 * ============================================================================
 Vdd      vdd     0       DC {vdd}
-Vinp     inp     0       DC {vcm} PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)
+Vinp     inp     0       DC {vcm} PULSE({vlo} {vhi} 10n 1n 1n 999n 8000n)
 
 * ============================================================================
 * Follower

@@ -51,7 +51,7 @@
 * ============================================================================
 Vdd      vdd     0       DC {vdd} AC 0
 Rsupply  vdd     0       100k
-Vinp     inp     0       DC {vcm} AC 0 PULSE({vlo} {vhi} 10n 1n 1n 1999n 8000n)
+Vinp     inp     0       DC {vcm} AC 0 PULSE({vlo} {vhi} 10n 1n 1n 999n 8000n)
 
 * ============================================================================
 * Buffer
