@@ -86,7 +86,7 @@ The bench elements are listed in the table below.
 | Element | Nodes | Value |
 |---|---|---|
 | Vdd | vdd, ground | {vdd} |
-| Vinp | inp, ground | DC {vcm}, PULSE from {vlo} to {vhi} at 10 ns, 1 ns edges, 1999 ns wide, period 8 µs |
+| Vinp | inp, ground | DC {vcm}, PULSE from {vlo} to {vhi} at 10 ns, 1 ns edges, 999 ns wide, period 8 µs |
 | Ibias | from vdd into ibias | 2 µA |
 | Cload | out, ground | {cload} |
 
@@ -95,21 +95,21 @@ The printed figures are given in the table below.
 | Figure | Unit | Analysis | Definition |
 |---|---|---|---|
 | swing_v | V | DC sweep of Vinp from 0 to vdd in 20 mV steps | range of inp around vcm over which out − inp stays within 10 mV of its value at vcm |
-| settle_rise_ns | ns | transient to 4011 ns, step limit 1 ns, reltol 1e-4 | settling of the edge that ends high |
+| settle_rise_ns | ns | transient to 2011 ns, step limit 1 ns, reltol 1e-4 | settling of the edge that ends high |
 | settle_fall_ns | ns | same | settling of the edge that ends low |
 | settle_ns | ns | same | the larger of the two |
 
 ### 5.1 Swing
 
-The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the sweep point nearest vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. The sweep takes 20 mV steps because each DC point costs about 0.1 s of CPU on the RC netlist in the hsa mode that signoff runs ngspice in (331 points at 10 mV took 39 s at tt, against 2 s without hsa), and the smooth deviation of the buffer is read within a fraction of a millivolt by the interpolation. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
+The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the sweep point nearest vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. The sweep takes 20 mV steps because each DC point costs about 0.1 s of CPU on the RC netlist in the hsa mode that signoff runs ngspice in (331 points at 10 mV took 39 s at tt, against 2 s without hsa), and the smooth deviation of the buffer is read within a fraction of a millivolt by the interpolation. When the output at vcm is more than 30 mV from the input, the latch test of Section 5.2, the buffer does not follow and the swing is 0 without a sweep, which also spares the slow sweep of a latched buffer. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
 
 ### 5.2 Settling
 
 The deck selects the KLU solver. On the RC netlist at tt, run in plain ngspice without the hsa mode, it cut the 4 µs transient from 36 s to 13 s and changed no sample of the output by more than 10 nV. The ac bench keeps the default solver, because its noise analysis stops without a message under KLU.
 
-Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 2010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
+Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 1010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
 
-When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (2000 ns). A latched buffer therefore reads 2000 ns even though its output is flat, and a buffer that slews out of range does the same.
+When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (1000 ns). A latched buffer therefore reads 1000 ns even though its output is flat, and a buffer that slews out of range does the same. Each level lasts 1000 ns, twice the 500 ns limit. The architecture planned 2000 ns, which doubled the transient that every mc sample makes, while the output settles within about 150 ns at every corner of the RC netlist.
 
 An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run. benches/pass.py refuses a log with an error line as well.
 
@@ -167,8 +167,8 @@ and the settling is t − Tr/2. The same toy with inp and inn swapped latches at
 | limit_499 | iup 4.6224 µA | 498.9987 | 392.5949 | meets the 500 ns row, and pass = 1 from pass.py |
 | limit_501 | iup 4.6026 µA | 500.9989 | 392.5949 | misses the row, and pass = 0 |
 | offset_29mv | vos 29 mV | 392.5949 | 392.5949 | settles normally inside the 30 mV latch test |
-| offset_31mv | vos 31 mV | 2000 | 2000 | the whole window just past the latch test |
-| latched | inp and inn swapped | 2000 | 2000 | the whole window on a flat output, misses the row, pass = 0 |
+| offset_31mv | vos 31 mV | 1000 | 1000 | the whole window just past the latch test |
+| latched | inp and inn swapped | 1000 | 1000 | the whole window on a flat output, misses the row, pass = 0 |
 | one_edge, no_edge | pulse 8 µs wide, or no pulse | | | the run fails with no settling figure |
 
 The settling figures must lie within 0.1 ns of the closed form, and the toys meet it within 0.04 ns in ngspice 45. The swing cases are given in the table below, within 0.2 mV.
@@ -177,18 +177,20 @@ The settling figures must lie within 0.1 ns of the closed form, and the toys mee
 |---|---|---|---|---|
 | swing_under | 0.5500 V | 2.0490 V | 1.4990 V | missed |
 | swing_over | 0.5500 V | 2.0510 V | 1.5010 V | met |
+| swing_vos_29 | 0.5500 V, 29 mV of offset | 2.0510 V | 1.5010 V | met |
+| swing_vos_31 | 0.5500 V, 31 mV of offset | 2.0510 V | 0 | missed |
 
 Copies of the control blocks with one defect each must run clean and read their figure outside tolerance. The defects are listed in the table below with the reading of the large bench, and the mc bench reads the same.
 
 | Defect | Case | Reading | Closed form |
 |---|---|---|---|
 | band of 2 mV | rise_worse | 563.83 ns | 571.46 ns |
-| latch test removed | latched | 473.97 ns | 2000 ns |
-| latch test at 50 mV | offset_31mv | 392.57 ns | 2000 ns |
-| latch test at 20 mV | offset_29mv | 2000 ns | 392.59 ns |
-| settling counted from the end of the level | rise_worse | 1607.93 ns | 571.46 ns |
+| latch test removed | latched | 473.97 ns | 1000 ns |
+| latch test at 50 mV | offset_31mv | 392.57 ns | 1000 ns |
+| latch test at 20 mV | offset_29mv | 1000 ns | 392.59 ns |
+| settling counted from the end of the level | rise_worse | 607.93 ns | 571.46 ns |
 | edge taken at the last sample before the midpoint | rise_worse | 571.65 ns | 571.46 ns |
-| first level read 2 ns past the second edge | rise_worse | 2000 ns | 571.46 ns |
+| first level read 2 ns past the second edge | rise_worse | 1000 ns | 571.46 ns |
 | rising and falling labels turned | rise_worse | 392.57 ns rising | 571.46 ns |
 | better edge reported | rise_worse | 392.57 ns | 571.46 ns |
 | first edge reported | rise_worse_falling_first | 392.57 ns | 571.46 ns |
