@@ -28,12 +28,14 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - high
      - The ac bench prints ugf_mhz = 0 and pm_deg = 0 with no crossing, and
        gain_db, ugf_mhz and pm_deg = 0 when the loop feeds back in phase at
-       1 Hz. The large bench is to print the full window when the output
-       ends more than 30 mV from the input.
-     - Fault inputs_swapped_gain (spec:gain, caught at all 21 corners in the
-       run); tests/test_loopgain.sh (no crossing, wrong sign).
-     - ac part built. The large bench, the fault inputs_swapped_settling and
-       the flat-waveform test are not built yet and stand in signoff/pending.
+       1 Hz. The large and mc benches give an edge the whole window
+       (1000 ns) when the output ends more than 30 mV from the input.
+     - Faults inputs_swapped_gain (spec:gain) and inputs_swapped_settling
+       (spec:settling, 1000 ns at all 21 corners); tests/test_loopgain.sh (no
+       crossing, wrong sign); tests/test_large_bench.sh (a latched toy, an
+       offset of 29 mV and 31 mV, and a copy without the latch test, which
+       reads 474 ns and must miss).
+     - built
    * - 2
      - The locked pending list could not hold the rows during the
        schematic-only period.

@@ -227,7 +227,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_mc_summary.py | the Clopper-Pearson bound (40 and 200 of 200, 195 of 200) and the sigma interval against hand values, a hand case of two corners in both sample orders, figures at and just past their limits, one sample short and one over, and missing, garbled, repeated or failed runs and figures, each of which must fail |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
 | tests/test_large_bench.sh | the swing and settling measures of the large and mc benches against toy buffers with closed-form waveforms: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, a swing just under and over 1.5 V, an input with fewer than two edges, and copies of the measures with one defect each, which must miss |
-| tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures and missing or incomplete limits, which must exit non-zero |
+| tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures, an ngspice error line and missing or incomplete limits, which must exit non-zero |
 | tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
@@ -247,6 +247,7 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 | pair_length | M1 and M2 drawn one 5 nm step past 1 % long (1.015 µm) | lvs |
 | poly_spacing | rows drawn to a poly spacing of 0.15 µm, under the 0.21 µm of poly.2 | drc |
 | inputs_swapped_gain | inp and inn labels exchanged on the layout | spec:gain |
+| inputs_swapped_settling | the same patch | spec:settling (1000 ns, the whole window, at every corner) |
 | tail_half_width | M10 at half its unit count, through overrides.tcl | spec:ugf |
 | voltage_probe_only | the ac bench reads the loop gain from the voltage probe alone | tests/test_loopgain.sh |
 | idd_sign | the ac bench reads the supply current with its sign turned | tests/test_ac_figures.sh |
