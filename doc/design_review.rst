@@ -104,7 +104,7 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
        move to the datasheet.
      - The datasheet's sweep tables.
      - the sweeps are built in the CACE datasheet (make datasheet, README.md
-       Section 2.3); the generated datasheet is not (aartil:crossings,
+       Section 2.4); the generated datasheet is not (aartil:crossings,
        aartil:views:datasheet).
    * - 9
      - Supply current and unity-gain frequency margins vanished over the

@@ -107,7 +107,7 @@ Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views
 
 ### 2.1 The symbol in a testbench
 
-A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym or as aartil_ota.sym, the name that the benches use because CACE gives it to its own copy of the symbol (Section 2.3). The project's xschemrc sources the kit's xschemrc, puts cells/ and cells/aartil_ota on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
+A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym or as aartil_ota.sym, the name that the benches use because CACE gives it to its own copy of the symbol (Section 2.4). The project's xschemrc sources the kit's xschemrc, puts cells/ and cells/aartil_ota on the library path and sources the sizes, so the testbench netlists with the sizes resolved. From the project's root:
 
     xschem --rcfile xschemrc tests/cases/symbol_tb/buffer_tb.sch
     xschem -n -s -q -x --rcfile xschemrc -o build/symbol_tb -N buffer_tb.spice tests/cases/symbol_tb/buffer_tb.sch

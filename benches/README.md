@@ -8,7 +8,7 @@ The ac bench (benches/ac.sch) holds aartil_ota in unity gain with its 2 pF load 
     scripts/bench_deck.sh benches/ac.sch build/benches/ac.spice
     signoff sim signoff/ota.toml ac --schematic --corner tt
 
-The schematic is also a CACE template. Its parameters are written CACE\{name\}, and its cace block and echo lines serve CACE alone. scripts/bench_deck.sh netlists it and translates the netlist into the deck (README, Section 2.3), which sets no model, temperature or corner parameter. The elements of the deck are listed in the table below.
+The schematic is also a CACE template. Its parameters are written CACE\{name\}, and its cace block and echo lines serve CACE alone. scripts/bench_deck.sh netlists it and translates the netlist into the deck (README, Section 2.4), which sets no model, temperature or corner parameter. The elements of the deck are listed in the table below.
 
 | Element | Nodes | Value |
 |---|---|---|
