@@ -57,8 +57,9 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - Sizing built (make size sizes for 2.5 mV at tt_3v0_125 and predicts
        2.31 mV there), acceptance check in make test (the prediction within
        0.7 to 1.4 times a 40-sample schematic run). The RC figures are in
-       README.md Section 1.4. make mc200 is built (README.md Section 2.3)
-       and has not been run at 200 samples.
+       README.md Section 1.4. make mc200 at commit 40d222a gave 2.03 mV at
+       tt_3v0_m40 and 2.34 mV at tt_3v0_125 from 200 samples, with 95 %
+       intervals up to 2.25 mV and 2.60 mV (README.md Section 2.3).
    * - 4
      - Junctions and wiring on n1 and n2 take the phase margin at ss_3v0_m40
        below 60 degrees, and more bias current does not buy it back.
@@ -122,8 +123,9 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - make mc200 prints the count with its one-sided 95 % bound.
      - Unit tests of the bound and of the sigma interval
        (tests/test_mc_summary.py).
-     - make mc200 and its tests built. The summary fails until the mc bench
-       prints pass, and aartil:stretch:yield stays pending until then.
+     - built. make mc200 at commit 40d222a passed 200 of 200 samples at
+       both corners, a one-sided 95 % lower bound of 98.5 %; no 99 % yield
+       is claimed.
    * - 11
      - The CI time budget had no 2-core figure.
      - medium

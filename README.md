@@ -141,6 +141,15 @@ Every sample must print vos_mv, gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns f
 | build/mc200/run.txt | the run record that make writes: folder, log, commit, start, end, command and exit status |
 | build/mc200/summary.md | the summary |
 
+The run of `make mc200 MC200_CORES=6` at commit 40d222a took 17.6 minutes on six cores and gave the figures in the table below. Its sigmas equal those that `signoff sim` printed for the same samples (2.0266 mV and 2.3408 mV), which is the second computation of the summary's figures. The statistics of the summary are held to hand values by tests/test_mc_summary.py.
+
+| Corner | Sigma of vos_mv | 95 % interval | Passed | Lower bound of the yield | Least ugf | Least pm | Longest settling |
+|---|---|---|---|---|---|---|---|
+| tt_3v0_m40 | 2.027 mV | 1.846 to 2.247 mV | 200 of 200 | 98.5 % | 15.50 MHz | 61.85 degrees | 158.0 ns |
+| tt_3v0_125 | 2.341 mV | 2.132 to 2.596 mV | 200 of 200 | 98.5 % | 10.10 MHz | 66.50 degrees | 159.7 ns |
+
+At 125 °C one sample of 200 comes within 1 % of the 10 MHz row, so the unity-gain frequency, not the offset, now has the least mismatch margin.
+
 ### 2.4 Characterisation with CACE
 
 The bench schematics are also templates of CACE 2, so CACE runs the same schematics that signoff runs. Every value that signoff supplies is written CACE\{vdd\}, CACE\{vcm\}, CACE\{vlo\}, CACE\{vhi\} or CACE\{cload\} in the schematic, and the bias current is CACE\{ibias\}, a condition that only CACE sweeps. A second code block, named cace, holds the lines that only CACE needs: the combined model library at CACE\{corner\}, the cell's netlist at CACE\{DUT_path\}, the temperature and, in the mc bench, the seed of each sample. Echo lines in the control block write CACE's data file, wrdata lines write the curves of the loop gain and the step to files of their own, and the figures are still printed as `name = number` for signoff.
