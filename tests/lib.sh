@@ -45,6 +45,24 @@ near() {
     }'
 }
 
+# expect_exit NAME pass|fail TEXT COMMAND...: COMMAND exits 0 for pass or 1
+# for fail, and prints TEXT
+expect_exit() {
+    local name=$1 want=$2 text=$3 output status
+    shift 3
+    output=$("$@" 2>&1)
+    status=$?
+    if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -eq 1 ]; }; then
+        if grep -qF -- "$text" <<<"$output"; then
+            report "$name" 0
+        else
+            report "$name (no '$text' in: $output)" 1
+        fi
+    else
+        report "$name (status $status): $output" 1
+    fi
+}
+
 # the closing line, and a status that fails on any failed case
 summary() {
     echo "$passed passed, $failed failed"

@@ -19,19 +19,9 @@ mkdir -p "$work"
 # NAME pass|fail TEXT ARGUMENTS...: cace_smoke.py must end as told, with TEXT
 # in its output
 expect() {
-    local name=$1 want=$2 text=$3 output status
+    local name=$1 want=$2 text=$3
     shift 3
-    output=$("$python" scripts/cace_smoke.py "$@" 2>&1)
-    status=$?
-    if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -eq 1 ]; }; then
-        if grep -qF -- "$text" <<<"$output"; then
-            report "$name" 0
-        else
-            report "$name (no '$text' in: $output)" 1
-        fi
-    else
-        report "$name (status $status): $output" 1
-    fi
+    expect_exit "$name" "$want" "$text" "$python" scripts/cace_smoke.py "$@"
 }
 
 # summary reader

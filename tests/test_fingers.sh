@@ -9,18 +9,7 @@ source tests/lib.sh
 
 # NAME pass|fail TEXT SCHEMATIC LAYOUT, where TEXT must be in the output
 expect() {
-    local name=$1 want=$2 text=$3 output status
-    output=$(python3 scripts/fingers.py "$4" "$5" 2>&1)
-    status=$?
-    if { [ "$want" = pass ] && [ $status -eq 0 ]; } || { [ "$want" = fail ] && [ $status -eq 1 ]; }; then
-        if grep -qF -- "$text" <<<"$output"; then
-            report "$name" 0
-        else
-            report "$name (no '$text' in: $output)" 1
-        fi
-    else
-        report "$name (status $status): $output" 1
-    fi
+    expect_exit "$1" "$2" "$3" python3 scripts/fingers.py "$4" "$5"
 }
 
 # passing pairs
