@@ -68,21 +68,23 @@ The outline lies 0.3 µm beyond every drawn shape, with its lower left corner at
 
 ### 1.4 Figures
 
-The figures below come from `signoff run signoff/ota.toml` on the layout of commit d8ea050, with the RC netlist that signoff extracts, at all 21 corners of the specification. Each is the worst value over the corners. The offset is the sigma of 40 mismatch samples.
+The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 40d222a (`bash .ci/run` on a clean clone under `taskset -c 0,1`), with the RC netlist that signoff extracts, at all 21 corners of the specification. Each is the worst value over the corners. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
 
 | Row | Limit | Worst value | Corner |
 |---|---|---|---|
 | gain | at least 40 dB | 42.70 dB | ff_3v6_125 |
 | ugf | at least 10 MHz | 10.86 MHz | ss_3v0_125 |
-| pm | at least 60 degrees | 63.01 degrees | ss_3v0_m40 |
+| pm | at least 60 degrees | 63.02 degrees | ss_3v0_m40 |
 | idd | at most 50 µA | 40.52 µA | ff_3v6_125 |
 | offset | sigma at most 3 mV | 2.55 mV | tt_3v0_125 |
-| settling | at most 500 ns | not measured, the large bench is not built | |
+| settling | at most 500 ns | 150.5 ns | ss_3v0_125 |
+| yield (stretch) | mean pass at least 0.99 | 1.0 (40 of 40) | both mismatch corners |
+| swing (stretch) | at least 1.5 V | 2.13 V | ff_3v0_125 |
 | psrr (stretch) | at least 60 dB | 45.8 dB, unmet | ff_3v6_125 |
 | noise (stretch) | at most 50 nV/√Hz | 88.1 nV/√Hz, unmet | ff_3v6_125 |
 | area (stretch) | at most 3000 µm² | 2884 µm² | |
 
-The run ends in SIGNOFF OPEN, so aartil_ota is not signed off. lock, drc, lvs, pex, lef, rebuilt and the eight faults pass, and spec is open because the settling row has no bench yet. signoff/pending holds 32 rows at this commit, among them the settling row, the unmet psrr and noise stretch rows, the capacitor array, the primitive cells, the views still to be generated and the next-release blocks.
+The run ends in SIGNOFF PASS for the ota configuration: lock, drc, lvs, pex, lef, rebuilt, spec and the nine faults pass, and goals is not applicable. The psrr and noise stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures. The block is signed off in this configuration, but the project holds no release while signoff/pending holds a row, and it still lists the capacitor array, the primitive cells, the guard check, the views still to be generated and the next-release blocks. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 

@@ -37,6 +37,26 @@ The parts that the sizing added or changed were timed again, each as its own mak
 
 The whole of `bash .ci/run` was run in a clean clone of commit d02fc53 beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 908 s (15.1 minutes). It was not timed on all cores at that commit.
 
+The parts that the bench set added or changed were timed in a clean clone of commit a466e98 under `taskset -c 4,5`, two cores of their own while another CI run held cores 0 and 1, each as its own make target in the order below. They are listed in the table below.
+
+| Part | Command | 2 cores |
+|---|---|---|
+| CACE in .venv from PyPI | make cace-install | 31.9 s |
+| netlists, bench translation, layout and LEF | make netlist layout views build/ports.toml | 2.6 s |
+| loop-gain probe tests, mc bench included | make loopgain-test | 1.4 s |
+| mc bench offset tests | make mc-test | 13.0 s |
+| swing and settling measure tests | make large-test | 6.0 s |
+| pass script tests | make pass-test | 5.6 s |
+| settling hand check tests | make settling-hand-test | 1.3 s |
+| mc200 summary tests | make mc-summary-test | 6.3 s |
+| bench translator tests | make cace-deck-test | 3.1 s |
+| datasheet limits tests | make cace-datasheet-test | 1.6 s |
+| CACE smoke run and its tests | make cace-smoke-test | 22.6 s |
+
+The whole of `bash .ci/run` was run in a clean clone of commit 40d222a beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 2319 s (38.6 minutes). Its sign-off run took 1363 s, of which spec took 987 s (21 ac runs, 21 large runs and 80 mc runs on the RC netlist) and faults 346 s. The commits after 40d222a change documents, tests and signoff/pending only.
+
 ## 2 Budget
 
-The device tables, the sizing search and the sign-off run take most of the time, about 4 minutes each on two cores. The tables are 22 single-threaded ngspice runs, and the search evaluates 134,400 points in four Tcl processes. The sign-off run makes 21 ac runs on the RC netlist, 80 mc runs (40 samples at two corners) and, for the faults, 42 more ac runs (tail_half_width and inputs_swapped_gain each at 21 corners), with a DRC or LVS run for each of the three layout faults, one run each of tests/test_loopgain.sh and tests/test_ac_figures.sh, and one extraction for schematic_fingers. The large bench, the capacitor array, the primitive cells and the CACE smoke run are not built yet and will add to it. The whole run stays under the 60-minute limit on two cores.
+The sign-off run now takes most of the time, about 23 minutes on two cores, against 20 minutes in the plan's budget. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep and the same transient at 21 corners (about 20 s each). ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
+
+The whole run stays under the 60-minute limit on two cores, with about 21 minutes left for the capacitor array and the primitive cells, whose plan budget is 6 minutes. make mc200 (400 mc runs) and make datasheet (208 CACE runs on the schematic) are not part of CI.
