@@ -132,7 +132,10 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - The benches are merged into three decks, and the budget is checked
        under ``taskset -c 0,1``.
      - doc/ci_time.md.
-     - built for the parts that exist.
+     - built for the parts that exist. With the three benches, the CACE
+       smoke run and the nine faults, CI took 38.6 minutes on two cores at
+       commit 40d222a; its sign-off run took 23 minutes against the 20 of
+       the plan's budget.
 
 2 Cases of the second review
 ============================

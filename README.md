@@ -276,5 +276,6 @@ The documents beside this README are listed in the table below.
 |---|---|
 | benches/README.md | the ac, large and mc benches, their elements, loop probe, measures and printed figures, the pass script, the checks of the probe and the measures, and the hand check of the settling |
 | benches/checks/ | run_loopgain.sh and its decks, which compare the loop probe with a loaded open loop on the OTA netlist at tt and ss_3v0_m40 in plain ngspice (run on its own, outside `make test`), and settling_hand.tcl, the hand check of the settling that `make test` runs after the sign-off run |
+| benches/cace/ | aartil_ota.yaml, the CACE datasheet of Section 2.4, and the script that takes the sigma of its offset samples |
 | doc/design_review.rst | the review findings and later cases, each with its failing case, severity, fix and the test that covers it |
 | doc/ci_time.md | the time of each part of CI on two cores and on all cores |
