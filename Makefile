@@ -307,7 +307,7 @@ caps:
 	    --against $(WIRING) > build/reports/net_caps.md || status=$$?; \
 	cat build/reports/net_caps.md; exit $$status
 
-# Slew and linear settling at tt by hand against the large bench of the
+# Closed form of slew and linear settling at tt against the large bench of the
 # last sign-off run.
 settling-hand: build/benches/large.spice
 	tclsh benches/checks/settling_hand.tcl

@@ -248,7 +248,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the six figures of `make cace-smoke` against `signoff sim` of the ac bench at tt on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
-| make settling-hand | after the sign-off run, the settling at tt against slew plus linear settling by hand (benches/README.md, Section 8) |
+| make settling-hand | after the sign-off run, the settling at tt against the closed form of slew plus linear settling (benches/README.md, Section 8) |
 
 The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml. They are listed in the table below.
 
