@@ -332,9 +332,11 @@ def worst(values, row):
 
 
 def past(value, row):
+    # A lone maximum met only by a negative value is a turned sign, as in
+    # benches/pass.py.
     if "min" in row:
         return value < row["min"]
-    return value > row["max"]
+    return value > row["max"] or value < 0
 
 
 def claim(samples, row):

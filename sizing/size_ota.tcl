@@ -28,29 +28,10 @@ proc option {name default} {
     return $default
 }
 
-# Sizes files are sourced in an interpreter of their own, so that nothing
-# they set reaches the script.
 proc read_sizes {files} {
-    set reader [interp create]
-    foreach file $files {
-        if {![file isfile $file]} {
-            interp delete $reader
-            error "size_ota: no sizes file at $file"
-        }
-        if {[catch {$reader eval [list source $file]} message]} {
-            interp delete $reader
-            error "size_ota: $file: $message"
-        }
+    if {[catch {aartil_ota::read_sizes $files $aartil_ota::size_names} design]} {
+        error "size_ota: $design"
     }
-    set design {}
-    foreach name $aartil_ota::size_names {
-        if {![$reader eval [list info exists $name]]} {
-            interp delete $reader
-            error "size_ota: [join $files {, }] sets no $name"
-        }
-        dict set design $name [$reader eval [list set $name]]
-    }
-    interp delete $reader
     return $design
 }
 

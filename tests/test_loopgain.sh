@@ -82,28 +82,34 @@ check bench_gain "$(value gain_db bench.log)" "$hand_gain" 0.1
 check bench_ugf "$(value ugf_mhz bench.log)" "$hand_ugf" 1%
 check bench_pm "$(value pm_deg bench.log)" "$hand_pm" 0.5
 
-# A loop gain of 0.2 has no crossing and must still print zeros.
-splice | sed 's/^\(G2 .*\) 200u$/\1 200n/' > flat.spice
-clean_run flat_runs flat.spice flat.log
-check flat_ugf "$(value ugf_mhz flat.log)" 0 0
-check flat_pm "$(value pm_deg flat.log)" 0 0
+# zero_cases PREFIX SPLICE
+# A loop gain of 0.2 has no crossing, and the same loop with its sign turned
+# feeds back in phase. Both must still print zeros.
+zero_cases() {
+    $2 | sed 's/^\(G2 .*\) 200u$/\1 200n/' > ${1}flat.spice
+    clean_run ${1}flat_runs ${1}flat.spice ${1}flat.log
+    check ${1}flat_ugf "$(value ugf_mhz ${1}flat.log)" 0 0
+    check ${1}flat_pm "$(value pm_deg ${1}flat.log)" 0 0
 
-# The same loop with its sign turned feeds back in phase and must print zeros.
-splice | sed 's/^\(G2 .*\) 200u$/\1 -200u/' > inverted.spice
-clean_run inverted_runs inverted.spice inverted.log
-check inverted_gain "$(value gain_db inverted.log)" 0 0
-check inverted_ugf "$(value ugf_mhz inverted.log)" 0 0
-check inverted_pm "$(value pm_deg inverted.log)" 0 0
+    $2 | sed 's/^\(G2 .*\) 200u$/\1 -200u/' > ${1}inverted.spice
+    clean_run ${1}inverted_runs ${1}inverted.spice ${1}inverted.log
+    check ${1}inverted_gain "$(value gain_db ${1}inverted.log)" 0 0
+    check ${1}inverted_ugf "$(value ugf_mhz ${1}inverted.log)" 0 0
+    check ${1}inverted_pm "$(value pm_deg ${1}inverted.log)" 0 0
+}
+
+zero_cases "" splice
 
 # ============================================================================
 # Control block of the mc bench on the toy circuit
 # ============================================================================
-# The mc bench ends with a step, so the toy's input gets the bench's pulse
-# and levels. The step leaves the loop gain alone, which must equal that of
-# the ac bench.
+# The mc bench ends with a step, so the toy's input gets the bench's pulse,
+# read from its deck, and levels. The step leaves the loop gain alone, which
+# must equal that of the ac bench.
+pulse=$(grep -o 'PULSE(.*)' "$mc_deck" 2> /dev/null | head -1)
 mc_splice() {
     sed '/^\.control/,$d' "$toy" |
-        sed 's/^\(Vinp .*\)$/\1 PULSE({vlo} {vhi} 10n 1n 1n 999n 8000n)/'
+        sed "s/^\\(Vinp .*\\)\$/\\1 $pulse/"
     echo ".param vlo=1.3 vhi=2.3"
     echo "Vdd     vdd     0       DC 3.3 AC 0"
     echo "Rsupply vdd     out     1G"
@@ -112,8 +118,9 @@ mc_splice() {
 }
 
 status=1
-grep -q '^print pm_deg$' "$mc_deck" 2> /dev/null && grep -q '^print settle_ns$' "$mc_deck" && status=0
-report mc_control "$status"
+grep -q '^print pm_deg$' "$mc_deck" 2> /dev/null && grep -q '^print settle_ns$' "$mc_deck" &&
+    [ -n "$pulse" ] && status=0
+report mc_control "$status" "$pulse"
 
 mc_splice > mc.spice
 clean_run mc_runs mc.spice mc.log
@@ -123,16 +130,7 @@ check mc_pm "$(value pm_deg mc.log)" "$(value pm_deg bench.log)" 0.001
 check mc_hand_ugf "$(value ugf_mhz mc.log)" "$hand_ugf" 1%
 check mc_hand_pm "$(value pm_deg mc.log)" "$hand_pm" 0.5
 
-mc_splice | sed 's/^\(G2 .*\) 200u$/\1 200n/' > mc_flat.spice
-clean_run mc_flat_runs mc_flat.spice mc_flat.log
-check mc_flat_ugf "$(value ugf_mhz mc_flat.log)" 0 0
-check mc_flat_pm "$(value pm_deg mc_flat.log)" 0 0
-
-mc_splice | sed 's/^\(G2 .*\) 200u$/\1 -200u/' > mc_inverted.spice
-clean_run mc_inverted_runs mc_inverted.spice mc_inverted.log
-check mc_inverted_gain "$(value gain_db mc_inverted.log)" 0 0
-check mc_inverted_ugf "$(value ugf_mhz mc_inverted.log)" 0 0
-check mc_inverted_pm "$(value pm_deg mc_inverted.log)" 0 0
+zero_cases mc_ mc_splice
 
 # A copy of the block with the voltage probe alone must miss the margin.
 mc_splice | sed 's/^let loopgain = (ac1\.tv\*ti - 1)\/(ac1\.tv + ti + 2)$/let loopgain = ac1.tv/' > mc_voltage.spice

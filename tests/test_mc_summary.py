@@ -63,6 +63,20 @@ class Bound(unittest.TestCase):
             mc_summary.yield_lower_bound(-1, 40)
 
 
+class Past(unittest.TestCase):
+
+    def test_max_just_past(self):
+        self.assertTrue(mc_summary.past(50.001, {"max": 50}))
+        self.assertFalse(mc_summary.past(50, {"max": 50}))
+
+    def test_min_just_past(self):
+        self.assertTrue(mc_summary.past(39.999, {"min": 40}))
+        self.assertFalse(mc_summary.past(40, {"min": 40}))
+
+    def test_negative_under_lone_max(self):
+        self.assertTrue(mc_summary.past(-38.0, {"max": 50}))
+
+
 class SigmaInterval(unittest.TestCase):
 
     def test_quantiles_39(self):

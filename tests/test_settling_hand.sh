@@ -137,8 +137,8 @@ fails quote_open "cannot read" --values quote_open.csv
 printf 'ugf,tt,%s,MHz,layout\n' "$ugf" > no_header.csv
 fails no_header "does not start with" --values no_header.csv
 
-fails sizes_missing "no file" --values current.csv --sizes no_such.tcl
-fails tail_missing "set no tail_units" --values current.csv --sizes "$cases/no_tail.tcl"
+fails sizes_missing "no sizes file at" --values current.csv --sizes no_such.tcl
+fails tail_missing "sets no tail_units" --values current.csv --sizes "$cases/no_tail.tcl"
 fails tail_garbled "tail_units in .*tail_garbled.tcl is not a positive number" --values current.csv \
     --overrides "$cases/tail_garbled.tcl"
 fails bias_missing "no single line 'Ibias" --values current.csv --bench "$cases/bench_no_bias.spice"

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root sizing limits.tcl]
+source [file join $root cells aartil_ota rows.tcl]
 
 # ============================================================================
 # Band
@@ -70,30 +71,8 @@ proc positive {name value where} {
 
 # unit counts after the sizes and their overrides
 proc read_sizes {sizes overrides} {
-    set interp [interp create -safe]
-    set counts {}
-    try {
-        foreach file [list $sizes $overrides] {
-            if {![file isfile $file]} {
-                error "no file $file"
-            }
-            set handle [open $file]
-            set text [read $handle]
-            close $handle
-            if {[catch {$interp eval $text} message]} {
-                error "$file: $message"
-            }
-        }
-        foreach name {tail_units bias_units mirror_units load_units} {
-            if {![$interp eval [list info exists $name]]} {
-                error "$sizes and $overrides set no $name"
-            }
-            dict set counts $name [positive $name [$interp eval [list set $name]] "$sizes and $overrides"]
-        }
-    } finally {
-        interp delete $interp
-    }
-    return $counts
+    set counts [aartil_ota::read_sizes [list $sizes $overrides] {tail_units bias_units mirror_units load_units}]
+    dict map {name value} $counts {positive $name $value "$sizes and $overrides"}
 }
 
 # bias current of the bench, in A

@@ -15,6 +15,32 @@ namespace eval aartil_ota {
     variable size_names [concat {*}[dict values $row_sizes]]
 }
 
+# The values of NAMES from sizes files, each sourced in an interpreter of
+# its own so that nothing they set reaches the caller, as a dict.
+proc aartil_ota::read_sizes {files names} {
+    set reader [interp create]
+    try {
+        foreach file $files {
+            if {![file isfile $file]} {
+                error "no sizes file at $file"
+            }
+            if {[catch {$reader eval [list source $file]} message]} {
+                error "$file: $message"
+            }
+        }
+        set sizes {}
+        foreach name $names {
+            if {![$reader eval [list info exists $name]]} {
+                error "[join $files {, }] sets no $name"
+            }
+            dict set sizes $name [$reader eval [list set $name]]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $sizes
+}
+
 proc aartil_ota::repeat_each {count items} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {
