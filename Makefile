@@ -52,7 +52,7 @@ build/lut/%.csv: $(LUT_SOURCES)
 	sizing/sweep.sh $*
 
 # sweep.sh writes the junction table last, so it and the width table are
-# only missing when removed by hand.
+# only missing when removed outside make.
 build/lut/%_junction.csv: build/lut/%.csv
 	@test -f $@ || sizing/sweep.sh $*
 

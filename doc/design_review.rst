@@ -134,8 +134,8 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
      - doc/ci_time.md.
      - built for the parts that exist. With the three benches, the CACE
        smoke run and the nine faults, CI took 38.6 minutes on two cores at
-       commit 40d222a; its sign-off run took 23 minutes against the 20 of
-       the plan's budget.
+       commit 40d222a; its sign-off run took 23 minutes against the 20
+       set aside for it.
 
 2 Cases of the second review
 ============================

@@ -47,7 +47,7 @@ FNR == 1 {
     }
     vr = (FNR - 1) * reverse_step
     if (FNR > reverse_count || magnitude(magnitude($1) - vr) > 1e-9) {
-        fail("junction.txt line " FNR " is at vr " $1 ", not on the plan")
+        fail("junction.txt line " FNR " is at vr " $1 ", not on the reverse-bias grid of plan.txt")
     }
     gate = $2 / probe_w
     area = ($3 - $2) / probe_area

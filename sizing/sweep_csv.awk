@@ -18,7 +18,7 @@
 # its slope in vds to the drain. In the thick-oxide pfet it reaches several
 # percent of the drain current above 2.5 V, hot and fast.
 #
-# Rows under the floor current of the plan are left out. The floor lies a
+# Rows under the floor current of plan.txt are left out. The floor lies a
 # decade under the lowest current the reader looks up, so that every lookup
 # still finds a row on each side.
 

@@ -109,7 +109,7 @@ The deck selects the KLU solver. On the RC netlist at tt, run in plain ngspice w
 
 Each edge starts where the input crosses the midpoint of its two levels, interpolated between samples, so the rising edge of the bench starts at 10.5 ns and the falling edge at 1010.5 ns. The first level ends at the last sample at least 2 ns before the second edge, clear of its ramp, and the second level ends with the run. The settled value of an edge is the output at the end of its level. Its settling time runs from the edge to the last time within the level that the output is more than 1 mV from that value, interpolated between samples. The edge is called rising when the input ends its level above the midpoint, so the labels hold for either order of vlo and vhi.
 
-When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (1000 ns). A latched buffer therefore reads 1000 ns even though its output is flat, and a buffer that slews out of range does the same. Each level lasts 1000 ns, twice the 500 ns limit. The architecture planned 2000 ns, which doubled the transient that every mc sample makes, while the output settles within about 150 ns at every corner of the RC netlist.
+When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (1000 ns). A latched buffer therefore reads 1000 ns even though its output is flat, and a buffer that slews out of range does the same. Each level lasts 1000 ns, twice the 500 ns limit. Levels of 2000 ns were tried first; they doubled the transient that every mc sample makes, while the output settles within about 150 ns at every corner of the RC netlist.
 
 An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run. benches/pass.py refuses a log with an error line as well.
 

@@ -57,6 +57,6 @@ The whole of `bash .ci/run` was run in a clean clone of commit 40d222a beside sh
 
 ## 2 Budget
 
-The sign-off run now takes most of the time, about 23 minutes on two cores, against 20 minutes in the plan's budget. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep and the same transient at 21 corners (about 20 s each). ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
+The sign-off run now takes most of the time, about 23 minutes on two cores, against the 20 minutes that were set aside for it. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep and the same transient at 21 corners (about 20 s each). ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
 
-The whole run stays under the 60-minute limit on two cores, with about 21 minutes left for the capacitor array and the primitive cells, whose plan budget is 6 minutes. make mc200 (400 mc runs) and make datasheet (208 CACE runs on the schematic) are not part of CI.
+The whole run stays under the 60-minute limit on two cores, with about 21 minutes left for the capacitor array and the primitive cells, for which 6 minutes were set aside. make mc200 (400 mc runs) and make datasheet (208 CACE runs on the schematic) are not part of CI.
