@@ -3,13 +3,46 @@
 # ----------------------------------------------------------------------------
 # Reads the subset of TOML that signoff/ota.limits.toml is written in:
 # key = value lines, [[corner]] and [[spec]] tables, strings, numbers,
-# booleans, one-line arrays and one-line inline tables. Anything else stops
-# with the file and line named, because a row read wrongly would size the
-# design to a limit that is not the specification's.
+# booleans, one-line arrays and one-line inline tables, which may nest.
+# Anything else stops with the file and line named, because a row read wrongly
+# would size the design to a limit that is not the specification's.
 
 namespace eval limits {
     variable corners {}
     variable specs {}
+}
+
+# Splits at the commas that no bracket, brace or string encloses, so that an
+# inline table may hold an array (at = {vcm = [1.3, 1.65, 2.3]}).
+proc limits::split_top {text where} {
+    set items {}
+    set current ""
+    set depth 0
+    set quoted 0
+    foreach character [split $text ""] {
+        if {$quoted} {
+            if {$character eq "\""} { set quoted 0 }
+        } elseif {$character eq "\""} {
+            set quoted 1
+        } elseif {$character in {[ \{}} {
+            incr depth
+        } elseif {$character in {] \}}} {
+            incr depth -1
+            if {$depth < 0} {
+                error "$where: unbalanced '$character' in '$text'"
+            }
+        } elseif {$character eq "," && $depth == 0} {
+            lappend items $current
+            set current ""
+            continue
+        }
+        append current $character
+    }
+    if {$depth != 0 || $quoted} {
+        error "$where: unclosed bracket, brace or string in '$text'"
+    }
+    lappend items $current
+    return $items
 }
 
 proc limits::value {text where} {
@@ -25,7 +58,7 @@ proc limits::value {text where} {
     }
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
         set items {}
-        foreach item [split $inner ,] {
+        foreach item [split_top $inner $where] {
             if {[string trim $item] eq ""} { continue }
             lappend items [value $item $where]
         }
@@ -33,7 +66,7 @@ proc limits::value {text where} {
     }
     if {[regexp {^\{(.*)\}$} $text -> inner]} {
         set table {}
-        foreach pair [split $inner ,] {
+        foreach pair [split_top $inner $where] {
             if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+?)\s*$} $pair -> key item]} {
                 error "$where: cannot read '$pair' in an inline table"
             }

@@ -52,6 +52,8 @@ expect nf-sch-fewer     fail "M3: schematic nf=2 finger w=1 um, layout nf=3 fing
 expect no-layout-group  fail "M5: schematic nf=1 finger w=2 um, no layout fingers" \
                                                         $cases/sch_extra.spice  $cases/lay_equal.spice
 expect no-schematic     fail "layout X10, X11: nf=2"    $cases/sch_equal.spice  $cases/lay_extra.spice
+expect tied-drain       fail "layout X10: nf=1 finger w=2 um with sky130_fd_pr__pfet_g5v0d10v5 L=2 gate vdd, drain/source n1, no schematic device" \
+                                                        $cases/sch_equal.spice  $cases/lay_tied_drain.spice
 
 # unreadable input
 expect sch-garbled      fail "M3 w: '3..0' is not a number" $cases/sch_garbled.spice $cases/lay_equal.spice

@@ -90,6 +90,12 @@ test limits-unknown-row "an unknown row stops" -body {
 test limits-missing-file "a missing file stops" -body {
     error_of {load_limits none.toml}
 } -result "limits: no limits file at $cases/none.toml"
+test limits-at "an inline table holding arrays is read whole" -body {
+    dict get [limits::row gain] at
+} -result {vcm {1.3 1.65 2.3} cload {1p 4p}}
+test limits-unclosed "an array left open inside an inline table stops" -body {
+    error_of {load_limits limits_unclosed.toml}
+} -result "$cases/limits_unclosed.toml:12: unclosed bracket, brace or string in 'vcm = \[1.3, 1.65'"
 test limits-garbled-line "a line without = stops with its line" -body {
     error_of {load_limits limits_garbled.toml}
 } -result "$cases/limits_garbled.toml:12: cannot read 'min    40'"

@@ -62,6 +62,7 @@ params  = {cload = 2e-12, vcm = 1.65}
 [[spec]]
 name   = "gain"
 figure = "ac.gain_db"
+at     = {vcm = [1.3, 1.65, 2.3], cload = ["1p", "4p"]}
 min    = 40
 unit   = "dB"
 
