@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root sizing limits.tcl]
 source [file join $root cells aartil_ota rows.tcl]
+source [file join $root benches checks values.tcl]
 
 # ============================================================================
 # Band
@@ -58,10 +59,6 @@ cd $root
 # Reading
 # ============================================================================
 
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 proc positive {name value where} {
     if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
         error "$name in $where is not a positive number: '$value'"
@@ -105,71 +102,20 @@ proc read_bias {bench} {
     return [positive Ibias [expr {$number * $factor}] $bench]
 }
 
-# fields of one CSV line; a quoted field may hold commas and doubled quotes
-proc split_csv {line} {
-    set fields {}
-    set rest $line
-    while 1 {
-        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> field separator rest]} {
-            lappend fields [string map {{""} {"}} $field]
-        } elseif {[regexp {^([^",]*)(,|$)(.*)$} $rest -> field separator rest]} {
-            lappend fields $field
-        } else {
-            return -code error "unbalanced quote"
-        }
-        if {$separator eq ""} {
-            return $fields
-        }
-    }
-}
-
-# figures {ROW UNIT}... of CORNER from signoff's values tables, as a dict of
+# figures {ROW UNIT}... at CORNER from signoff's values tables, as a dict of
 # ROW to value, and the netlist they were taken on
 proc read_values {files corner wanted} {
-    set found {}
-    foreach file $files {
-        if {![file isfile $file]} {
-            error "no values table $file"
-        }
-        set handle [open $file]
-        set lines [split [string trimright [read $handle] \n] \n]
-        close $handle
-        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-            error "$file does not start with row,where,value,unit,netlist"
-        }
-        set number 1
-        foreach line [lrange $lines 1 end] {
-            incr number
-            if {[catch {split_csv $line} fields] || [llength $fields] != 5} {
-                error "$file:$number: cannot read '$line'"
-            }
-            lassign $fields row where value unit netlist
-            if {$where ne $corner || ![dict exists $wanted $row]} {
-                continue
-            }
-            if {[dict exists $found $row]} {
-                error "$file:$number: $row at $corner is given twice"
-            }
-            if {$unit ne [dict get $wanted $row]} {
-                error "$file:$number: $row is in '$unit', not [dict get $wanted $row]"
-            }
-            if {![is_number $value]} {
-                error "$file:$number: $row is not a number: '$value'"
-            }
-            dict set found $row [list [positive $row $value $file:$number] $netlist]
-        }
-    }
+    set records [values::load $files]
+    set figures {}
     set netlists {}
     dict for {row unit} $wanted {
-        if {![dict exists $found $row]} {
-            error "no row $row at $corner in [join $files {, }]"
-        }
-        lappend netlists [lindex [dict get $found $row] 1]
+        lassign [values::figure $records $row [values::where $row $corner] $unit] value netlist
+        dict set figures $row [positive $row $value "the values tables"]
+        lappend netlists $netlist
     }
     if {[llength [lsort -unique $netlists]] != 1} {
         error "the rows at $corner come from different netlists: [join $netlists {, }]"
     }
-    set figures [dict map {row entry} $found { lindex $entry 0 }]
     return [list $figures [lindex $netlists 0]]
 }
 

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# values.tcl  Readers of signoff's values tables and run logs
+# ----------------------------------------------------------------------------
+
+namespace eval values {}
+
+proc values::is_number {text} {
+    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# fields of one CSV line; a quoted field may hold commas and doubled quotes
+proc values::split_csv {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields [string map {{""} {"}} $field]
+        } elseif {[regexp {^([^",]*)(,|$)(.*)$} $rest -> field separator rest]} {
+            lappend fields $field
+        } else {
+            return -code error "unbalanced quote"
+        }
+        if {$separator eq ""} {
+            return $fields
+        }
+    }
+}
+
+# Where signoff files a row's figure at a corner. A row with at = {vcm =
+# [...]} is judged once for each level and filed as "CORNER vcm=LEVEL", so
+# the level is taken from the corner's own parameters.
+proc values::where {row corner} {
+    set spec [limits::row $row]
+    if {![dict exists $spec at]} {
+        return $corner
+    }
+    set params [dict get [limits::corner $corner] params]
+    set where $corner
+    foreach name [dict keys [dict get $spec at]] {
+        if {![dict exists $params $name]} {
+            error "row $row is held at several $name, and corner $corner sets no $name"
+        }
+        append where " $name=[dict get $params $name]"
+    }
+    return $where
+}
+
+# records {row where value unit netlist file:line} of signoff's values tables
+proc values::load {files} {
+    set records {}
+    foreach file $files {
+        if {![file isfile $file]} {
+            error "no values table $file"
+        }
+        set handle [open $file]
+        set lines [split [string trimright [read $handle] \n] \n]
+        close $handle
+        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+            error "$file does not start with row,where,value,unit,netlist"
+        }
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            if {[catch {split_csv $line} fields] || [llength $fields] != 5} {
+                error "$file:$number: cannot read '$line'"
+            }
+            lappend records [list {*}$fields $file:$number]
+        }
+    }
+    return $records
+}
+
+# value and netlist of ROW filed at WHERE, in UNIT
+proc values::figure {records row where unit} {
+    set found {}
+    foreach record $records {
+        lassign $record name place value given netlist line
+        if {$name ne $row || $place ne $where} {
+            continue
+        }
+        if {[llength $found]} {
+            error "$line: $row at $where is given twice"
+        }
+        if {$given ne $unit} {
+            error "$line: $row is in '$given', not $unit"
+        }
+        if {![is_number $value]} {
+            error "$line: $row is not a number: '$value'"
+        }
+        set found [list [expr {double($value)}] $netlist]
+    }
+    if {![llength $found]} {
+        error "no row $row at $where in the values tables"
+    }
+    return $found
+}
+
+# last value printed as "NAME = NUMBER" in an ngspice log; a line of that
+# name in another shape, or an error line, stops
+proc values::printed {log name} {
+    if {![file isfile $log]} {
+        error "no run log $log"
+    }
+    set handle [open $log]
+    set lines [split [read $handle] \n]
+    close $handle
+    set found {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "$log:$number: the run logged an error: [string trim $line]"
+        }
+        if {![regexp "^\\s*$name\\s*=" $line]} {
+            continue
+        }
+        if {![regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value] || ![is_number $value]} {
+            error "$log:$number: cannot read '[string trim $line]'"
+        }
+        set found [expr {double($value)}]
+    }
+    if {$found eq ""} {
+        error "$log prints no $name"
+    }
+    return $found
+}
