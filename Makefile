@@ -25,6 +25,7 @@ DATASHEET = benches/cace/aartil_ota.yaml
 .PHONY: netlist layout views adopt-views signoff finger-check wiring caps clean
 .PHONY: test unit magic-test caps-test netlist-test symbol-test layout-test
 .PHONY: loopgain-test acfig-test mc-test large-test pass-test settling-hand-test settling-hand
+.PHONY: step-error-hand-test step-error-hand
 .PHONY: lef-test finger-test size-check-test sizing-test mc200 mc-summary-test
 .PHONY: cace-install cace-smoke datasheet cace-deck-test cace-datasheet-test cace-smoke-test
 
@@ -250,6 +251,9 @@ pass-test:
 settling-hand-test:
 	bash tests/test_settling_hand.sh
 
+step-error-hand-test:
+	bash tests/test_step_error_hand.sh
+
 lef-test: layout
 	bash tests/test_lef.sh
 
@@ -283,9 +287,9 @@ size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
 test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test \
-      large-test pass-test settling-hand-test mc-summary-test lef-test finger-test cace-deck-test \
-      cace-datasheet-test cace-smoke-test lut-test sizing-test size-check-test size-check signoff caps \
-      settling-hand
+      large-test pass-test settling-hand-test step-error-hand-test mc-summary-test lef-test finger-test \
+      cace-deck-test cace-datasheet-test cace-smoke-test lut-test sizing-test size-check-test size-check \
+      signoff caps settling-hand step-error-hand
 
 clean:
 	rm -rf build
@@ -311,6 +315,11 @@ caps:
 # last sign-off run.
 settling-hand: build/benches/large.spice
 	tclsh benches/checks/settling_hand.tcl
+
+# Step error of the large bench at ff_3v6_125 against the integral of
+# 1 / (1 + A) over the loop gains of the last sign-off run.
+step-error-hand:
+	tclsh benches/checks/step_error_hand.tcl
 
 # The commit is marked dirty when cells/ or aartil/ differ from it, because
 # the layout that signoff extracted then belongs to no commit.
