@@ -123,7 +123,7 @@ After `make layout`, the layout is opened with the kit's Magic setup:
     cd build/layout
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc aartil_ota.mag
 
-`make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies are left out. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
+`make finger-check` extracts the layout with `signoff extract` and compares the finger count and finger width of every transistor in the schematic netlist with the fingers of the extracted netlist (scripts/fingers.py). It is needed because lvs compares W and L after parallel fingers are merged, so a finger count or finger width that differs between schematic and layout passes lvs. Finger widths must agree within 0.5 nm. Shorted dummies, whose gate, drain and source are all on one net, are left out. A device with only its drain and source on one net (a MOS capacitor) is kept and compared. `make finger-test` runs the cases of the check, tests/test_fingers.sh.
 
 ### 2.3 Monte Carlo with 200 samples
 
@@ -221,7 +221,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 
 ## 4 Tests
 
-`make test` runs the tests below before the sign-off run, except make settling-hand, which reads that run. Each prints one line per case and fails on any failed case.
+`make test` runs the tests below before the sign-off run, except make settling-hand and make step-error-hand, which read that run. Each prints one line per case and fails on any failed case.
 
 | Test | Checks |
 |---|---|
@@ -233,13 +233,14 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_loopgain.sh | the loop-gain probe of the ac and mc benches against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign, and the mc bench's figures equal to the ac bench's |
 | tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
 | tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
-| tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
+| tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched devices, a capacitor-connected device (drain and source on one net, gate on another), which must fail, garbled or missing input, and the built aartil_ota |
 | tests/test_layout_sizes.sh | the layout drawn with 4 mirror units and with an override of the tail, and refused with an odd, zero, fractional, negative, garbled or missing mirror count, or with overrides.tcl missing or in error |
 | tests/test_mc_summary.py | the Clopper-Pearson bound (40 and 200 of 200, 195 of 200) and the sigma interval against hand values, a hand case of two corners in both sample orders, figures at and just past their limits, one sample short and one over, and missing, garbled, repeated or failed runs and figures, each of which must fail |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
 | tests/test_large_bench.sh | the swing and settling measures of the large and mc benches against toy buffers with closed-form waveforms: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, a swing just under and over 1.5 V, an input with fewer than two edges, and copies of the measures with one defect each, which must miss |
 | tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures, an ngspice error line and missing or incomplete limits, which must exit non-zero |
 | tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
+| tests/test_step_error_hand.sh | the hand check of the step error on stored values and logs: the hand figure against a second evaluation and against 40 dB at every level, just inside and past each edge of its band, the bench figure doubled, halved, in volts and with its sign turned, 6 dB more gain at every level, the levels in another order, turned between the ends or beyond the step, a step that falls first, and missing, garbled, repeated or misplaced figures, logs and levels, each of which must fail |
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
@@ -249,6 +250,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 | make settling-hand | after the sign-off run, the settling at tt against the closed form of slew plus linear settling (benches/README.md, Section 8) |
+| make step-error-hand | after the sign-off run, the step error of the large bench at ff_3v6_125 against the integral of 1/(1 + A) over the loop gains at the step's levels (benches/README.md, Section 9) |
 
 The faults in tests/faults are planted by signoff in a copy of the project, as [[fault]] entries of signoff/ota.toml. They are listed in the table below.
 
@@ -263,6 +265,7 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 | voltage_probe_only | the ac bench reads the loop gain from the voltage probe alone | tests/test_loopgain.sh |
 | idd_sign | the ac bench reads the supply current with its sign turned | tests/test_ac_figures.sh |
 | schematic_fingers | M9 at nf = 4 on the schematic only, W kept | make finger-check |
+| fingers_tied_drain | the finger check drops every device whose drain and source share a net, whatever its gate | tests/test_fingers.sh (a capacitor-connected device must fail with "no schematic device") |
 
 tests/faults/sizing_b_inverted.patch is applied by tests/test_size_check.sh to a copy of sizing/, not by signoff. The model then takes B inverted, and make size-check must fail.
 

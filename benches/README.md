@@ -237,3 +237,26 @@ The figures in the table below come from the second command, after `signoff sim 
 | hand estimate over settle_ns | 0.970 |
 
 With a factor of 2 the ratio would be 0.69 (tail, mirror ratio or load doubled), 1.58 (halved), 0.79 (ugf doubled) or 1.38 (ugf halved). tests/test_settling_hand.sh runs the check on stored sizes and values tables at both edges of the band, at each of these factors, and on missing, garbled, repeated or mixed inputs, each of which must fail.
+
+## 9 Hand check of the step error
+
+benches/checks/step_error_hand.tcl compares the step error of the large bench with the loop gain that the ac bench measures at the step's levels. In unity gain the follower's slope is d(out)/d(inp) = A/(1 + A), where A is the DC loop gain at the operating point, so the output falls short of the input step by the integral of 1/(1 + A) over the input from the low level to the high one. The offset common to both levels cancels in the difference.
+
+    step_err = −∫ dv / (1 + A(v))          from min(vlo, vhi) to max(vlo, vhi)
+
+The gain row is judged at vcm = 1.3, 1.65 and 2.3 V, which include both step levels. Between two of these levels 1/(1 + A) is taken as exponential in the input (the gain in dB linear in the input), so each interval contributes (v2 − v1)(e1 − e2)/ln(e1/e2), with e = 1/(1 + A). The gains come from the values table that signoff writes, and step_err_mv from the large bench's run log at the same corner. The check runs at ff_3v6_125, where the error is largest, and fails when the hand figure over the bench figure leaves 0.75 to 1.33. A factor of 2 in the bench figure gives 0.56 or 2.25, 6 dB more gain at every level gives 0.57, and a turned sign gives a negative ratio.
+
+    make step-error-hand      # after make signoff, reads build/signoff/ota/spec
+    tclsh benches/checks/step_error_hand.tcl --values build/signoff/ota/spec/values.csv \
+        --log build/signoff/ota/spec/large/ff_3v6_125/run.log
+
+tests/test_step_error_hand.sh runs the check on stored values tables and logs. The hand figure of the gains of the table below must agree within 0.1 µV with a second evaluation of the same integral in python3 (−7.6154 mV), and 40 dB at every level must give −(1 V)/101. The cases also cover both edges of the band, the bench figure doubled, halved, in volts and with its sign turned, 6 dB more gain at every level, the levels listed in another order, the gains turned between the two ends, a level beyond the step, a step that falls first, and missing, garbled, repeated or misplaced figures, levels and logs, each of which must fail.
+
+The loop gains in the table below are those of the signoff run of commit 0c33068 on the RC netlist at ff_3v6_125.
+
+| vcm | gain_db | 1/(1 + A) |
+|---|---|---|
+| 1.3 V | 34.655 dB | 0.018167 |
+| 1.65 V | 42.699 dB | 0.007276 |
+| 2.3 V | 48.532 dB | 0.003730 |
+| hand figure | | −7.615 mV |
