@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing limits.tcl]
 
 # ============================================================================
 # Comparisons
@@ -50,6 +51,7 @@ foreach {key value} $argv {
     set option($key) [expr {$value eq "" ? "" : [file normalize $value]}]
 }
 cd $root
+limits::load signoff/ota.limits.toml
 
 # ============================================================================
 # Reading
@@ -321,7 +323,18 @@ proc read_simulated {bench corner name} {
     if {$bench eq "mc"} {
         return [sample_sigma [file join $simulated mc] $corner]
     }
-    return [figure [file join $simulated $bench $corner run.log] $name 1]
+    return [figure [file join $simulated $bench [run_folder $bench $corner] run.log] $name 1]
+}
+
+# The ac rows are held at several input levels, and signoff sim runs each
+# level in a folder of its own (tt_vcm_1.65). The predictor takes the
+# corner's own vcm, so the simulation at that level is compared.
+proc run_folder {bench corner} {
+    if {$bench ne "ac"} {
+        return $corner
+    }
+    set params [dict get [limits::corner $corner] params]
+    return ${corner}_vcm_[dict get $params vcm]
 }
 
 set units {gain_db dB ugf_mhz MHz pm_deg deg vos_mv mV}

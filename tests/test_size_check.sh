@@ -58,9 +58,9 @@ template() {
     printf 'gain_db = 46.9\nugf_mhz = 12.1\npm_deg = 70.2\nvos_mv = %s\nidd_ua = 37.1\n' \
         "$sim_sigma" > "$folder/predicted/tt_3v0_125.log"
 
-    ngspice_log "$folder/simulated/ac/tt/run.log" idd_ua=3.786107e+01 \
+    ngspice_log "$folder/simulated/ac/tt_vcm_1.65/run.log" idd_ua=3.786107e+01 \
         gain_db="$sim_gain_tt" ugf_mhz="$sim_ugf_tt" pm_deg=6.886061e+01 psrr_db=5.069498e+01
-    ngspice_log "$folder/simulated/ac/ss_3v0_m40/run.log" idd_ua=3.818214e+01 \
+    ngspice_log "$folder/simulated/ac/ss_3v0_m40_vcm_1.65/run.log" idd_ua=3.818214e+01 \
         gain_db=5.136525e+01 ugf_mhz=1.940300e+01 pm_deg="$sim_pm_ss" psrr_db=1.075165e+02
     for index in $(seq 1 40); do
         value=$(awk -v m="$sim_mean" -v s="$sim_sigma" -v i="$index" \
@@ -191,16 +191,21 @@ comparison_case predicted_overflow gain "set_line predicted/tt.log gain_db 1e308
 # Missing and garbled simulations
 # ============================================================================
 
-comparison_case simulated_missing_line gain "sed -i '/^gain_db /d' simulated/ac/tt/run.log" "no line 'gain_db = number'"
-comparison_case simulated_garbled ugf "set_line simulated/ac/tt/run.log ugf_mhz '1.5e+'" "garbled line"
+comparison_case simulated_missing_line gain "sed -i '/^gain_db /d' simulated/ac/tt_vcm_1.65/run.log" "no line 'gain_db = number'"
+comparison_case simulated_garbled ugf "set_line simulated/ac/tt_vcm_1.65/run.log ugf_mhz '1.5e+'" "garbled line"
 comparison_case simulated_error pm \
-    "sed -i '1i Error: no such vector pm_deg' simulated/ac/ss_3v0_m40/run.log" "ngspice error"
-comparison_case simulated_no_run "gain ugf" "rm -r simulated/ac/tt" "no file"
+    "sed -i '1i Error: no such vector pm_deg' simulated/ac/ss_3v0_m40_vcm_1.65/run.log" "ngspice error"
+comparison_case simulated_no_run "gain ugf" "rm -r simulated/ac/tt_vcm_1.65" "no file"
+# The ac rows are run at three input levels, and the level of the corner's
+# vcm is the one predicted; another level's run must not stand in for it.
+comparison_case simulated_other_level "" \
+    "cp -r simulated/ac/tt_vcm_1.65 simulated/ac/tt_vcm_1.3; set_line simulated/ac/tt_vcm_1.3/run.log gain_db 30"
+comparison_case simulated_only_other_level "gain ugf" "mv simulated/ac/tt_vcm_1.65 simulated/ac/tt_vcm_1.3" "no file"
 comparison_case simulated_latched "gain ugf" \
-    "set_line simulated/ac/tt/run.log gain_db 0; set_line simulated/ac/tt/run.log ugf_mhz 0" "not positive"
-comparison_case simulated_pm_zero pm "set_line simulated/ac/ss_3v0_m40/run.log pm_deg 0" "outside 0 to 90"
-comparison_case simulated_pm_over_90 pm "set_line simulated/ac/ss_3v0_m40/run.log pm_deg 95" "outside 0 to 90"
-comparison_case simulated_out_of_range gain "set_line simulated/ac/tt/run.log gain_db 1e400" "out of range"
+    "set_line simulated/ac/tt_vcm_1.65/run.log gain_db 0; set_line simulated/ac/tt_vcm_1.65/run.log ugf_mhz 0" "not positive"
+comparison_case simulated_pm_zero pm "set_line simulated/ac/ss_3v0_m40_vcm_1.65/run.log pm_deg 0" "outside 0 to 90"
+comparison_case simulated_pm_over_90 pm "set_line simulated/ac/ss_3v0_m40_vcm_1.65/run.log pm_deg 95" "outside 0 to 90"
+comparison_case simulated_out_of_range gain "set_line simulated/ac/tt_vcm_1.65/run.log gain_db 1e400" "out of range"
 comparison_case sample_out_of_range offset "set_line simulated/mc/tt_3v0_125_sample_5/run.log vos_mv -1e400" "out of range"
 comparison_case samples_fewer offset "rm -r simulated/mc/tt_3v0_125_sample_40" "39 sample runs"
 comparison_case samples_more offset "cp -r simulated/mc/tt_3v0_125_sample_40 simulated/mc/tt_3v0_125_sample_41" "41 sample runs"
