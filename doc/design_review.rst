@@ -317,3 +317,34 @@ with its failing case, the severity, the fix and the test that covers it.
        that the search hands on are judged at every corner of each row.
      - The adopted point's worst corner per row in build/sizing/report.md.
 
+
+5 Cases of the bench set
+========================
+
+A designer's reading of the three benches, with runs on the RC netlist of
+commit 3ab414c, raised the cases below, and a random draw of mutations left
+one survivor in the finger check. The locked limits file now holds the ac
+rows at vcm 1.3, 1.65 and 2.3 V. Each case is held in the table below with
+its failing case, the severity, the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gain was read at vcm = 1.65 V only, while the step uses 1.3 V and
+       2.3 V. At 1.3 V it is 34.66 dB at ff_3v6_125 and under 40 dB at every
+       3.6 V corner but ss_3v6_m40, because M6 then has 2.3 V across it.
+     - high
+     - The ac rows are held at vcm 1.3, 1.65 and 2.3 V in the limits file.
+       The re-sizing for the gain row at 1.3 V is not made yet, so the row
+       stands in signoff/pending with its worst figure, and so does the fault
+       inputs_swapped_gain, which cannot catch while the row fails without
+       it.
+     - spec:gain at 63 points; ota:spec:gain and
+       ota:faults:inputs_swapped_gain in signoff/pending.
