@@ -16,7 +16,7 @@ N 260 -40 300 -40 {lab=inp}
 N 260 0 300 0 {lab=inn}
 N 260 40 300 40 {lab=ibias}
 N 400 -160 400 -120 {lab=vdd}
-N 400 120 400 160 {lab=GND}
+N 400 120 400 160 {lab=vss}
 N 500 0 600 0 {lab=out}
 N 600 0 720 0 {lab=out}
 N 600 0 600 30 {lab=out}
@@ -42,7 +42,9 @@ C {devices/lab_pin.sym} 260 -40 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 260 40 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 400 -160 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/gnd.sym} 400 160 0 0 {name=l11 lab=GND}
+C {devices/lab_pin.sym} 400 160 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/vsource.sym} 400 190 0 0 {name=Vss value="DC 0 AC 0" savecurrent=false}
+C {devices/gnd.sym} 400 220 0 0 {name=l16 lab=GND}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l12 sig_type=std_logic lab=out}
 C {devices/gnd.sym} 600 90 0 0 {name=l13 lab=GND}
 C {devices/lab_pin.sym} 660 -120 0 0 {name=l14 sig_type=std_logic lab=inn}
@@ -112,17 +114,29 @@ print ugf_mhz
 print pm_deg
 echo -n ' ' $&gain_db $&ugf_mhz $&pm_deg >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
-* supply rejection
+* supply rejection from each rail
+* The vdd run follows the two injection runs, so it is ac3.
 alter iinj acmag=0
 alter vdd acmag=1
 ac lin 1 10k 10k
-let psrr_db = -db(v(out)/v(vdd))
+alter vdd acmag=0
+alter vss acmag=1
+ac lin 1 10k 10k
+let psrr_vdd_db = -db(ac3.v(out)/ac3.v(vdd))
+let psrr_vss_db = -db(v(out)/v(vss))
+
+* worse rail
+* Taken as (a + b - |a - b|)/2, so a rail that reads nan leaves psrr_db nan,
+* where a comparison would return the other rail.
+let psrr_db = (psrr_vdd_db + psrr_vss_db - abs(psrr_vdd_db - psrr_vss_db))/2
+print psrr_vdd_db
+print psrr_vss_db
 print psrr_db
-echo -n ' ' $&psrr_db >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo -n ' ' $&psrr_vdd_db $&psrr_vss_db $&psrr_db >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * input noise
 * noise leaves the integrated plot current, and the spectra sit one plot back.
-alter vdd acmag=0
+alter vss acmag=0
 noise v(out) vinp dec 10 10k 100k
 setplot previous
 let vn_nv = inoise_spectrum[0]*1e9

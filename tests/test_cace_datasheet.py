@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 """Usage: test_cace_datasheet.py [DATASHEET [LIMITS]]
 
-Holds the limits, corners and default conditions of the CACE datasheet to
-signoff/ota.limits.toml, and the nominal bias current to the translator's
-map. Runs with the python of the CACE environment, which has PyYAML.
+Holds the limits, corners, levels and default conditions of the CACE
+datasheet to signoff/ota.limits.toml, the nominal bias current to the
+translator's map, and the columns of each data file to the echo lines of its
+template. Runs with the python of the CACE environment, which has PyYAML.
 """
 
 import os
+import re
 import sys
 import tomllib
 
@@ -38,6 +40,9 @@ NOT_CARRIED = {
     "area":     "a layout figure",
 }
 
+# names of the CACE conditions for the keys of a row's at table
+CONDITION = {"temp": "temperature"}
+
 SPICE_SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 UNIT_SCALE = {"pF": 1e-12, "uA": 1e-6, "V": 1.0, "°C": 1.0}
 
@@ -56,6 +61,8 @@ def report(name, good, detail=""):
 
 
 def spice_value(text):
+    if isinstance(text, (int, float)):
+        return float(text)
     if text[-1] in SPICE_SCALE:
         return float(text[:-1]) * SPICE_SCALE[text[-1]]
     return float(text)
@@ -98,6 +105,47 @@ def check(datasheet_path, limits_path):
                 stretch = row.get("stretch", False)
                 report(f"row-{name}-{key}-fails", entry.get("fail", True) != stretch,
                        f"fail is {entry.get('fail', True)}, stretch is {stretch}")
+
+    # levels of the rows that hold at more than the corner's value
+    defaults = datasheet["default_conditions"]
+    swept = {name for corner in limits["corner"] for name in corner.get("params", {})}
+    for row in limits["spec"]:
+        if row["name"] not in ROWS:
+            continue
+        parameter = ROWS[row["name"]][0]
+        conditions = parameters[parameter].get("conditions") or {}
+        levels = row.get("at", {})
+        for key, wanted in levels.items():
+            name = CONDITION.get(key, key)
+            if not isinstance(wanted, list):
+                wanted = [wanted]
+            wanted = sorted(spice_value(value) for value in wanted)
+            given = (conditions.get(name) or {}).get("enumerate")
+            scale = UNIT_SCALE.get((defaults.get(name) or {}).get("unit", "V"))
+            good = isinstance(given, list) and scale is not None and len(given) == len(wanted)
+            if good:
+                good = all(close(float(a) * scale, b) for a, b in zip(sorted(given), wanted))
+            report(f"row-{row['name']}-at-{key}", good,
+                   f"{parameter} enumerates {name} {given}, the row holds at {wanted}")
+        held = {CONDITION.get(key, key) for key in levels}
+        for name in sorted((swept & set(conditions)) - held):
+            report(f"row-{row['name']}-at-{name}", False,
+                   f"{parameter} sweeps {name}, the row holds at the corner's value")
+
+    # columns that the echo lines of each template write to the data file
+    for parameter, entry in parameters.items():
+        tool = (entry.get("tool") or {}).get("ngspice") or {}
+        if tool.get("suffix") != ".data":
+            continue
+        template = os.path.join(root, datasheet["paths"]["templates"], tool["template"])
+        columns = []
+        with open(template) as handle:
+            for line in handle:
+                if line.startswith("echo") and re.search(r"\.data\s*$", line):
+                    columns += re.findall(r"\$&(\w+)", line)
+        variables = [name for name in tool.get("variables", []) if name is not None]
+        report(f"{parameter}-data-columns", columns == variables,
+               f"{tool['template']} writes {columns}, the variables are {variables}")
 
     # corners of the parameters that run at every corner
     corners = limits["corner"]

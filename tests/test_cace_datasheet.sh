@@ -40,7 +40,7 @@ line() {
 
 gain=$(($(line "gain_db:") + 4))
 idd=$(($(line "idd_ua:") + 4))
-psrr=$(($(line "psrr_db:") + 4))
+psrr=$(($(line "psrr_db:") + 5))
 planted gain-raised   $gain   "value: 40$/value: 40.5/"    row-gain-minimum
 planted idd-lowered   $idd    "value: 50$/value: 49.9/"    row-idd-maximum
 planted psrr-binding  $psrr   "fail: false/fail: true/"   row-psrr-minimum-fails
@@ -48,6 +48,10 @@ planted no-fs         "$(line 'enumerate: \[tt')" "sf, fs\]/sf]/" ac-corner-proc
 planted vdd-short     "$(line 'maximum: 3.6')" "3.6/3.5/"  ac-corner-vdd-maximum
 planted cload-1pf     "$(($(line 'display: Load$') + 2))" "typical: 2/typical: 1/" default-cload
 planted ibias-2u4     "$(($(line 'display: Bias current$') + 2))" "typical: 2/typical: 2.4/" sweep-ibias
+planted vcm-moved     "$(line 'enumerate: \[1.3, 1.65')" "2.3\]/2.2]/" row-gain-at-vcm
+planted vcm-typical   "$(line 'enumerate: \[1.3, 1.65')" "enumerate: .*/typical: 1.65/" row-gain-at-vcm
+planted vcm-in-large  "$(line 'temperature: \*temperature')" "temperature: \*temperature/&\n      vcm: {enumerate: [1.65]}/" row-settling-at-vcm
+planted columns-turned "$(line 'psrr_vss_db, psrr_db')" "psrr_vss_db, psrr_db/psrr_db, psrr_vss_db/" ac-data-columns
 planted garbled       1 "^/parameters: [/" read
 
 "$python" tests/test_cace_datasheet.py "$datasheet" $work/absent.toml > $work/absent.log 2>&1

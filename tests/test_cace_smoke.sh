@@ -9,7 +9,7 @@ work=build/tests/cace_smoke
 smoke=build/cace/smoke/figures.txt
 python=.venv/bin/python
 tolerance=1%
-figures="idd_ua gain_db ugf_mhz pm_deg psrr_db vn_nv"
+figures="idd_ua gain_db ugf_mhz pm_deg psrr_vdd_db psrr_vss_db psrr_db vn_nv"
 export OMP_NUM_THREADS=1
 source tests/lib.sh
 
@@ -44,11 +44,18 @@ expect absent-datasheet    fail "cannot read" $cases/absent.yaml ac $work/absent
 
 # CACE against signoff sim
 # Both run ac.sch at tt on the schematic, CACE through its own netlists of
-# the bench and cell, signoff through the translated deck.
-log=build/signoff/ota.sim.ac/spec/ac/tt/run.log
+# the bench and cell, signoff through the translated deck. The ac rows hold
+# at three input levels, so signoff is run at the level of the smoke run.
+vcm=$("$python" -c 'import sys, yaml; print(yaml.safe_load(open(sys.argv[1]))["default_conditions"]["vcm"]["typical"])' \
+    build/cace/smoke/smoke.yaml 2> $work/vcm.txt)
+number "$vcm"
+report smoke-vcm $? "vcm '$vcm' of build/cace/smoke/smoke.yaml"
+log=build/signoff/ota.sim.ac/spec/ac/tt_vcm_$vcm/run.log
 rm -f "$log"
-signoff sim signoff/ota.toml ac --schematic --corner tt > $work/signoff.txt 2>&1
+signoff sim signoff/ota.toml ac --schematic --corner tt --at vcm=$vcm > $work/signoff.txt 2>&1
 report signoff-sim $? "see $work/signoff.txt"
+[ -s "$log" ]
+report signoff-log $? "$log"
 [ -s "$smoke" ]
 report smoke-figures $? "$smoke"
 
@@ -64,7 +71,7 @@ for figure in $figures; do
     report "signoff-$figure" $? "CACE $cace, signoff sim $sim"
     for scale in 2 0.5; do
         scaled=$(value $figure $work/scaled_$scale.txt)
-        ! near "$scaled" "$sim" $tolerance && number "$scaled"
+        ! near "$scaled" "$sim" $tolerance && number "$scaled" && number "$sim"
         report "scaled-$scale-$figure" $? "scaled CACE $scaled, signoff sim $sim"
     done
 done

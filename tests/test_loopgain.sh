@@ -60,12 +60,15 @@ check light_voltage_ugf "$(value light_voltage_ugf_mhz toy.log)" "$light_ugf" 1%
 # ============================================================================
 # Control block of the ac bench on the toy circuit
 # ============================================================================
-# The bench reads the supply current and supply rejection, so the toy gets a
-# supply with a weak path to out. The 1 G path moves A0 by 0.1 %.
+# The bench reads the supply current and the rejection from both rails, so
+# the toy gets a supply with a weak path to out and a vss source with another.
+# The two 1 G paths move A0 by 0.2 %.
 splice() {
     sed '/^\.control/,$d' "$toy"
     echo "Vdd     vdd     0       DC 3.3 AC 0"
     echo "Rsupply vdd     out     1G"
+    echo "Vss     vss     0       DC 0 AC 0"
+    echo "Rground vss     out     1G"
     sed -n '/^\.control/,/^\.endc/p' "$run/deck/ac.spice"
     echo ".end"
 }
@@ -113,6 +116,8 @@ mc_splice() {
     echo ".param vlo=1.3 vhi=2.3"
     echo "Vdd     vdd     0       DC 3.3 AC 0"
     echo "Rsupply vdd     out     1G"
+    echo "Vss     vss     0       DC 0 AC 0"
+    echo "Rground vss     out     1G"
     sed -n '/^\.control/,/^\.endc/p' "$mc_deck" 2> /dev/null || true
     echo ".end"
 }

@@ -113,8 +113,17 @@ parameters:
         display: Phase margin (deg)
         minimum:
           value: 60
+      psrr_vdd_db:
+        display: Rejection from vdd at 10 kHz (dB)
+        minimum:
+          value: any
+      psrr_vss_db:
+        display: Rejection from vss at 10 kHz (dB)
+        minimum:
+          value: any
       psrr_db:
         display: Supply rejection at 10 kHz (dB)
+        description: Worse of the rejections from vdd and vss
         minimum:
           value: 60
           fail: false
@@ -128,20 +137,22 @@ parameters:
         template: ac.sch
         format: ascii
         suffix: .data
-        variables: [idd_ua, gain_db, ugf_mhz, pm_deg, psrr_db, vn_nv]
+        variables: [idd_ua, gain_db, ugf_mhz, pm_deg, psrr_vdd_db, psrr_vss_db, psrr_db, vn_nv]
     # process, supply and temperature of the sign-off corners, and their
-    # mid points
-    conditions: &corners
-      corner:
+    # mid points, at the input levels of the ac rows
+    conditions:
+      corner: &process
         enumerate: [tt, ss, ff, sf, fs]
-      vdd:
+      vdd: &supply
         minimum: 3.0
         typical: 3.3
         maximum: 3.6
-      temperature:
+      temperature: &temperature
         minimum: -40
         typical: 27
         maximum: 125
+      vcm:
+        enumerate: [1.3, 1.65, 2.3]
 
   large:
     display: Large-signal figures
@@ -164,7 +175,10 @@ parameters:
         format: ascii
         suffix: .data
         variables: [swing_v, settle_rise_ns, settle_fall_ns, settle_ns]
-    conditions: *corners
+    conditions:
+      corner: *process
+      vdd: *supply
+      temperature: *temperature
 
   offset:
     display: Offset from mismatch

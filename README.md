@@ -170,8 +170,8 @@ The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schemat
 
 | Parameter | Bench | Figures and limits | Conditions | Runs |
 |---|---|---|---|---|
-| ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows) | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C | 45 |
-| large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and settle_rise_ns and settle_fall_ns without limits | as ac | 45 |
+| ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows), and the least psrr_vdd_db and psrr_vss_db without limits | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C; vcm 1.3, 1.65 and 2.3 V | 135 |
+| large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and settle_rise_ns and settle_fall_ns without limits | as ac, at vcm 1.65 V only | 45 |
 | offset | mc | sigma of vos_mv (benches/cace/scripts/sigma.py, n − 1 in the denominator), at most 3 mV | tt_mm, 3.0 V, -40 and 125 °C, seeds 1 to 40 | 80 |
 | loop_gain | ac | magnitude and phase of the loop gain against frequency, plotted, without limits | default (tt, 3.3 V, 27 °C) | 1 |
 | step | large | input and output of the 1 V step against time, plotted, without limits | default | 1 |
@@ -179,7 +179,7 @@ The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schemat
 | ugf_sweep | ac | ugf_mhz | sf, 3.0 V, 125 °C; the same bias and load | 12 |
 | pm_sweep | ac | pm_deg | ss, 3.0 V, -40 °C; the same bias and load | 12 |
 
-Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The limits, corners and default conditions repeat those of signoff/ota.limits.toml, and tests/test_cace_datasheet.sh holds them equal.
+Each sweep is made at the corner where its row is worst. Its limit is shown and does not fail, because the specification holds the rows at 2 µA and 2 pF only. CACE scales a limit by the unit of its figure, while the benches print figures already scaled (idd_ua in µA), so the units stand in the display names and no figure has a unit field. The ac parameter runs at the three input levels at which the ac rows hold (`at` in signoff/ota.limits.toml), and the other parameters at the corner's vcm of 1.65 V. The limits, corners, levels and default conditions repeat those of signoff/ota.limits.toml, and tests/test_cace_datasheet.sh holds them equal.
 
 CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, which .ci/run calls. From the project's root:
 
@@ -187,9 +187,9 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
     make cace-smoke     # the ac parameter at tt on the schematic
     make datasheet      # every parameter on the schematic, three simulations at a time
 
-`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
+`make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C, vcm 1.65 V) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the eight figures of the ac bench to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
-`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
+`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. That commit ran the ac parameter at vcm 1.65 V only and read the supply rejection from vdd alone, and the datasheet now makes 298 runs. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
 
 | Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
 |---|---|---|---|
@@ -231,7 +231,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
 | tests/test_loopgain.sh | the loop-gain probe of the ac and mc benches against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign, and the mc bench's figures equal to the ac bench's |
-| tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
+| tests/test_ac_figures.sh | the ac bench's supply current, rejection from vdd and from vss, psrr_db as the worse rail in both orders, and input noise against a toy with closed-form values, and copies of the bench with a turned sign on either rail, a factor of 2, 6 dB, the wrong frequency, Vdd left on in the vss run, the better rail or one rail alone reported, each of which must miss, and a rail that reads nan, which must leave psrr_db not a number |
 | tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
 | tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
 | tests/test_layout_sizes.sh | the layout drawn with 4 mirror units and with an override of the tail, and refused with an odd, zero, fractional, negative, garbled or missing mirror count, or with overrides.tcl missing or in error |
@@ -244,8 +244,8 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
 | tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
 | tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
-| tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, and copies with a limit moved, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
-| tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the six figures of `make cace-smoke` against `signoff sim` of the ac bench at tt on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
+| tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, the vcm levels of the ac parameter against the `at` of each ac row, the columns that the echo lines of each template write against the parameter's variables, and copies with a limit moved, a level moved, the levels dropped, vcm swept in the large parameter, two columns turned round, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
+| tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the eight figures of `make cace-smoke` against `signoff sim` of the ac bench at tt and vcm 1.65 V on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
 | tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 | make settling-hand | after the sign-off run, the settling at tt against the closed form of slew plus linear settling (benches/README.md, Section 8) |

@@ -2,7 +2,7 @@
 
 ## 1 ac bench
 
-The ac bench (benches/ac.sch) holds aartil_ota in unity gain with its 2 pF load and measures the operating point, the loop gain, the supply rejection and the input noise in one ngspice deck. It is netlisted with the cell as below, and signoff runs the deck with its own models, temperature, seed and corner parameters.
+The ac bench (benches/ac.sch) holds aartil_ota in unity gain with its 2 pF load and measures the operating point, the loop gain, the rejection from both rails and the input noise in one ngspice deck. It is netlisted with the cell as below, and signoff runs the deck with its own models, temperature, seed and corner parameters.
 
     scripts/netlist.sh cells/aartil_ota/aartil_ota.sch build/netlist/aartil_ota.spice --subckt
     scripts/bench_deck.sh benches/ac.sch build/benches/ac.spice
@@ -12,14 +12,15 @@ The schematic is also a CACE template. Its parameters are written CACE\{name\}, 
 
 | Element | Nodes | Value |
 |---|---|---|
-| Vdd | vdd, ground | {vdd}, AC 1 in the supply run only |
+| Vdd | vdd, ground | {vdd}, AC 1 in the vdd rejection run only |
+| Vss | vss, ground | 0 V, AC 1 in the vss rejection run only |
 | Vinp | inp, ground | {vcm} |
 | Ibias | from vdd into ibias | {ibias}, 2 µA |
 | Cload | out, ground | {cload} |
 | Vinj | inn (+), out (−) | 0 V, AC 1 in the voltage-injection run only |
 | Iinj | from ground into inn | AC 1 in the current-injection run only |
 
-The bias current is drawn from vdd, so the supply current read at Vdd includes it.
+The bias current is drawn from vdd, so the supply current read at Vdd includes it. Vss lies between the cell's vss pin and ground, while Vinp and Cload stay on ground and Ibias on vdd, so each rejection run moves one rail of the cell alone. Every AC source is at 0 in the noise run.
 
 ## 2 Loop probe
 
@@ -35,7 +36,7 @@ The unity-gain frequency is the first frequency where |T| falls through 0 dB, in
 
 ## 3 Printed figures
 
-Each figure is printed as `name = number` on its own line. The figures are listed in the table below.
+Each figure is printed as `name = number` on its own line, and the echo lines write them to CACE's data file in the same order. The figures are listed in the table below.
 
 | Figure | Unit | Analysis | Definition |
 |---|---|---|---|
@@ -43,22 +44,49 @@ Each figure is printed as `name = number` on its own line. The figures are liste
 | gain_db | dB | AC, 1 Hz to 1 GHz, 40 points a decade | \|T\| at 10 Hz |
 | ugf_mhz | MHz | same | first 0 dB crossing of \|T\| |
 | pm_deg | degrees | same | 180 + phase of T at ugf_mhz |
-| psrr_db | dB | AC at 10 kHz, AC 1 on Vdd | −20 log10 \|v(out)/v(vdd)\| |
+| psrr_vdd_db | dB | AC at 10 kHz, AC 1 on Vdd | −20 log10 \|v(out)/v(vdd)\| |
+| psrr_vss_db | dB | AC at 10 kHz, AC 1 on Vss | −20 log10 \|v(out)/v(vss)\| |
+| psrr_db | dB | same | the smaller of psrr_vdd_db and psrr_vss_db |
 | vn_nv | nV/√Hz | noise at 10 kHz | output noise referred to Vinp |
+
+The smaller rejection is taken as (a + b − \|a − b\|)/2, so a rail that reads nan leaves psrr_db nan. A comparison would return the other rail's figure instead.
 
 ## 4 Checks of the probe
 
 tests/test_loopgain.sh runs tests/cases/loopgain_toy.spice, a two-pole loop of ideal transconductors with 0.2 pF at the probe node, whose loop gain is written out in the deck. The injection result must match it within 0.5 degrees of phase margin and 1 % of unity-gain frequency, and the voltage probe must miss it by more than 0.5 degrees. The script also runs the control block of the ac deck, as scripts/bench_deck.sh builds it, on the toy and on a copy whose loop gain never reaches 0 dB, which must print zeros without an ngspice error.
 
-tests/test_ac_figures.sh runs the same control block on tests/cases/ac_toy.spice, a buffer of one ideal transconductor in unity gain. A 100 kΩ resistor is placed across the 3.3 V supply, a source of 0.01 v(vdd) is placed in series with the non-inverting input, and a 10 kΩ source resistor is the only element with noise. The closed-loop pole is at 15.9 kHz, so the rejection at 10 kHz differs from that at 1 kHz by 1.4 dB. The closed-form values and the limits are given in the table below. tests/cases/ac_toy_equivalent.spice draws the same closed loop as one stage without feedback and must give the same values.
+tests/test_ac_figures.sh runs the same control block on tests/cases/ac_toy.spice, a buffer of one ideal transconductor (gm = 1 mS) in unity gain. A 100 kΩ resistor is placed across the 3.3 V supply, a source of ks v(vdd) with ks = 0.01 is placed in series with the non-inverting input, and a 10 kΩ source resistor is the only element with noise. The 1 MΩ output resistance Ro returns to vss, so vss reaches out through Ro and the loop divides it by 1 + T. The closed-loop pole is at 15.9 kHz, so the rejection at 10 kHz differs from that at 1 kHz by 1.4 dB on either rail. The closed-form values and the limits are given in the table below, with C = 10 nF the capacitance at out and inn and A0 = 1000. tests/cases/ac_toy_equivalent.spice draws the same closed loop as one stage without feedback and must give the same values.
 
 | Figure | Closed form | Value | Limit |
 |---|---|---|---|
 | idd_ua | 3.3 V / 100 kΩ | 33.000 µA | 0.5 % |
-| psrr_db | −20 log10 \|0.01 T/(1 + T)\| at 10 kHz | 41.451 dB | 0.1 dB |
+| psrr_vdd_db | −20 log10 \|ks T/(1 + T)\| at 10 kHz | 41.451 dB | 0.1 dB |
+| psrr_vss_db | 20 log10 \|1 + A0 + jω Ro C\| at 10 kHz | 61.451 dB | 0.1 dB |
+| psrr_db | the smaller, from vdd | 41.451 dB | 0.1 dB |
 | vn_nv | √(4kTR) of 10 kΩ at 27 °C | 12.8748 nV/√Hz | 0.5 % |
 
-The script also runs copies of the control block with one defect each, and every copy must run clean and read its figure outside the limit. The defects are a turned sign of idd_ua, a turned sign of psrr_db, psrr_db 6 dB low, vn_nv doubled, the rejection read at 1 kHz and the noise read at the output. A figure that is missing or not a number and an ngspice error fail the comparison.
+A copy of the toy with ks = 0.0001 makes vss the worse rail, with 81.451 dB from vdd and psrr_db = psrr_vss_db = 61.451 dB, so the choice of the worse rail is checked in both orders.
+
+The script also runs copies of the control block with one defect each, and every copy must run clean and read its figure outside the limit. The defects are listed in the table below with the readings of the script in ngspice 45.
+
+| Defect | Toy | Figure | Reading | Closed form |
+|---|---|---|---|---|
+| idd_ua with its sign turned | ks = 0.01 | idd_ua | −33.000 µA | 33.000 µA |
+| psrr_db with its sign turned | ks = 0.01 | psrr_db | −41.451 dB | 41.451 dB |
+| vdd rejection 6 dB low | ks = 0.01 | psrr_db | 35.431 dB | 41.451 dB |
+| vn_nv doubled | ks = 0.01 | vn_nv | 25.750 nV/√Hz | 12.8748 nV/√Hz |
+| both rejection runs at 1 kHz | ks = 0.01 | psrr_db | 40.026 dB | 41.451 dB |
+| noise read at the output | ks = 0.01 | vn_nv | 10.894 nV/√Hz | 12.8748 nV/√Hz |
+| vdd rejection with its sign turned | ks = 0.01 | psrr_vdd_db | −41.451 dB | 41.451 dB |
+| vss rejection with its sign turned | ks = 0.01 | psrr_vss_db | −61.451 dB | 61.451 dB |
+| vss run at 1 kHz | ks = 0.01 | psrr_vss_db | 60.026 dB | 61.451 dB |
+| Vdd left at AC 1 in the vss run | ks = 0.01 | psrr_vss_db | 40.623 dB | 61.451 dB |
+| better rail reported | ks = 0.01 | psrr_db | 61.451 dB | 41.451 dB |
+| better rail reported | ks = 0.0001 | psrr_db | 81.451 dB | 61.451 dB |
+| vss rail alone | ks = 0.01 | psrr_db | 61.451 dB | 41.451 dB |
+| vdd rail alone | ks = 0.0001 | psrr_db | 81.451 dB | 61.451 dB |
+
+A copy that makes either rail read nan must leave psrr_db not a number, and copies that drop the print of vn_nv or psrr_vss_db must fail the comparison. A figure that is missing or not a number and an ngspice error fail the comparison. A source left at AC 1 in the noise run is not caught, because ngspice 45 read the same vn_nv on the toy with Vss left at AC 1.
 
 benches/checks/run_loopgain.sh compares the probe methods on the OTA netlist at tt and ss_3v0_m40 in plain ngspice. The reference is an open loop with its loading kept. A copy of the OTA has inn driven through 1 F and its DC loop closed through 1 GH, so the operating point is that of the buffer while the AC loop is open. Its output carries the load capacitor and the inn of a biased replica OTA, which is loaded in turn by a second replica. The script prints every figure and fails when the injection differs from the two-replica open loop by more than 0.5 degrees or 1 %. The runs need the hsa compatibility mode of ngspice, so the script writes a .spiceinit into each run folder.
 
