@@ -220,7 +220,7 @@ magic-test:
 	AARTIL_SCRIPT=tests/test_mos_magic.tcl $(MAGIC) scripts/magic_batch.tcl > build/tests/magic.log 2>&1 || { cat build/tests/magic.log; exit 1; }
 	@grep -E "^(ok|FAIL)|passed," build/tests/magic.log
 
-loopgain-test: build/benches/mc.spice
+loopgain-test: build/benches/mc.spice build/benches/large.spice
 	bash tests/test_loopgain.sh
 
 caps-test:

@@ -8,6 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 toy=$root/tests/cases/loopgain_toy.spice
 bench=$root/benches/ac.sch
 mc_deck=$root/build/benches/mc.spice
+large_deck=$root/build/benches/large.spice
 run=$root/build/tests/loopgain
 export OMP_NUM_THREADS=1
 
@@ -139,5 +140,31 @@ cmp -s mc.spice mc_voltage.spice || status=0
 report mc_voltage_planted "$status"
 clean_run mc_voltage_runs mc_voltage.spice mc_voltage.log
 check_off mc_voltage_off "$(value pm_deg mc_voltage.log)" "$hand_pm" 0.5
+
+# ============================================================================
+# Control block of the large bench on the toy circuit
+# ============================================================================
+# The large bench reads the ugf at vcm and at the ends of its swing with
+# the lines of the ac bench. The toy loop is linear, with a slope of 200/201
+# over the whole sweep, so the ugf at both ends must equal the ac bench's.
+large_splice() {
+    sed '/^\.control/,$d' "$toy" |
+        sed "s/^\\(Vinp .*\\)\$/\\1 $pulse/"
+    echo ".param vlo=1.3 vhi=2.3"
+    echo "Vdd     vdd     0       DC 3.3 AC 0"
+    echo "Rsupply vdd     out     1G"
+    sed -n '/^\.control/,/^\.endc/p' "$large_deck" 2> /dev/null || true
+    echo ".end"
+}
+
+status=1
+grep -q '^print swing_ugf_low_mhz$' "$large_deck" 2> /dev/null &&
+    grep -q '^print swing_ugf_high_mhz$' "$large_deck" && status=0
+report large_control "$status"
+
+large_splice > large.spice
+clean_run large_runs large.spice large.log
+check large_ugf_low "$(value swing_ugf_low_mhz large.log)" "$(value ugf_mhz bench.log)" 0.001%
+check large_ugf_high "$(value swing_ugf_high_mhz large.log)" "$(value ugf_mhz bench.log)" 0.001%
 
 summary

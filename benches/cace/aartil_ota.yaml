@@ -149,7 +149,7 @@ parameters:
     spec:
       swing_v:
         display: Unity-gain range (V)
-        description: Input range with out - inp within 10 mV of its value at vcm
+        description: Input range around vcm with a slope of out at least 1 - 1/101 and a ugf of at least 10 MHz
         minimum:
           value: 1.5
           fail: false
@@ -163,7 +163,8 @@ parameters:
         template: large.sch
         format: ascii
         suffix: .data
-        variables: [swing_v, settle_rise_ns, settle_fall_ns, settle_ns]
+        variables: [swing_v, swing_low_v, swing_high_v, swing_ugf_low_mhz, swing_ugf_high_mhz,
+                    settle_rise_ns, settle_fall_ns, settle_ns, step_err_mv]
     conditions: *corners
 
   offset:

@@ -26,9 +26,14 @@
 *
 * python3 evaluated the formulas. The output ends at vinp + vos to within
 * 0.3 uV, so vos sets the distance from the input that the bench's latch
-* test reads. Ro gives the loop a DC gain of 1e7, so that its phase at 1 Hz
-* is that of a working buffer. Its current, at most 0.05 nA against a few uA,
-* moves the settling by less than 0.01 ns.
+* test reads. Ro at its default of 50G gives the loop a DC gain of 1e7, so
+* that its phase at 1 Hz is that of a working buffer. Its current, at most
+* 0.05 nA against a few uA, moves the settling by less than 0.01 ns.
+*
+* The settled output is A/(1 + A) (vinp + vos) with A = gm ro, so the step
+* error of the large bench is -(vhi - vlo)/(1 + A). With ro at 1 M, A is 200
+* and the step error -4.97512 mV, and iup and idn must be raised over the
+* 2.3 uA that ro then draws at 2.3 V.
 *
 * In the ac runs of the mc bench the loop gain is gm / (s C), so ugf_mhz is
 * 14.4686 MHz, pm_deg is 90 and gain_db is 123.2 dB. Rsupply draws 33 uA.
@@ -45,6 +50,7 @@
 .param vdd=3.3 vcm=1.65 cload=2p gm=200u
 .param vlo=1.3 vhi=2.3
 .param iup=4u idn=6u vos=5m
+.param ro=50G
 
 * ============================================================================
 * Supply and input
@@ -58,7 +64,7 @@ Vinp     inp     0       DC {vcm} AC 0 PULSE({vlo} {vhi} 10n 1n 1n 999n 8000n)
 * ============================================================================
 Bgm      0       out     I = max(-idn, min(iup, gm*(v(inp) - v(inn) + vos)))
 Brail    out     0       I = 1*(max(v(out) - v(vdd), 0) + min(v(out), 0))
-Ro       out     0       50G
+Ro       out     0       {ro}
 Cload    out     0       {cload}
 Cin      inn     0       0.2p
 Vinj     inn     out     DC 0 AC 1

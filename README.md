@@ -86,6 +86,8 @@ The figures below come from `signoff run signoff/ota.toml` in the CI run of comm
 
 The run ends in SIGNOFF PASS for the ota configuration: lock, drc, lvs, pex, lef, rebuilt, spec and the nine faults pass, and goals is not applicable. The psrr and noise stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures. The block is signed off in this configuration, but the project holds no release while signoff/pending holds a row, and it still lists the capacitor array, the primitive cells, the guard check, the views still to be generated and the next-release blocks. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
+The swing in the table was read with the earlier definition of the large bench, the range over which out − inp stays within 10 mV of its value at vcm. The bench now takes the range over which the slope of out is at least 1 − 1/101 and the unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). With it `signoff sim signoff/ota.toml large -j 2` on the same layout gave 1.467 V at fs_3v0_125 and 1.477 V at ss_3v0_125, under the stretch row, so the swing row stands in signoff/pending until a CI run confirms it.
+
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 
 | Net | Wiring capacitance |
@@ -171,7 +173,7 @@ The datasheet is benches/cace/aartil_ota.yaml. CACE looks for the cell's schemat
 | Parameter | Bench | Figures and limits | Conditions | Runs |
 |---|---|---|---|---|
 | ac | ac | idd_ua, gain_db, ugf_mhz and pm_deg at the limits of signoff/ota.limits.toml, psrr_db and vn_nv at theirs without failing (stretch rows) | tt, ss, ff, sf and fs; 3.0, 3.3 and 3.6 V; -40, 27 and 125 °C | 45 |
-| large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and settle_rise_ns and settle_fall_ns without limits | as ac | 45 |
+| large | large | settle_ns at the limit of the settling row, swing_v at that of the swing row without failing (stretch row), and the swing's ends and their unity-gain frequencies, settle_rise_ns, settle_fall_ns and step_err_mv without limits | as ac | 45 |
 | offset | mc | sigma of vos_mv (benches/cace/scripts/sigma.py, n − 1 in the denominator), at most 3 mV | tt_mm, 3.0 V, -40 and 125 °C, seeds 1 to 40 | 80 |
 | loop_gain | ac | magnitude and phase of the loop gain against frequency, plotted, without limits | default (tt, 3.3 V, 27 °C) | 1 |
 | step | large | input and output of the 1 V step against time, plotted, without limits | default | 1 |
@@ -189,7 +191,7 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
 
 `make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the six figures to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
-`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
+`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least, with the earlier 10 mV definition of the swing, and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
 
 | Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
 |---|---|---|---|
@@ -230,14 +232,14 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
-| tests/test_loopgain.sh | the loop-gain probe of the ac and mc benches against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign, and the mc bench's figures equal to the ac bench's |
+| tests/test_loopgain.sh | the loop-gain probe of the ac and mc benches against a toy loop with a closed-form loop gain, a loop with no crossing and a loop of the wrong sign, the mc bench's figures equal to the ac bench's, and the large bench's unity-gain frequency at both ends of its swing equal to the ac bench's |
 | tests/test_ac_figures.sh | the ac bench's supply current, supply rejection and input noise against a toy with closed-form values, and copies of the bench with a turned sign, a factor of 2, 6 dB or the wrong frequency, each of which must miss |
 | tests/test_lef.sh | views/aartil_ota.lef placed in OpenROAD with the kit's technology LEF, each pin's direction and use against the port table of Section 1.1, copies with out as INPUT, vdd as a signal, no direction, a pin missing or a file cut short, and every GDS layer inside the LEF outline, with an outline 5 nm short on each side |
 | tests/test_fingers.sh | the finger check on small netlist pairs, just inside and past its width tolerance in both directions, nf one off either way, unmatched, garbled or missing input, and the built aartil_ota |
 | tests/test_layout_sizes.sh | the layout drawn with 4 mirror units and with an override of the tail, and refused with an odd, zero, fractional, negative, garbled or missing mirror count, or with overrides.tcl missing or in error |
 | tests/test_mc_summary.py | the Clopper-Pearson bound (40 and 200 of 200, 195 of 200) and the sigma interval against hand values, a hand case of two corners in both sample orders, figures at and just past their limits, one sample short and one over, and missing, garbled, repeated or failed runs and figures, each of which must fail |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
-| tests/test_large_bench.sh | the swing and settling measures of the large and mc benches against toy buffers with closed-form waveforms: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, a swing just under and over 1.5 V, an input with fewer than two edges, and copies of the measures with one defect each, which must miss |
+| tests/test_large_bench.sh | the swing, settling and step-error measures of the large and mc benches against toy buffers with closed-form waveforms, slopes and unity-gain frequencies: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, swings just under and over 1.5 V with each end the nearer to vcm in turn, a flat slope just over and under the limit, an end bisected on the unity-gain frequency at each side and at both, a unity-gain frequency under the row at vcm, the step error in both input orders, the swing limits against the gain and ugf rows, the CACE data file in the datasheet's order, an input with fewer than two edges and a missing or one-point sweep, and copies of the measures with one defect each, which must miss |
 | tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures, an ngspice error line and missing or incomplete limits, which must exit non-zero |
 | tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
 | tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |

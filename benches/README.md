@@ -76,9 +76,9 @@ The double injection agrees with the loaded open loop within 0.0001 degrees. The
 
 ## 5 large bench
 
-The large bench (benches/large.sch) holds aartil_ota in unity gain with out tied to inn, the 2 pF load and the 2 µA bias from vdd. One deck makes a DC sweep of the input for the swing and a 1 V step for the settling, and signoff runs it at every corner of the specification.
+The large bench (benches/large.sch) holds aartil_ota in unity gain with the 2 pF load, the 2 µA bias from vdd and the loop probe of Section 2 between out and inn. One deck makes a DC sweep of the input and loop-gain runs at points of it for the swing, and a 1 V step for the settling and the step error. signoff runs it at every corner of the specification.
 
-    scripts/netlist.sh benches/large.sch build/benches/large.spice
+    scripts/bench_deck.sh benches/large.sch build/benches/large.spice
     signoff sim signoff/ota.toml large --corner tt
 
 The bench elements are listed in the table below.
@@ -89,19 +89,55 @@ The bench elements are listed in the table below.
 | Vinp | inp, ground | DC {vcm}, PULSE from {vlo} to {vhi} at 10 ns, 1 ns edges, 999 ns wide, period 8 µs |
 | Ibias | from vdd into ibias | 2 µA |
 | Cload | out, ground | {cload} |
+| Vinj | inn (+), out (−) | 0 V, AC 1 in the voltage-injection runs only |
+| Iinj | from ground into inn | AC 1 in the current-injection runs only |
 
-The printed figures are given in the table below.
+The printed figures are given in the table below. swing_v and settle_ns are judged by the swing and settling rows, and the other figures have no row.
 
 | Figure | Unit | Analysis | Definition |
 |---|---|---|---|
-| swing_v | V | DC sweep of Vinp from 0 to vdd in 20 mV steps | range of inp around vcm over which out − inp stays within 10 mV of its value at vcm |
+| swing_v | V | DC sweep of Vinp from 0 to vdd in 20 mV steps, AC from 1 Hz to 1 GHz at points of it | range of inp around vcm over which the slope of out is at least 1 − 1/101 and the unity-gain frequency at least 10 MHz |
+| swing_low_v, swing_high_v | V | same | the two ends of that range |
+| swing_ugf_low_mhz, swing_ugf_high_mhz | MHz | same | the unity-gain frequency at each end |
 | settle_rise_ns | ns | transient to 2011 ns, step limit 1 ns, reltol 1e-4 | settling of the edge that ends high |
 | settle_fall_ns | ns | same | settling of the edge that ends low |
 | settle_ns | ns | same | the larger of the two |
+| step_err_mv | mV | same | settled output step less the input step |
 
 ### 5.1 Swing
 
-The operating point at vcm gives the offset out − inp, which is removed from every point of the sweep. From the sweep point nearest vcm the range runs down and up to the first point whose deviation is over 10 mV, and each end is interpolated linearly between that point and the one inside. A deviation that returns inside the band beyond an end does not extend the range. The sweep takes 20 mV steps because each DC point costs about 0.1 s of CPU on the RC netlist in the hsa mode that signoff runs ngspice in (331 points at 10 mV took 39 s at tt, against 2 s without hsa), and the smooth deviation of the buffer is read within a fraction of a millivolt by the interpolation. When the output at vcm is more than 30 mV from the input, the latch test of Section 5.2, the buffer does not follow and the swing is 0 without a sweep, which also spares the slow sweep of a latched buffer. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, the swing is 0.
+A follower with a loop gain A has a slope d(out)/d(inp) of A/(1 + A), so the 40 dB of the gain row sets the slope limit at 1 − 1/101. The swing is the range of inp around vcm over which the slope stays at or above that limit and the unity-gain frequency meets the ugf row, so the buffer meets both rows over it.
+
+The slope of each segment of the sweep, (out[k+1] − out[k])/(inp[k+1] − inp[k]), is assigned to the segment's midpoint, where a quadratic output has exactly that derivative. From the segment nearest vcm the range runs down and up to the first segment whose slope is under the limit, and each end is interpolated linearly between the midpoint of that segment and that of the last one inside. A slope that comes back above the limit beyond an end does not extend the range. A range that reaches the end of the sweep ends at the midpoint of its last segment, 10 mV inside the rail.
+
+The unity-gain frequency is then read at vcm and at both ends, each time from a voltage-injection and a current-injection run with the loop-gain lines of the ac bench (Section 2). An end whose unity-gain frequency is under 10 MHz is moved towards vcm by bisection between vcm and the end. The bisection makes six steps and keeps the last point that met the row, so the end lies inside the 10 MHz crossing by at most 1/64 of its distance from vcm (11 mV for an end 0.7 V from vcm). It assumes a single crossing between vcm and the end. When the unity-gain frequency at vcm is itself under the row, both ends are vcm, both frequencies are that at vcm, and the swing is 0.
+
+The slope limit, the ugf limit and the number of steps stand in the control block as slope_min, ugf_min and bisections. tests/test_large_bench.sh holds slope_min to 1 − 1/(1 + 10^(gain/20)) with the gain row's minimum, and ugf_min to the ugf row's minimum.
+
+A run makes six AC sweeps in the normal case, two each at vcm and at the two ends, and at most 30, when both ends are bisected. One AC sweep of the RC netlist costs about 0.55 s of CPU in the hsa mode. The CPU time of one run is compared with that of the earlier bench, which read the swing from a 10 mV band on out − inp, in the table below. Each deck and netlist that `signoff sim` wrote was run again in ngspice under /usr/bin/time, with signoff's .spiceinit (hsa mode), two processes at a time.
+
+| Corner | AC sweeps | CPU, earlier bench | CPU, this bench |
+|---|---|---|---|
+| tt | 6 | 11.0 s | 15.2 s |
+| ss_3v6_m40 | 6 | 14.7 s | 18.2 s |
+| ss_3v0_125 | 18 | 10.6 s | 19.8 s |
+
+At all 21 corners `signoff sim signoff/ota.toml large -j 2` took 3 min 10 s (6 min 9 s of CPU) against 2 min 4 s (3 min 58 s) with the earlier bench, and made 234 AC sweeps. The nine corners at 3.0 V bisect their low end, where the unity-gain frequency falls under 10 MHz, and the other twelve end on the slope at both ends.
+
+The sweep takes 20 mV steps because each DC point costs about 0.1 s of CPU on the RC netlist in the hsa mode that signoff runs ngspice in (331 points at 10 mV took 39 s at tt, against 2 s without hsa). It converges to a reltol of 1e-6, because a slope is the difference of two neighbouring points. At the default reltol single points of the RC netlist were up to 20 µV off, which moved the high end at tt by 17 mV between two extractions of the same layout and cut the range at tt_3v0_125 to 1.20 V at one stray segment. The tighter tolerance cost no measurable CPU time (14.65 s and 14.76 s at tt).
+
+When the output at vcm is more than 30 mV from the input, the latch test of Section 5.2, the buffer does not follow and the swing is 0 without a sweep, which also spares the slow sweep of a latched buffer. When the sweep point at vcm is itself more than 10 mV from the operating point, as when the sweep lands on another solution than the operating point did, or when the slope at vcm is under the limit, the swing is 0 without an AC run. Every swing figure prints 0 in these three cases. A sweep with fewer than three points stops the deck with an error and exit status 1 before any swing figure is printed, and a deck without the sweep leaves errors in its log, which void the run (Section 5.2).
+
+Every ngspice analysis makes a plot of its own. The swing keeps its values in the const plot, which every plot can read, and each reading of the unity-gain frequency clears the other plots first, so that its two runs are ac1 and ac2 as in the ac bench. `alter vinp dc` moves the operating point of the AC runs but not that of the step, because the transient starts from the pulse's value at time 0 (a test deck whose input was altered to 0.5 V still started its transient at vlo in ngspice 45). The settling cases of Section 7 run after the AC runs and meet their closed forms.
+
+The figures of `signoff sim signoff/ota.toml large --corner tt -j 2` and of the same command at ss_3v6_m40, after `make netlist layout views build/ports.toml`, are given in the table below with the swing of the earlier bench on the same layout.
+
+| Corner | swing_v | swing_low_v | swing_high_v | swing_ugf_low_mhz | swing_ugf_high_mhz | step_err_mv | swing_v, earlier bench |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8754 V | 1.0870 V | 2.9624 V | 12.844 MHz | 14.600 MHz | −3.347 mV | 2.4570 V |
+| ss_3v6_m40 | 2.1297 V | 1.1818 V | 3.3115 V | 16.235 MHz | 18.417 MHz | −3.344 mV | 2.8902 V |
+
+Over the 21 corners the swing was least at fs_3v0_125 (1.467 V) and ss_3v0_125 (1.477 V), both under the 1.5 V of the stretch row, where the earlier bench read no less than 2.128 V (ff_3v0_125).
 
 ### 5.2 Settling
 
@@ -112,6 +148,10 @@ Each edge starts where the input crosses the midpoint of its two levels, interpo
 When the output ends a level more than 30 mV from the input, the edge is given the whole window between the two edges (1000 ns). A latched buffer therefore reads 1000 ns even though its output is flat, and a buffer that slews out of range does the same. Each level lasts 1000 ns, twice the 500 ns limit. Levels of 2000 ns were tried first; they doubled the transient that every mc sample makes, while the output settles within about 150 ns at every corner of the RC netlist.
 
 An input with fewer than two edges stops the deck with an error and exit status 1 before any settling figure is printed. An error in the control block (an index out of range, for one) is printed in the log, but ngspice still exits 0 and prints the figures it holds, which can be 0. signoff voids a run with an error in its log, and the tests treat any error as a failed run. benches/pass.py refuses a log with an error line as well.
+
+### 5.3 Step error
+
+step_err_mv is the settled output step less the input step, (out_high − out_low) − (in_high − in_low), in mV. It takes the output and the input at the last sample of each level, where Section 5.2 takes the settled values, and it calls the levels high and low by the input, as the settling labels its edges, so it holds for either order of vlo and vhi. For a loop gain A it is −(vhi − vlo)/(1 + A), which is −9.90 mV at the 40 dB of the gain row. The figure has no row and is printed at every corner, also for a latched buffer, whose flat output gives the whole input step (−1000 mV). The −3.347 mV at tt in the table of Section 5.1 is a gain of 49.5 dB over the step, against the 49.58 dB of gain_db at vcm (README, Section 1.2).
 
 ## 6 mc bench
 
@@ -156,7 +196,11 @@ slew_toy.spice is a transconductor of 200 µS, clipped at +iup and −idn, into 
     te = ts + (V − Vlin − (a ts − Vlin)) / SR
     t  = te + τ ln(Vlin / 1 mV)
 
-and the settling is t − Tr/2. The same toy with inp and inn swapped latches at a rail. bowed_toy.spice is a follower with 20 mV of offset and a bow quadratic in vinp − vcm, with one coefficient below vcm and one above, that reaches 10 mV at the voltages low and high, so its swing is high − low. Linear interpolation between the 20 mV steps reads a convex bow short by at most a h²/4 over the slope 2 a d at each end (h the step, a the coefficient and d the distance of the end from vcm), 0.17 mV for both cases below. The toy tightens reltol to 1e-9, because Newton otherwise takes a sweep point on its first step and leaves the bow 25 µV short. The cases are listed in the table below. Each settling case runs on both benches.
+and the settling is t − Tr/2. The same toy with inp and inn swapped latches at a rail. With ro at 1 MΩ in place of 50 GΩ, and iup and idn at 20 µA so that the current into ro does not clip, the loop gain is gm ro = 200 and the step error −(vhi − vlo)/201 = −4.97512 mV.
+
+bowed_toy.spice is a transconductor loop whose target is the input plus an offset vos and a bow quadratic in vinp − vcm, with one coefficient below vcm and one above. Its slope falls linearly away from vcm and reaches 1 − 1/101 at the voltages low and high, so its swing is high − low. The secant slope of each segment of the sweep is the derivative at the midpoint, so the bench reads the ends exactly, and in ngspice 45 within 5 µV. A tilt adds a constant to the slope, which gives a flat slope just over or just under the limit. Its gm falls linearly from gm0 at vcm to 138.23 µS at the voltages ulow and uhigh, so its unity-gain frequency gm/(2π × 2.2 pF) is 14.4686 MHz at vcm (gm0 = 200 µS) and 10 MHz at ulow and uhigh. The loop gain gm Ro is over 1e9.
+
+The cases are listed in the table below. Each settling case runs on both benches.
 
 | Case | Toy | settle_rise_ns | settle_fall_ns | Checks |
 |---|---|---|---|---|
@@ -171,16 +215,28 @@ and the settling is t − Tr/2. The same toy with inp and inn swapped latches at
 | latched | inp and inn swapped | 1000 | 1000 | the whole window on a flat output, misses the row, pass = 0 |
 | one_edge, no_edge | pulse 8 µs wide, or no pulse | | | the run fails with no settling figure |
 
-The settling figures must lie within 0.1 ns of the closed form, and the toys meet it within 0.04 ns in ngspice 45. The swing cases are given in the table below, within 0.2 mV.
+The settling figures must lie within 0.1 ns of the closed form, and the toys meet it within 0.04 ns in ngspice 45. The step-error cases run the large bench on the slew toy with ro at 1 MΩ, rising first (step_rising_first) and falling first (step_falling_first), and must read −4.97512 mV within 0.001 mV. The latched case must read −1000 mV.
 
-| Case | low | high | swing_v | Row of 1.5 V |
-|---|---|---|---|---|
-| swing_under | 0.5500 V | 2.0490 V | 1.4990 V | missed |
-| swing_over | 0.5500 V | 2.0510 V | 1.5010 V | met |
-| swing_vos_29 | 0.5500 V, 29 mV of offset | 2.0510 V | 1.5010 V | met |
-| swing_vos_31 | 0.5500 V, 31 mV of offset | 2.0510 V | 0 | missed |
+The swing cases are given in the table below. An end that is not bisected must lie within 0.1 mV of its closed form. A bisected end must lie inside the 10 MHz crossing by no more than the bisection's resolution, the distance of its slope end from vcm over 2^6 (17.2 mV for the 1.1 V of these cases). swing_v must equal swing_high_v − swing_low_v, and swing_ugf_low_mhz and swing_ugf_high_mhz must equal the toy's unity-gain frequency at the ends read within 0.01 %, or 0 on an empty range.
 
-Copies of the control blocks with one defect each must run clean and read their figure outside tolerance. The defects are listed in the table below with the reading of the large bench, and the mc bench reads the same.
+| Case | Toy | swing_low_v | swing_high_v | swing_v | Row of 1.5 V |
+|---|---|---|---|---|---|
+| high_nearer_under | low 0.550 V, high 2.049 V | 0.5500 V | 2.0490 V | 1.4990 V | missed |
+| high_nearer_over | low 0.550 V, high 2.051 V | 0.5500 V | 2.0510 V | 1.5010 V | met |
+| low_nearer_under | low 1.251 V, high 2.750 V | 1.2510 V | 2.7500 V | 1.4990 V | missed |
+| low_nearer_over | low 1.249 V, high 2.750 V | 1.2490 V | 2.7500 V | 1.5010 V | met |
+| slope_inside | flat slope of 0.9902 | 0.0100 V | 3.2900 V | 3.2800 V | met |
+| slope_outside | flat slope of 0.9900 | 0 | 0 | 0 | missed |
+| swing_vos_29 | as high_nearer_over, vos 29 mV | 0.5500 V | 2.0510 V | 1.5010 V | met |
+| swing_vos_31 | as high_nearer_over, vos 31 mV | 0 | 0 | 0 | missed |
+| ugf_low_under | low 0.550 V, high 2.750 V, ulow 1.0 V | 1.01406 V, bisected | 2.7500 V | 1.73594 V | met |
+| ugf_high_under | the same, uhigh 2.3 V | 0.5500 V | 2.28594 V, bisected | 1.73594 V | met |
+| ugf_both_under | the same, ulow 1.0 V and uhigh 2.3 V | 1.01406 V, bisected | 2.28594 V, bisected | 1.27188 V | missed |
+| ugf_vcm_under | the same, gm0 130 µS (9.4046 MHz) | 1.6500 V | 1.6500 V | 0 | missed |
+
+The slope limit and the ugf limit of the control block must equal 1 − 1/(1 + 10^(gain/20)) and the ugf minimum of signoff/ota.limits.toml, and copies of the block with 1 − 1/100 and with 9.9 MHz must fail the comparison. A block without its DC sweep and a toy with a supply of 0 V, whose sweep holds one point, must fail the run. The first leaves ngspice errors in the log (ngspice still exits 0 and prints zeros), and the second stops with the bench's message and exit status 1 before any swing figure. The echo lines of the template, with CACE's placeholders filled in, must write the data file in the order of the variables of the datasheet's large parameter, each column equal to its printed figure, and a copy with swing_low_v and swing_high_v turned round must miss.
+
+Copies of the control blocks with one defect each must run clean and read their figure outside tolerance. The defects are listed in the table below with the reading of the large bench. The mc bench reads the same for the settling defects, and the swing and step-error defects are planted in the large bench alone.
 
 | Defect | Case | Reading | Closed form |
 |---|---|---|---|
@@ -194,12 +250,19 @@ Copies of the control blocks with one defect each must run clean and read their 
 | rising and falling labels turned | rise_worse | 392.57 ns rising | 571.46 ns |
 | better edge reported | rise_worse | 392.57 ns | 571.46 ns |
 | first edge reported | rise_worse_falling_first | 392.57 ns | 571.46 ns |
-| swing band of 20 mV | swing_under | 2.1198 V | 1.4990 V |
-| swing offset not removed | swing_under | 0 V | 1.4990 V |
+| slope limit at 1 − 1/11 | high_nearer_under | swing_high_v 3.2900 V | 2.0490 V |
+| slope at the first point of a segment instead of its midpoint | high_nearer_under | swing_high_v 2.0390 V | 2.0490 V |
+| ugf check removed | ugf_high_under | swing_high_v 2.7500 V | inside 2.3 V |
+| bisected end at the outside point | ugf_low_under | swing_low_v 0.99688 V | inside 1.0 V |
+| sweep point at vcm compared without the offset | high_nearer_under | swing_v 0 | 1.4990 V |
+| step_err_mv with its sign turned | step_rising_first | 4.97512 mV | −4.97512 mV |
+| step_err_mv in volts | step_rising_first | −0.004975 | −4.97512 mV |
+| step_err_mv from the input alone | step_rising_first | 0 | −4.97512 mV |
+| step_err_mv levels taken by order, not by the input | step_falling_first | 4.97512 mV | −4.97512 mV |
 
 Without the latch test the latched toy reads 474 ns and meets the row, which is the failure the test was added for. A band around the input's value instead of the output's own is never entered by a buffer with an offset, so the interpolation reads past the last sample. That copy must show an ngspice error, and it does, although ngspice exits 0 and prints settle_ns = 0.
 
-tests/test_loopgain.sh also runs the control block of the mc bench on the toy loop of Section 4, with the bench's pulse on its input. Its gain_db, ugf_mhz and pm_deg must equal those of the ac bench within 0.001 dB, 0.001 % and 0.001 degrees, the loop without a crossing and the loop of the wrong sign must print zeros, and a copy that takes the loop gain from the voltage probe alone must miss the phase margin.
+tests/test_loopgain.sh also runs the control block of the mc bench on the toy loop of Section 4, with the bench's pulse on its input. Its gain_db, ugf_mhz and pm_deg must equal those of the ac bench within 0.001 dB, 0.001 % and 0.001 degrees, the loop without a crossing and the loop of the wrong sign must print zeros, and a copy that takes the loop gain from the voltage probe alone must miss the phase margin. It runs the control block of the large bench on the same loop, whose slope of 200/201 holds over the whole sweep, and swing_ugf_low_mhz and swing_ugf_high_mhz must equal the ac bench's ugf_mhz within 0.001 %.
 
 tests/test_pass.sh runs benches/pass.py on the logs in tests/cases/pass and on one run log of the mc bench from signoff (tests/fixtures/pass). Every figure at its limit gives pass = 1. Each of gain_db, ugf_mhz and pm_deg one step of the ten-digit print under its limit, idd_ua and settle_ns one step over, and a negative idd_ua give pass = 0 with that row alone named. A missing settle_ns, a value of nan or 1.2.3, settle_ns printed twice, an ngspice error line, a missing log, a missing limits file, a limits file without the settling row and a row without a bound each exit non-zero with no pass line. The script is also run as signoff runs it, on run.log in $SIGNOFF_DIR, and without a log or SIGNOFF_DIR it must fail.
 

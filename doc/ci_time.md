@@ -55,8 +55,10 @@ The parts that the bench set added or changed were timed in a clean clone of com
 
 The whole of `bash .ci/run` was run in a clean clone of commit 40d222a beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 2319 s (38.6 minutes). Its sign-off run took 1363 s, of which spec took 987 s (21 ac runs, 21 large runs and 80 mc runs on the RC netlist) and faults 346 s. The commits after 40d222a change documents, tests and signoff/pending only.
 
+The large bench with the swing by slope and unity-gain frequency (benches/README.md, Section 5.1) was timed with `signoff sim signoff/ota.toml large -j 2` at the 21 corners on the layout netlist, against the earlier bench on the same layout. It took 190 s (369 s of CPU) against 124 s (238 s), because the nine corners at 3.0 V bisect an end and make 18 AC sweeps each and the others 6. Under `taskset -c 0,1`, `make large-test` took 10.3 s and `make loopgain-test` 1.0 s.
+
 ## 2 Budget
 
-The sign-off run now takes most of the time, about 23 minutes on two cores, against the 20 minutes that were set aside for it. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep and the same transient at 21 corners (about 20 s each). ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
+The sign-off run now takes most of the time, about 23 minutes on two cores, against the 20 minutes that were set aside for it. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep, 6 to 18 AC sweeps and the same transient at 21 corners (about 15 s to 20 s each), which adds about a minute on two cores to the run above. ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
 
 The whole run stays under the 60-minute limit on two cores, with about 21 minutes left for the capacitor array and the primitive cells, for which 6 minutes were set aside. make mc200 (400 mc runs) and make datasheet (208 CACE runs on the schematic) are not part of CI.
