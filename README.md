@@ -86,7 +86,7 @@ The figures below come from `signoff run signoff/ota.toml` in the CI run of comm
 
 The run ends in SIGNOFF PASS for the ota configuration: lock, drc, lvs, pex, lef, rebuilt, spec and the nine faults pass, and goals is not applicable. The psrr and noise stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures. The block is signed off in this configuration, but the project holds no release while signoff/pending holds a row, and it still lists the capacitor array, the primitive cells, the guard check, the views still to be generated and the next-release blocks. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
-The swing in the table was read with the earlier definition of the large bench, the range over which out − inp stays within 10 mV of its value at vcm. The bench now takes the range over which the slope of out is at least 1 − 1/101 and the unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). With it `signoff sim signoff/ota.toml large -j 2` on the same layout gave 1.467 V at fs_3v0_125 and 1.477 V at ss_3v0_125, under the stretch row, so the swing row stands in signoff/pending until a CI run confirms it.
+The swing in the table was read with the earlier definition of the large bench, the range over which out − inp stays within 10 mV of its value at vcm. The bench now takes the range over which the slope of out is at least 1 − 1/101 and the unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). With it `signoff sim signoff/ota.toml large -j 2` on the same layout gave 1.467 V at fs_3v0_125 and 1.477 V at ss_3v0_125, under the stretch row, and the swing row stands in signoff/pending with that figure.
 
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 
