@@ -348,3 +348,77 @@ its failing case, the severity, the fix and the test that covers it.
        it.
      - spec:gain at 63 points; ota:spec:gain and
        ota:faults:inputs_swapped_gain in signoff/pending.
+   * - 2
+     - The swing counted levels where the buffer has switched off. The range
+       over which out − inp stays within 10 mV of its value at vcm gave
+       0.524 V to 3.445 V at ss_3v6_m40 on the schematic, where the buffer
+       draws 2.07 µA at 0.6 V and has 28 dB of gain at 3.4 V.
+     - medium
+     - The range runs from vcm while the follower's slope on the 20 mV sweep,
+       taken at each segment's midpoint, stays at or above 1 − 1/101 (the
+       gain row's 40 dB). The unity-gain frequency is read at vcm and at both
+       ends with the ac bench's loop-gain lines, and an end under the ugf
+       row's 10 MHz is moved towards vcm in six bisection steps. The sweep
+       converges to a reltol of 1e-6, because single points of the RC
+       netlist were 20 µV off at the default and moved an end by 17 mV. On
+       the layout the nine 3.0 V corners bisect their low end, and the
+       stretch row misses at fs_3v0_125 and ss_3v0_125 (signoff/pending).
+     - tests/test_large_bench.sh: a bowed follower with a closed-form slope
+       and unity-gain frequency, swings just under and over 1.5 V with each
+       end the nearer in turn, an end bisected at each side and at both, a
+       ugf under the row at vcm, a missing or one-point sweep, the two limits
+       held to the gain and ugf rows, and defect copies (slope limit
+       1 − 1/11, slope at the segment's first point, ugf check removed, the
+       outer bisection point taken). tests/test_loopgain.sh holds the ugf
+       at both ends equal to the ac bench's on the toy loop.
+   * - 3
+     - The supply rejection was measured from vdd only. On the schematic at
+       tt and vcm 1.65 V it is 60.6 dB from vdd and 47.7 dB from vss, and on
+       the layout at ff_3v6_125 and vcm 1.3 V 45.8 dB from vdd and 37.9 dB
+       from vss.
+     - medium
+     - A source Vss between the cell's vss pin and ground. The ac bench
+       injects on vdd and on vss in turn and prints psrr_vdd_db, psrr_vss_db
+       and the worse of the two as psrr_db.
+     - tests/test_ac_figures.sh: a toy with closed-form rejection from each
+       rail, a variant in which each rail is the worse, and copies with a
+       turned sign on either rail, the better rail or one rail alone
+       reported and Vdd left on in the vss run, each of which must miss.
+   * - 4
+     - The step's static error, which the SAR sees as a gain error, was
+       printed nowhere. The 1 V step lands 6.78 mV short at ff_3v6_125.
+     - medium
+     - The large bench prints step_err_mv = (out_hi − out_lo) − (vhi − vlo)
+       at every corner, as a figure with no row. A hand check compares it at
+       ff_3v6_125 with the integral of 1/(1 + A) over the loop gains at the
+       step's levels (benches/README.md, Section 9).
+     - tests/test_large_bench.sh: the slew toy with an output resistance
+       (A = gm Ro) in both orders of the levels, and copies with a turned
+       sign, volts, the input alone and labels by order; make
+       step-error-hand and tests/test_step_error_hand.sh.
+   * - 5
+     - A mutant of scripts/fingers.py that drops every device with drain and
+       source on one net, whatever its gate, survived CI: a MOS capacitor
+       would vanish from the check. The check itself drops only devices with
+       gate, drain and source on one net, but no case held it to that.
+     - low
+     - The case lay_tied_drain.spice, lay_dummy.spice with a pfet whose drain
+       and source are on n1 and whose gate is on vdd, must fail with "no
+       schematic device".
+     - tests/test_fingers.sh (tied-drain); the fault fingers_tied_drain in
+       signoff's fault run.
+   * - 6
+     - With the ac rows held at three levels, signoff files each of their
+       figures as "CORNER vcm=LEVEL" and runs each level in a folder of its
+       own. The sizing's limits reader stopped on the nested inline table,
+       the settling hand check found no ugf at tt, and make size-check and
+       the CACE smoke test looked for run folders named by the corner alone.
+     - high
+     - The limits reader splits inline tables and arrays only at their own
+       commas. The hand checks read a row's figure at the corner's own vcm
+       through one reader (benches/checks/values.tcl), and size-check and
+       the smoke test read the run of the corner's vcm.
+     - tests/test_sizing.tcl (an inline table that holds arrays, an array
+       left open), tests/test_settling_hand.sh (the three levels in both
+       orders, a ugf without a level), tests/test_size_check.sh (another
+       level's run present, or alone), tests/test_cace_smoke.sh.
