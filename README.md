@@ -44,7 +44,7 @@ For the layout view the model takes the drawn junctions (0.30 µm of diffusion b
 
 The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit 48ff0b9) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall, at B = 3/2, needs an odd mirror count, which the layout cannot draw yet. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl.
 
-The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt and ss_3v0_m40 (at the three input levels of the ac rows, of which the corner's vcm of 1.65 V is compared) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at the corner where each row is worst.
+The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt and ss_3v0_m40 (at the three input levels of the ac rows, of which the corner's vcm of 1.65 V is compared) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The model predicts the figures at the corner's vcm only, so the gain at 1.3 V, where the row now misses (Section 1.4), has no prediction yet.
 
 | Row | Corner | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
 |---|---|---|---|---|---|
