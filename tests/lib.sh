@@ -63,6 +63,37 @@ expect_exit() {
     fi
 }
 
+# ----------------------------------------------------------------------------
+# Hand checks
+# ----------------------------------------------------------------------------
+# A test of a hand check defines run NAME ARGUMENT... and sets label to the
+# check's name as it prints it (settling_hand).
+
+# values NAME ROW...: a values table of signoff with the header and ROWs
+values() {
+    local name=$1
+    shift
+    { echo "row,where,value,unit,netlist"; printf '%s\n' "$@"; } > "$name.csv"
+}
+
+# passes NAME ARGUMENT...: exit 0 and an ok line
+passes() {
+    local name=$1 status=0
+    run "$@" || status=1
+    grep -q "^ok $label: " "$name.out" || status=1
+    report "$name" "$status" "$(tail -1 "$name.out")"
+}
+
+# fails NAME PATTERN ARGUMENT...: exit 1 and a FAIL line that matches PATTERN
+fails() {
+    local name=$1 pattern=$2 status=0
+    shift 2
+    run "$name" "$@" && status=1
+    grep -q -- "^FAIL $label: .*$pattern" "$name.out" || status=1
+    grep -q '^ok' "$name.out" && status=1
+    report "$name" "$status" "$(tail -1 "$name.out")"
+}
+
 # the closing line, and a status that fails on any failed case
 summary() {
     echo "$passed passed, $failed failed"

@@ -18,13 +18,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 source "$root/tests/lib.sh"
-
-# values NAME ROW...: a values table with the header and ROWs
-values() {
-    local name=$1
-    shift
-    { echo "row,where,value,unit,netlist"; printf '%s\n' "$@"; } > "$name.csv"
-}
+label=settling_hand
 
 # run NAME ARGUMENT...: the check on the case files, output in NAME.out
 run() {
@@ -32,24 +26,6 @@ run() {
     shift
     tclsh "$check" --sizes "$cases/sizes.tcl" --overrides "$cases/overrides.tcl" \
         --bench "$cases/bench.spice" "$@" > "$name.out" 2>&1
-}
-
-# passes NAME ARGUMENT...: exit 0 and an ok line
-passes() {
-    local name=$1 status=0
-    run "$@" || status=1
-    grep -q '^ok settling_hand: ' "$name.out" || status=1
-    report "$name" "$status" "$(tail -1 "$name.out")"
-}
-
-# fails NAME PATTERN ARGUMENT...: exit 1 and a FAIL line that matches PATTERN
-fails() {
-    local name=$1 pattern=$2 status=0
-    shift 2
-    run "$name" "$@" && status=1
-    grep -q -- "^FAIL settling_hand: .*$pattern" "$name.out" || status=1
-    grep -q '^ok' "$name.out" && status=1
-    report "$name" "$status" "$(tail -1 "$name.out")"
 }
 
 # ============================================================================

@@ -20,13 +20,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 source "$root/tests/lib.sh"
-
-# values NAME ROW...: a values table with the header and ROWs
-values() {
-    local name=$1
-    shift
-    { echo "row,where,value,unit,netlist"; printf '%s\n' "$@"; } > "$name.csv"
-}
+label=step_error_hand
 
 # gains NAME LOW MID HIGH: the gain row at the three levels of ff_3v6_125
 gains() {
@@ -43,24 +37,6 @@ run() {
     local name=$1
     shift
     tclsh "$check" "$@" > "$name.out" 2>&1
-}
-
-# passes NAME ARGUMENT...: exit 0 and an ok line
-passes() {
-    local name=$1 status=0
-    run "$@" || status=1
-    grep -q '^ok step_error_hand: ' "$name.out" || status=1
-    report "$name" "$status" "$(tail -1 "$name.out")"
-}
-
-# fails NAME PATTERN ARGUMENT...: exit 1 and a FAIL line that matches PATTERN
-fails() {
-    local name=$1 pattern=$2 status=0
-    shift 2
-    run "$name" "$@" && status=1
-    grep -q -- "^FAIL step_error_hand: .*$pattern" "$name.out" || status=1
-    grep -q '^ok' "$name.out" && status=1
-    report "$name" "$status" "$(tail -1 "$name.out")"
 }
 
 hand_of() {

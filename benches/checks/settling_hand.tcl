@@ -24,32 +24,14 @@ set settle_band   1e-3
 # ============================================================================
 
 set usage "usage: tclsh benches/checks/settling_hand.tcl ?--values FILE?... ?--sizes FILE? ?--overrides FILE? ?--bench FILE? ?--limits FILE? ?--corner NAME?"
-array set option {
+array set option [values::options $argv {
     --sizes     cells/aartil_ota/sizes.tcl
     --overrides cells/aartil_ota/overrides.tcl
     --bench     build/benches/large.spice
     --limits    signoff/ota.limits.toml
     --corner    tt
-}
-set values_files {}
-if {[llength $argv] % 2 != 0} {
-    puts stderr $usage
-    exit 2
-}
-# Paths given are taken from the caller's folder, the defaults from the root.
-foreach {key value} $argv {
-    if {$key eq "--values"} {
-        lappend values_files [file normalize $value]
-    } elseif {$key eq "--corner"} {
-        set option($key) $value
-    } elseif {[info exists option($key)]} {
-        set option($key) [file normalize $value]
-    } else {
-        puts stderr "settling_hand.tcl: unknown option $key"
-        puts stderr $usage
-        exit 2
-    }
-}
+} $usage]
+set values_files $option(--values)
 if {[llength $values_files] == 0} {
     set values_files [list build/signoff/ota/spec/values.csv]
 }

@@ -19,29 +19,12 @@ set ratio_limits {0.75 1.33}
 # ============================================================================
 
 set usage "usage: tclsh benches/checks/step_error_hand.tcl ?--values FILE?... ?--log FILE? ?--limits FILE? ?--corner NAME?"
-array set option {
+array set option [values::options $argv {
     --limits signoff/ota.limits.toml
     --corner ff_3v6_125
     --log    ""
-}
-set values_files {}
-if {[llength $argv] % 2 != 0} {
-    puts stderr $usage
-    exit 2
-}
-foreach {key value} $argv {
-    if {$key eq "--values"} {
-        lappend values_files [file normalize $value]
-    } elseif {$key eq "--corner"} {
-        set option($key) $value
-    } elseif {[info exists option($key)]} {
-        set option($key) [file normalize $value]
-    } else {
-        puts stderr "step_error_hand.tcl: unknown option $key"
-        puts stderr $usage
-        exit 2
-    }
-}
+} $usage]
+set values_files $option(--values)
 cd $root
 if {[llength $values_files] == 0} {
     set values_files [list build/signoff/ota/spec/values.csv]

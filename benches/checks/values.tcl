@@ -4,6 +4,32 @@
 
 namespace eval values {}
 
+# options ARGV DEFAULTS USAGE: the options of a hand check as a dict, with
+# the files of every --values under --values. Paths given are taken from the
+# caller's folder, and a corner name is kept as it is.
+proc values::options {argv defaults usage} {
+    set options $defaults
+    dict set options --values {}
+    if {[llength $argv] % 2 != 0} {
+        puts stderr $usage
+        exit 2
+    }
+    foreach {key value} $argv {
+        if {$key eq "--values"} {
+            dict lappend options --values [file normalize $value]
+        } elseif {$key eq "--corner"} {
+            dict set options $key $value
+        } elseif {[dict exists $defaults $key]} {
+            dict set options $key [file normalize $value]
+        } else {
+            puts stderr "[file tail $::argv0]: unknown option $key"
+            puts stderr $usage
+            exit 2
+        }
+    }
+    return $options
+}
+
 proc values::is_number {text} {
     regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
