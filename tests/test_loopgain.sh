@@ -111,7 +111,8 @@ zero_cases "" splice
 # read from its deck, and levels. The step leaves the loop gain alone, which
 # must equal that of the ac bench.
 pulse=$(grep -o 'PULSE(.*)' "$mc_deck" 2> /dev/null | head -1)
-mc_splice() {
+# stepped_splice DECK: the toy with the pulse and the control block of DECK
+stepped_splice() {
     sed '/^\.control/,$d' "$toy" |
         sed "s/^\\(Vinp .*\\)\$/\\1 $pulse/"
     echo ".param vlo=1.3 vhi=2.3"
@@ -119,8 +120,12 @@ mc_splice() {
     echo "Rsupply vdd     out     1G"
     echo "Vss     vss     0       DC 0 AC 0"
     echo "Rground vss     out     1G"
-    sed -n '/^\.control/,/^\.endc/p' "$mc_deck" 2> /dev/null || true
+    sed -n '/^\.control/,/^\.endc/p' "$1" 2> /dev/null || true
     echo ".end"
+}
+
+mc_splice() {
+    stepped_splice "$mc_deck"
 }
 
 status=1
@@ -152,22 +157,13 @@ check_off mc_voltage_off "$(value pm_deg mc_voltage.log)" "$hand_pm" 0.5
 # The large bench reads the ugf at vcm and at the ends of its swing with
 # the lines of the ac bench. The toy loop is linear, with a slope of 200/201
 # over the whole sweep, so the ugf at both ends must equal the ac bench's.
-large_splice() {
-    sed '/^\.control/,$d' "$toy" |
-        sed "s/^\\(Vinp .*\\)\$/\\1 $pulse/"
-    echo ".param vlo=1.3 vhi=2.3"
-    echo "Vdd     vdd     0       DC 3.3 AC 0"
-    echo "Rsupply vdd     out     1G"
-    sed -n '/^\.control/,/^\.endc/p' "$large_deck" 2> /dev/null || true
-    echo ".end"
-}
-
+# It takes the mc bench's toy, pulse and levels.
 status=1
 grep -q '^print swing_ugf_low_mhz$' "$large_deck" 2> /dev/null &&
     grep -q '^print swing_ugf_high_mhz$' "$large_deck" && status=0
 report large_control "$status"
 
-large_splice > large.spice
+stepped_splice "$large_deck" > large.spice
 clean_run large_runs large.spice large.log
 check large_ugf_low "$(value swing_ugf_low_mhz large.log)" "$(value ugf_mhz bench.log)" 0.001%
 check large_ugf_high "$(value swing_ugf_high_mhz large.log)" "$(value ugf_mhz bench.log)" 0.001%
