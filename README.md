@@ -68,25 +68,29 @@ The outline lies 0.3 µm beyond every drawn shape, with its lower left corner at
 
 ### 1.4 Figures
 
-The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 40d222a (`bash .ci/run` on a clean clone under `taskset -c 0,1`), with the RC netlist that signoff extracts, at all 21 corners of the specification. Each is the worst value over the corners. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
+The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 3a3b6ce (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 2-7`), with the RC netlist that signoff extracts, at all 21 corners of the specification. The gain, ugf, pm, idd, psrr and noise rows hold at vcm 1.3, 1.65 and 2.3 V, so each of them is judged at 63 points. Each figure is the worst value over its points. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
 
-| Row | Limit | Worst value | Corner |
+| Row | Limit | Worst value | Where |
 |---|---|---|---|
-| gain | at least 40 dB | 42.70 dB | ff_3v6_125 |
-| ugf | at least 10 MHz | 10.86 MHz | ss_3v0_125 |
-| pm | at least 60 degrees | 63.02 degrees | ss_3v0_m40 |
-| idd | at most 50 µA | 40.52 µA | ff_3v6_125 |
+| gain | at least 40 dB | 34.66 dB, unmet | ff_3v6_125, vcm 1.3 V |
+| ugf | at least 10 MHz | 10.45 MHz | fs_3v0_125, vcm 1.3 V |
+| pm | at least 60 degrees | 62.00 degrees | ss_3v6_m40, vcm 2.3 V |
+| idd | at most 50 µA | 40.90 µA | ff_3v6_125, vcm 2.3 V |
 | offset | sigma at most 3 mV | 2.55 mV | tt_3v0_125 |
 | settling | at most 500 ns | 150.5 ns | ss_3v0_125 |
 | yield (stretch) | mean pass at least 0.99 | 1.0 (40 of 40) | both mismatch corners |
-| swing (stretch) | at least 1.5 V | 2.13 V | ff_3v0_125 |
-| psrr (stretch) | at least 60 dB | 45.8 dB, unmet | ff_3v6_125 |
-| noise (stretch) | at most 50 nV/√Hz | 88.1 nV/√Hz, unmet | ff_3v6_125 |
+| swing (stretch) | at least 1.5 V | 1.467 V, unmet | fs_3v0_125 |
+| psrr (stretch) | at least 60 dB | 37.85 dB, unmet | ff_3v6_125, vcm 1.3 V, from vss |
+| noise (stretch) | at most 50 nV/√Hz | 88.32 nV/√Hz, unmet | fs_3v6_125, vcm 1.3 V |
 | area (stretch) | at most 3000 µm² | 2884 µm² | |
 
-The run ends in SIGNOFF PASS for the ota configuration: lock, drc, lvs, pex, lef, rebuilt, spec and the nine faults pass, and goals is not applicable. The psrr and noise stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures. The block is signed off in this configuration, but the project holds no release while signoff/pending holds a row, and it still lists the capacitor array, the primitive cells, the guard check, the views still to be generated and the next-release blocks. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
+The run ends in SIGNOFF OPEN for the ota configuration, so the block is not signed off. Lock, drc, lvs, pex, lef and rebuilt pass, goals is not applicable, and spec and faults fail only on items of signoff/pending. The gain row misses at 9 of its 63 points, every one at vcm 1.3 V and 3.6 V (ff_3v6_125 34.66, fs_3v6_125 37.19, tt_3v6_125 37.29, ff_3v6_m40 37.31, sf_3v6_125 37.38, ss_3v6_125 39.67, fs_3v6_m40 39.73, tt_3v6_m40 39.84 and sf_3v6_m40 39.94 dB). There the output sits at 1.3 V, so M6 has 2.3 V across it, and at 2.3 V the same corner gives 48.53 dB. The fault inputs_swapped_gain can catch nothing while spec:gain fails without it, so it stands in signoff/pending as well, and the same patch is still caught through spec:settling by inputs_swapped_settling. Nine of the ten faults pass. At vcm 1.65 V alone every binding row is met as before (gain 42.70 dB at ff_3v6_125). The psrr, noise and swing stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures.
 
-The swing in the table was read with the earlier definition of the large bench, the range over which out − inp stays within 10 mV of its value at vcm. The bench now takes the range over which the slope of out is at least 1 − 1/101 and the unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). With it `signoff sim signoff/ota.toml large -j 2` on the same layout gave 1.467 V at fs_3v0_125 and 1.477 V at ss_3v0_125, under the stretch row, and the swing row stands in signoff/pending with that figure.
+signoff/pending held 29 rows after this run. Besides the five above it lists the capacitor array, the primitive cells, the guard check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
+
+The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before this one (2.13 V at ff_3v0_125 in the CI run of commit 40d222a). At nine of the ten 3.0 V corners the low end of the swing is set by the unity-gain frequency, and at the five 3.6 V corners at 125 °C by the slope, between 1.31 V and 1.52 V, which is the gain row missing at 1.3 V seen from the large bench.
+
+The large bench also prints the static error of the 1 V step, step_err_mv, which has no row. It is worst at ff_3v6_125 with −6.78 mV, and lies between −2.64 mV and −6.78 mV over the 21 corners. At that corner the hand check of benches/README.md, Section 9, gives −7.62 mV from the loop gains at the step's levels, a ratio of 1.12.
 
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 
