@@ -304,7 +304,7 @@ benches/checks/settling_hand.tcl estimates the settling at tt from slew and line
     Vlin  = SR τ
     t     = (V − Vlin) / SR + τ ln(Vlin / 1 mV)
 
-Ibias is read from the bench netlist, the unit counts from cells/aartil_ota/sizes.tcl after overrides.tcl, CL and the step V = vhi − vlo from the tt corner of signoff/ota.limits.toml, and ugf_mhz and settle_ns at tt from the values table that signoff writes. The check fails when the hand figure over settle_ns leaves 0.85 to 1.15. A factor of 2 in the tail current, the mirror ratio or the load moves the hand figure by 29 % or more, and one in the unity-gain frequency by 18 % or more, so each lands outside the band. The hand model leaves out the second pole and the capacitance at out beyond the load.
+Ibias is read from the bench netlist, the unit counts from cells/aartil_ota/sizes.tcl after overrides.tcl, CL and the step V = vhi − vlo from the tt corner of signoff/ota.limits.toml, and ugf_mhz and settle_ns at tt from the values table that signoff writes. The ugf row is judged at three input levels, filed as "tt vcm=1.3" and so on, and the check takes the one at the corner's own vcm of 1.65 V, which both edges cross. benches/checks/values.tcl reads the tables for this check and for that of Section 9. The check fails when the hand figure over settle_ns leaves 0.85 to 1.15. A factor of 2 in the tail current, the mirror ratio or the load moves the hand figure by 29 % or more, and one in the unity-gain frequency by 18 % or more, so each lands outside the band. The hand model leaves out the second pole and the capacitance at out beyond the load.
 
     make settling-hand        # after make signoff, reads build/signoff/ota/spec/values.csv
     tclsh benches/checks/settling_hand.tcl --values build/signoff/ota.sim.ac/spec/values.csv \
@@ -343,7 +343,7 @@ The gain row is judged at vcm = 1.3, 1.65 and 2.3 V, which include both step lev
 
 tests/test_step_error_hand.sh runs the check on stored values tables and logs. The hand figure of the gains of the table below must agree within 0.1 µV with a second evaluation of the same integral in python3 (−7.6154 mV), and 40 dB at every level must give −(1 V)/101. The cases also cover both edges of the band, the bench figure doubled, halved, in volts and with its sign turned, 6 dB more gain at every level, the levels listed in another order, the gains turned between the two ends, a level beyond the step, a step that falls first, and missing, garbled, repeated or misplaced figures, levels and logs, each of which must fail.
 
-The loop gains in the table below are those of the signoff run of commit 0c33068 on the RC netlist at ff_3v6_125.
+The loop gains in the table below are those of the CI run of commit 3a3b6ce on the RC netlist at ff_3v6_125, where the large bench printed step_err_mv = −6.783 mV and `make step-error-hand` gave a ratio of 1.123.
 
 | vcm | gain_db | 1/(1 + A) |
 |---|---|---|
