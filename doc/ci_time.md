@@ -57,8 +57,10 @@ The whole of `bash .ci/run` was run in a clean clone of commit 40d222a beside sh
 
 The large bench with the swing by slope and unity-gain frequency (benches/README.md, Section 5.1) was timed with `signoff sim signoff/ota.toml large -j 2` at the 21 corners on the layout netlist, against the earlier bench on the same layout. It took 190 s (369 s of CPU) against 124 s (238 s), because the nine corners at 3.0 V bisect an end and make 18 AC sweeps each and the others 6. Under `taskset -c 0,1`, `make large-test` took 10.3 s and `make loopgain-test` 1.0 s.
 
+With the ac rows held at vcm 1.3, 1.65 and 2.3 V, the ac bench runs 63 times in the sign-off run instead of 21, and so do the faults tail_half_width (spec:ugf) and inputs_swapped_gain (spec:gain). The whole of `bash .ci/run` was run in a clean clone of commit 3a3b6ce beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 1428 s (23.8 minutes). Its sign-off run took 582 s for spec (63 ac runs, 21 large runs and 80 mc runs on the RC netlist) and 411 s for the ten faults. For its first 13 minutes a second CI run of the same commit held cores 2 to 7, and that run was green in 790 s. The run of 40d222a above took longer with a third of the ac runs, and the two were made on different days, so the difference is not read as a saving.
+
 ## 2 Budget
 
-The sign-off run now takes most of the time, about 23 minutes on two cores, against the 20 minutes that were set aside for it. The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep, 6 to 18 AC sweeps and the same transient at 21 corners (about 15 s to 20 s each), which adds about a minute on two cores to the run above. ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
+The sign-off run takes most of the time, about 17 minutes on two cores in the run of 3a3b6ce, against the 20 minutes that were set aside for it. The ac bench makes a loop gain, two supply-rejection points and a noise analysis at each of its 63 points (about 4.5 s of CPU each). The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep, 6 to 18 AC sweeps and the same transient at 21 corners (about 15 s to 20 s each), which adds about a minute on two cores to the run above. ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
 
-The whole run stays under the 60-minute limit on two cores, with about 21 minutes left for the capacitor array and the primitive cells, for which 6 minutes were set aside. make mc200 (400 mc runs) and make datasheet (208 CACE runs on the schematic) are not part of CI.
+The whole run stays under the 60-minute limit on two cores, with about 36 minutes left in the run of 3a3b6ce for the capacitor array and the primitive cells, for which 6 minutes were set aside. make mc200 (400 mc runs) and make datasheet (298 CACE runs on the schematic) are not part of CI.
