@@ -136,8 +136,8 @@ whether that cover is built. "Run" means the sign-off run of the first layout,
        smoke run and the nine faults, CI took 38.6 minutes on two cores at
        commit 40d222a; its sign-off run took 23 minutes against the 20
        set aside for it. With the ac rows at three input levels (63 ac runs)
-       CI took 23.8 minutes on two cores at commit 3a3b6ce, and its sign-off
-       run 16.6 minutes.
+       CI took 23.8 minutes on two cores at commit 3a3b6ce, and its spec and
+       faults checks 993 s.
 
 2 Cases of the second review
 ============================
