@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing limits.tcl]
+source [file join $root benches checks values.tcl]
 
 # ============================================================================
 # Comparisons
@@ -57,49 +58,6 @@ limits::load signoff/ota.limits.toml
 # Reading
 # ============================================================================
 
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-# figure FILE NAME ?LOG?: the one "NAME = number" line of FILE, as
-# {ok VALUE} or {fail REASON}. A run log (LOG 1) fails on any error line.
-proc figure {file name {log 0}} {
-    if {![file isfile $file]} {
-        return [list fail "no file $file"]
-    }
-    set handle [open $file]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set found {}
-    foreach text $lines {
-        set line [regexp -all -inline {\S+} $text]
-        # The title line of a deck can hold any word.
-        if {$log && [string match -nocase *error* $text] && ![string match "Circuit: *" $text]} {
-            return [list fail "ngspice error in $file: [string trim $text]"]
-        }
-        if {[lindex $line 0] eq $name && [lindex $line 1] eq "="} {
-            lappend found $line
-            set shown [string trim $text]
-        }
-    }
-    if {[llength $found] == 0} {
-        return [list fail "no line '$name = number' in $file"]
-    }
-    if {[llength $found] > 1} {
-        return [list fail "$name printed [llength $found] times in $file"]
-    }
-    set line [lindex $found 0]
-    if {[llength $line] != 3 || ![is_number [lindex $line 2]]} {
-        return [list fail "garbled line '$shown' in $file"]
-    }
-    set value [expr {double([lindex $line 2])}]
-    if {abs($value) == Inf} {
-        return [list fail "$name out of range in $file"]
-    }
-    return [list ok $value]
-}
-
 # sample_sigma FOLDER CORNER: the standard deviation (n - 1) of vos_mv over
 # the samples of CORNER, as {ok SIGMA NOTE} or {fail REASON}
 proc sample_sigma {folder corner} {
@@ -113,7 +71,7 @@ proc sample_sigma {folder corner} {
     set seeds {}
     for {set index 1} {$index <= $samples} {incr index} {
         set run [file join $folder ${corner}_sample_$index]
-        set result [figure [file join $run run.log] vos_mv 1]
+        set result [values::printed [file join $run run.log] vos_mv 1]
         if {[lindex $result 0] ne "ok"} {
             return $result
         }
@@ -312,7 +270,7 @@ proc read_predicted {corner name} {
     if {[dict exists $failures predicted $corner]} {
         return [list fail [dict get $failures predicted $corner]]
     }
-    return [figure [file join $predicted $corner.log] $name]
+    return [values::printed [file join $predicted $corner.log] $name]
 }
 
 proc read_simulated {bench corner name} {
@@ -323,7 +281,7 @@ proc read_simulated {bench corner name} {
     if {$bench eq "mc"} {
         return [sample_sigma [file join $simulated mc] $corner]
     }
-    return [figure [file join $simulated $bench [run_folder $bench $corner] run.log] $name 1]
+    return [values::printed [file join $simulated $bench [run_folder $bench $corner] run.log] $name 1]
 }
 
 # The ac rows are held at several input levels, and signoff sim runs each

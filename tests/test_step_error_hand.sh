@@ -140,11 +140,13 @@ fails gain_unit "gain is in 'V/V', not dB" --values gain_ratio.csv --log "$cases
 printf 'gain,ff_3v6_125 vcm=1.3,%s,dB,layout\n' "$gain_low" > no_header.csv
 fails no_header "does not start with" --values no_header.csv --log "$cases/run.log"
 
-fails log_missing "no run log" --values current.csv --log no_such.log
-fails log_no_figure "prints no step_err_mv" --values current.csv --log "$cases/run_no_figure.log"
-fails log_garbled "cannot read 'step_err_mv = 1.2.3'" --values current.csv --log "$cases/run_garbled.log"
-fails log_error "logged an error" --values current.csv --log "$cases/run_error.log"
+fails log_missing "no file .*no_such.log" --values current.csv --log no_such.log
+fails log_no_figure "no line 'step_err_mv = number'" --values current.csv --log "$cases/run_no_figure.log"
+fails log_garbled "garbled line 'step_err_mv = 1.2.3'" --values current.csv --log "$cases/run_garbled.log"
+fails log_error "ngspice error in .*run_error.log: Error: no such vector vout" --values current.csv --log "$cases/run_error.log"
 fails log_zero "step error of 0" --values current.csv --log "$cases/run_zero.log"
+{ cat "$cases/run.log"; echo "step_err_mv = -6.5"; } > twice.log
+fails log_twice "step_err_mv printed 2 times" --values current.csv --log twice.log
 
 sed '/^name   = "gain"/,/^min/{/^at/d}' "$limits" > gain_no_levels.toml
 fails gain_no_levels "not held at several vcm" --values current.csv --log "$cases/run.log" \

@@ -103,7 +103,10 @@ if {[catch {
     limits::load $option(--limits)
     set table [gain_levels [values::load $values_files] $corner]
     set hand  [hand_step_error $table]
-    set bench [values::printed $option(--log) step_err_mv]
+    lassign [values::printed $option(--log) step_err_mv 1] state bench
+    if {$state ne "ok"} {
+        error $bench
+    }
     if {$bench == 0} {
         error "the bench prints a step error of 0"
     }

@@ -121,32 +121,41 @@ proc values::figure {records row where unit} {
     return $found
 }
 
-# last value printed as "NAME = NUMBER" in an ngspice log; a line of that
-# name in another shape, or an error line, stops
-proc values::printed {log name} {
-    if {![file isfile $log]} {
-        error "no run log $log"
+# printed FILE NAME ?LOG?: the one "NAME = number" line of FILE, as
+# {ok VALUE} or {fail REASON}. A run log (LOG 1) fails on any error line.
+proc values::printed {file name {log 0}} {
+    if {![file isfile $file]} {
+        return [list fail "no file $file"]
     }
-    set handle [open $log]
+    set handle [open $file]
     set lines [split [read $handle] \n]
     close $handle
+
     set found {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            error "$log:$number: the run logged an error: [string trim $line]"
+    foreach text $lines {
+        set line [regexp -all -inline {\S+} $text]
+        # The title line of a deck can hold any word.
+        if {$log && [string match -nocase *error* $text] && ![string match "Circuit: *" $text]} {
+            return [list fail "ngspice error in $file: [string trim $text]"]
         }
-        if {![regexp "^\\s*$name\\s*=" $line]} {
-            continue
+        if {[lindex $line 0] eq $name && [lindex $line 1] eq "="} {
+            lappend found $line
+            set shown [string trim $text]
         }
-        if {![regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value] || ![is_number $value]} {
-            error "$log:$number: cannot read '[string trim $line]'"
-        }
-        set found [expr {double($value)}]
     }
-    if {$found eq ""} {
-        error "$log prints no $name"
+    if {[llength $found] == 0} {
+        return [list fail "no line '$name = number' in $file"]
     }
-    return $found
+    if {[llength $found] > 1} {
+        return [list fail "$name printed [llength $found] times in $file"]
+    }
+    set line [lindex $found 0]
+    if {[llength $line] != 3 || ![is_number [lindex $line 2]]} {
+        return [list fail "garbled line '$shown' in $file"]
+    }
+    set value [expr {double([lindex $line 2])}]
+    if {abs($value) == Inf} {
+        return [list fail "$name out of range in $file"]
+    }
+    return [list ok $value]
 }
