@@ -172,6 +172,32 @@ proc limits::row_corners {name} {
     return [names]
 }
 
+# The input levels at which a row is held, from its at table, or an empty
+# list for a row held at each corner's own vcm. Only vcm is read, as the
+# sizing varies nothing else; any other key of at stops.
+proc limits::row_levels {name} {
+    set spec [row $name]
+    if {![dict exists $spec at]} {
+        return {}
+    }
+    set at [dict get $spec at]
+    foreach key [dict keys $at] {
+        if {$key ne "vcm"} {
+            error "limits: row $name is held at $key, which the sizing does not vary"
+        }
+    }
+    set levels [dict get $at vcm]
+    if {[llength $levels] == 0} {
+        error "limits: row $name is held at no vcm"
+    }
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "limits: row $name is held at vcm '$level', not a number"
+        }
+    }
+    return $levels
+}
+
 proc limits::row {name} {
     variable specs
     foreach spec $specs {

@@ -163,7 +163,7 @@ proc ota::op {design corner {view schematic}} {
 
     # The bias, tail, pair and load part depends on none of the mirror and
     # sink sizes, which the search varies innermost, so the last one of
-    # each corner is kept.
+    # each table, supply and input level is kept.
     variable settle
     variable front
     variable memo_step
@@ -171,12 +171,13 @@ proc ota::op {design corner {view schematic}} {
     foreach device {M1 M3 M9 M10} {
         lappend front_key $w($device) $l($device) $fw($device)
     }
-    if {[info exists front($table)] && [lindex $front($table) 0] eq $front_key} {
-        lassign [lindex $front($table) 1] p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
+    set slot [list $table $vdd $vcm]
+    if {[info exists front($slot)] && [lindex $front($slot) 0] eq $front_key} {
+        lassign [lindex $front($slot) 1] p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
     } else {
         lassign [front $table $vdd $vcm $ibias [array get w] [array get ws] [array get l] [array get fw]] \
             p9 p10 p3 p1 vgs9 vsg3 vn1 vtail i10 i1
-        set front($table) [list $front_key [list $p9 $p10 $p3 $p1 $vgs9 $vsg3 $vn1 $vtail $i10 $i1]]
+        set front($slot) [list $front_key [list $p9 $p10 $p3 $p1 $vgs9 $vsg3 $vn1 $vtail $i10 $i1]]
     }
 
     # mirrors: M5 into the M7 diode, M6 against M8 at the output
@@ -387,6 +388,8 @@ proc ota::figures {design corner view wiring diffusion} {
         b $b \
         gm_id1 $gm_id1 gm_id3 [dict get $op M3 gm_id] gm_id7 [dict get $op M7 gm_id] \
         vea6 $vea6 vea8 $vea8 \
+        gds6_ns [expr {$gds6 * 1e9}] gds8_ns [expr {$gds8 * 1e9}] \
+        vds6 [dict get $op M6 vds] vds8 [dict get $op M8 vds] \
         itail_ua [expr {[dict get $op M10 id] * 1e6}] \
         c_n1_ff [expr {$c_n1 * 1e15}] c_n2_ff [expr {$c_n2 * 1e15}] \
         c_n5_ff [expr {$c_n5 * 1e15}] c_out_ff [expr {$c_out * 1e15}] \

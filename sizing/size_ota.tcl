@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # tclsh sizing/size_ota.tcl search --part N --out FILE
 # tclsh sizing/size_ota.tcl size ?options?
-# tclsh sizing/size_ota.tcl predict --sizes FILE ?--overrides FILE? --corner NAME ?--view V?
+# tclsh sizing/size_ota.tcl predict --sizes FILE ?--overrides FILE? --corner NAME ?--vcm V? ?--view V?
 # tclsh sizing/size_ota.tcl lengths --sizes FILE ?--overrides FILE?
 # tclsh sizing/size_ota.tcl parts
 
@@ -168,7 +168,41 @@ proc figure_of {row} {
     return [dict get {gain gain_db ugf ugf_mhz pm pm_deg idd idd_ua offset vos_mv} $row]
 }
 
-# Every row at each of its corners, in the order of the global list
+# A point where a row is judged: a corner's name, and for a row held at
+# input levels the level, written as signoff files it ("tt_3v6_125 vcm=1.3").
+# The corner is returned with that level as its vcm.
+proc point_corner {point} {
+    if {[catch {llength $point} count] || $count < 1 || $count > 2} {
+        error "size_ota: cannot read the point '$point'"
+    }
+    set corner [limits::corner [lindex $point 0]]
+    if {$count == 2} {
+        set item [lindex $point 1]
+        if {![regexp {^vcm=(.+)$} $item -> level] || ![string is double -strict $level]} {
+            error "size_ota: cannot read '$item' in the point '$point'"
+        }
+        dict set corner params vcm [expr {double($level)}]
+    }
+    return $corner
+}
+
+# The points where the specification judges a row: each of its corners,
+# at each of its input levels where it is held at levels.
+proc row_points {row} {
+    set levels [limits::row_levels $row]
+    set points {}
+    foreach name [limits::row_corners $row] {
+        if {[llength $levels] == 0} {
+            lappend points $name
+        }
+        foreach level $levels {
+            lappend points [list $name vcm=[format_value $level]]
+        }
+    }
+    return $points
+}
+
+# Every row at each of its points, in the order of the global list
 # checks. Stops early once a row falls below floor, since the point can
 # then no longer be the best, and moves that row and corner to the front,
 # as the next point is likely to fall at it too.
@@ -185,15 +219,15 @@ proc evaluate {design floor} {
     return [evaluate_checks $design $floor checks]
 }
 
-# Every row at every corner where the specification judges it, for the
+# Every row at every point where the specification judges it, for the
 # points that the search hands on.
 proc evaluate_all {design} {
     global target all_checks
     if {![info exists all_checks]} {
         set all_checks {}
         foreach {row corners} $target(rows) {
-            foreach name [limits::row_corners $row] {
-                lappend all_checks [list $row $name]
+            foreach point [row_points $row] {
+                lappend all_checks [list $row $point]
             }
         }
     }
@@ -207,7 +241,7 @@ proc evaluate_checks {design floor list_name} {
     set scaled [design_wiring $design]
     foreach check $checks {
         lassign $check row name
-        set figures [ota::figures $design [limits::corner $name] layout $scaled $diffusion]
+        set figures [ota::figures $design [point_corner $name] layout $scaled $diffusion]
         set value [dict get $figures [figure_of $row]]
         set m [margin $row $value]
         dict set result rows $row $name [list $value $m]
@@ -533,9 +567,14 @@ proc command_predict {} {
     if {$view ni {schematic layout}} {
         error "size_ota: --view must be schematic or layout, not $view"
     }
-    set figures [ota::figures $design [limits::corner [option corner -required]] $view [design_wiring $design] $diffusion]
+    set point [option corner -required]
+    if {[dict exists $::options vcm]} {
+        lappend point vcm=[option vcm ""]
+    }
+    set figures [ota::figures $design [point_corner $point] $view [design_wiring $design] $diffusion]
     foreach name {gain_db ugf_mhz pm_deg vos_mv idd_ua vos_systematic_mv ft_mhz
                   av0_method_db av0_printed_db itail_ua gm_id1 gm_id3 gm_id7 vea6 vea8
+                  gds6_ns gds8_ns vds6 vds8
                   c_n1_ff c_n2_ff c_n5_ff c_out_ff p1_mhz p2_mhz p5_mhz} {
         puts [format "%-18s = %.6g" $name [dict get $figures $name]]
     }

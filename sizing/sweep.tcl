@@ -10,10 +10,10 @@
 
 set types          {nfet pfet}
 set corners        {tt_27 tt_m40 tt_125 ss_m40 ss_125 ff_m40 ff_125 sf_m40 sf_125 fs_m40 fs_125}
-set lengths        {0.5 0.6 0.8 1 1.5 2 3 4 6 8}
+set lengths        {0.5 0.6 0.8 1 1.5 2 2.5 3 4 6 8}
 set widths         {1 2 4 7.5}
 set drain_voltages {0.1 0.2 0.3 0.5 0.8 1.2 1.65 2.1 2.6 3.1}
-set body_voltages(nfet) {0 0.4 0.8 1.2}
+set body_voltages(nfet) {0 0.4 0.8 1.2 1.6 2.0}
 set body_voltages(pfet) {0}
 set gate_stop      3.3
 set gate_step      0.02
