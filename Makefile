@@ -70,10 +70,14 @@ SIZING_INPUTS  = $(LUT_TABLES) sizing/size_ota.tcl sizing/model.tcl sizing/lut.t
                  signoff/ota.limits.toml cells/aartil_ota/rows.tcl $(LIBRARY)
 
 # The search parts are single processes, spread like the sweeps.
+# A search part holds up to 4 GB of device tables, so no more parts run at
+# once than the free memory holds.
 size:
 	@test -n "$(SIZING_PARTS)" || { echo "sizing/size_ota.tcl named no search parts"; exit 1; }
 	@$(MAKE) --no-print-directory lut
-	@$(MAKE) --no-print-directory -j$$(nproc) build/sizing/sizes.tcl
+	@jobs=$$(awk -v cores=$$(nproc) '/^MemAvailable:/ { n = int($$2 / 4194304); print (n < 1 ? 1 : (n < cores ? n : cores)) }' /proc/meminfo); \
+	test -n "$$jobs" || { echo "size: no MemAvailable in /proc/meminfo"; exit 1; }; \
+	$(MAKE) --no-print-directory -j$$jobs build/sizing/sizes.tcl
 
 build/sizing/part/%.txt: $(SIZING_INPUTS)
 	tclsh sizing/size_ota.tcl search --part $* --out $@

@@ -31,6 +31,8 @@ namespace eval lut {
     # string is double also takes nan, inf, hex and octal
     variable decimal {[-+]?(?:(?:[1-9][0-9]*|0)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable number_pattern "^${decimal}\$"
+    # lines of a device table read at a time
+    variable block_lines 20000
     variable grid
     variable curve
     variable logs
@@ -95,29 +97,49 @@ proc lut::number {text} {
     return [regexp $number_pattern $text]
 }
 
-# The rows of a table under its header, each split into its fields. One
-# pattern over the whole text passes a table of decimal numbers, which is
-# several times faster than a test of each line, so only a table that
-# fails it is searched line by line for the fault.
+# The rows of a table under its header, each split into its fields.
 proc lut::read_csv {file header} {
-    variable decimal
+    set channel [open_csv $file $header]
+    set rows [read_rows $channel $file [llength $header] 1 -1]
+    close $channel
+    return $rows
+}
+
+proc lut::open_csv {file header} {
     if {![file readable $file]} {
         error "lut: no table $file (make lut writes it)"
     }
     set channel [open $file r]
-    set text [string trimright [read $channel] \n]
-    close $channel
-    set end [string first \n $text]
-    if {$end < 0} {
-        set end [string length $text]
-    }
-    if {[string range $text 0 $end-1] ne [join $header ,]} {
+    if {[gets $channel] ne [join $header ,]} {
+        close $channel
         error "lut: $file line 1 is not the header [join $header ,]"
     }
-    set body [string range $text $end+1 end]
-    set rows [lmap line [split $body \n] {split $line ,}]
+    return $channel
+}
 
-    set count [llength $header]
+# Up to limit lines (all for -1) after line number last, as rows of fields.
+# The device tables are read in blocks, because a whole table split at
+# once takes several times the memory that its sweeps keep. One pattern
+# over a block passes a block of decimal numbers, which is several times
+# faster than a test of each line, so only a block that fails it is
+# searched line by line for the fault. Blank lines at the end of the file
+# are dropped.
+proc lut::read_rows {channel file count last limit} {
+    variable decimal
+    set lines {}
+    set blank 0
+    while {($limit < 0 || [llength $lines] < $limit) && [gets $channel line] >= 0} {
+        if {$line eq ""} {
+            incr blank
+            continue
+        }
+        for {} {$blank > 0} {incr blank -1} {
+            lappend lines ""
+        }
+        lappend lines $line
+    }
+    set body [join $lines \n]
+    set rows [lmap line $lines {split $line ,}]
     set good [regexp "^${decimal}(?:,${decimal})*(?:\n${decimal}(?:,${decimal})*)*\$" $body]
     foreach fields $rows {
         if {[llength $fields] != $count} {
@@ -128,7 +150,7 @@ proc lut::read_csv {file header} {
     if {$good || $body eq ""} {
         return $rows
     }
-    set number 1
+    set number $last
     foreach fields $rows {
         incr number
         if {[llength $fields] != $count} {
@@ -150,31 +172,43 @@ proc lut::read_table {type corner} {
     variable logs
     variable gates
     variable header
+    variable block_lines
     set key $type,$corner
     if {[info exists grid($key)]} {
         return
     }
     check_name $type $corner
     set file [path ${type}_$corner]
+    set channel [open_csv $file $header]
     set number 1
-    foreach fields [read_csv $file $header] {
-        incr number
-        lassign $fields l wf vsb vds vgs id_w
-        if {$id_w <= 0} {
-            error "lut: $file line $number has a current density of zero or below"
+    set seen {}
+    set failed [catch {
+        while {[llength [set block [read_rows $channel $file [llength $header] $number $block_lines]]]} {
+            foreach fields $block {
+                incr number
+                lassign $fields l wf vsb vds vgs id_w
+                if {$id_w <= 0} {
+                    error "lut: $file line $number has a current density of zero or below"
+                }
+                if {[lindex $fields end] < 0} {
+                    error "lut: $file line $number has an isub_w below zero"
+                }
+                set sweep [list $l $wf $vsb $vds]
+                if {![info exists rows($sweep)]} {
+                    set rows($sweep) {}
+                    dict set seen l $l 1
+                    dict set seen wf $wf 1
+                    dict set seen vsb $vsb 1
+                    dict set seen vds $vds 1
+                }
+                # kept as doubles alone, which take half the memory of the text
+                lappend rows($sweep) [lmap field [lrange $fields 4 end] {expr {$field + 0.0}}]
+            }
         }
-        if {[lindex $fields end] < 0} {
-            error "lut: $file line $number has an isub_w below zero"
-        }
-        set sweep [list $l $wf $vsb $vds]
-        if {![info exists rows($sweep)]} {
-            set rows($sweep) {}
-            dict set seen l $l 1
-            dict set seen wf $wf 1
-            dict set seen vsb $vsb 1
-            dict set seen vds $vds 1
-        }
-        lappend rows($sweep) [lrange $fields 4 end]
+    } message]
+    close $channel
+    if {$failed} {
+        error $message
     }
     if {$number < 3} {
         error "lut: $file holds no rows"

@@ -432,15 +432,45 @@ proc margin_rows {result} {
         if {$row eq "offset"} {
             set bound $target(offset_sigma)
         }
-        set worst ""
-        dict for {name item} [dict get $result rows $row] {
-            lassign $item value m
-            if {$worst eq "" || $m < [lindex $worst 2]} {
-                set worst [list $name $value $m]
-            }
-        }
-        lassign $worst name value m
+        lassign [worst_point $result $row] name value m
         lappend rows "| $row | $name | [join $corners {, }] | $side [format_value $bound] | [fixed $value 2] | [fixed [expr {100 * $m}] 1] % |"
+    }
+    return $rows
+}
+
+# The point of a row where its margin is least, with the value and margin.
+proc worst_point {result row} {
+    set worst ""
+    dict for {name item} [dict get $result rows $row] {
+        lassign $item value m
+        if {$worst eq "" || $m < [lindex $worst 2]} {
+            set worst [list $name $value $m]
+        }
+    }
+    return $worst
+}
+
+proc point_sizes {design} {
+    return "B = [ratio_text $design], load [format_value [dict get $design load_w]]/[format_value [dict get $design load_l]], sink [dict get $design sink_units] x [format_value [dict get $design sink_w]]/[format_value [dict get $design sink_l]]"
+}
+
+# gds of M6 and M8 at vcm = 1.3 V at each 3.6 V corner
+proc conductance_rows {design} {
+    global diffusion
+    set scaled [design_wiring $design]
+    set rows {}
+    lappend rows "| Corner | VSD6 | gds6 | VEA6 | VDS8 | gds8 | VEA8 | Share of M6 | Sets the gain | Gain |"
+    lappend rows "|---|---|---|---|---|---|---|---|---|---|"
+    foreach name [limits::names] {
+        if {[dict get [limits::corner $name] vdd] != 3.6} {
+            continue
+        }
+        set f [ota::figures $design [point_corner [list $name vcm=1.3]] layout $scaled $diffusion]
+        set gds6 [dict get $f gds6_ns]
+        set gds8 [dict get $f gds8_ns]
+        set share [expr {$gds6 / ($gds6 + $gds8)}]
+        set device [expr {$gds6 >= $gds8 ? "M6" : "M8"}]
+        lappend rows "| $name | [fixed [dict get $f vds6] 2] V | [fixed $gds6 1] nS | [fixed [dict get $f vea6] 1] V | [fixed [dict get $f vds8] 2] V | [fixed $gds8 1] nS | [fixed [dict get $f vea8] 1] V | [fixed [expr {100 * $share}] 0] % | $device | [fixed [dict get $f gain_db] 2] dB |"
     }
     return $rows
 }
@@ -462,15 +492,15 @@ proc write_report {path totals start best best_drawable exact} {
     lappend lines "The point below is the one of least row area among the [dict get $tie count] points that the current layout can draw (an even unit count on M5 and M6) and whose smallest margin lies within [fixed [expr {100 * $search(tie)}] 1] % of the largest, [fixed [expr {100 * [dict get $tie top]}] 1] %. Margins that close are inside the model's error. Its row area is [fixed [row_area $design] 0] µm², rings and routing left out. Its sizes are written to build/sizing/sizes.tcl." ""
     lappend lines "| Devices | W per unit | L | Units | Fingers per unit |" "|---|---|---|---|---|"
     lappend lines {*}[size_rows $design] ""
-    lappend lines "The search judged each row at the corners of the third column. The points it handed on, this one among them, were then predicted at every corner where the specification judges the row, and the table gives the worst of those. The margin is taken in the row's own unit, against the offset target of [format_value $target(offset_sigma)] mV in place of the 3 mV limit." ""
-    lappend lines "| Row | Worst corner | Corners of the search | Bound | Predicted | Margin |" "|---|---|---|---|---|---|"
+    lappend lines "The search judged each row at the points of the third column. The points it handed on, this one among them, were then predicted at every corner and input level where the specification judges the row, and the table gives the worst of those. The margin is taken in the row's own unit, against the offset target of [format_value $target(offset_sigma)] mV in place of the 3 mV limit." ""
+    lappend lines "| Row | Worst point | Points of the search | Bound | Predicted | Margin |" "|---|---|---|---|---|---|"
     lappend lines {*}[margin_rows $result] ""
     if {$least < 0} {
         lappend lines "No drawable point meets every target. The binding row is [dict get $result binding], [fixed [expr {-100 * $least}] 1] % short." ""
     }
 
     lappend lines "## 2 Best point and best drawable point" ""
-    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups at the corners of Section 1, and the [llength $exact] points nearest the best of each ratio were evaluated again without rounding at every corner of the specification. The two best are given below." ""
+    lappend lines "The search covered [expr {[dict get $totals count] + [dict get $totals screened]}] points over B, the tail count, and the lengths, widths and unit counts of each device group. [dict get $totals screened] of them belong to pairs of B and tail count whose nominal supply current, [format_value [expr {$target(bias_current) * 1e6}]] µA (1 + tail units (1 + B)), is over the idd limit, and were not evaluated. Of the [dict get $totals count] evaluated, [dict get $totals outside] left the tables and were dropped, and [dict get $totals survived] survived the bound. The search ran on rounded table lookups at the corners of Section 1, and the [expr {[llength $exact] + [dict get $totals outside_exact]}] points nearest the best of each ratio were evaluated again without rounding at every corner and input level of the specification, where [dict get $totals outside_exact] of them left the tables and were dropped. The two best are given below." ""
     lappend lines "- Best point: [point_line $best]"
     lappend lines "- Best drawable point: [point_line $best_drawable]"
     set committed [evaluate_all $start]
@@ -503,8 +533,17 @@ proc write_report {path totals start best best_drawable exact} {
     lappend lines "| supply current | [fixed [dict get $tt idd_ua] 2] µA |" ""
     lappend lines "The printed form of Eq. (3) keeps B4,6, but the output conductances of M6 and M8 scale with their current B4,6 ID1,2, so B4,6 cancels when VEA is taken at each device's own current. The printed form therefore reads 20 log10(B) = [fixed [expr {20 * log10([dict get $tt b])}] 2] dB high." ""
 
-    set ss [ota::figures $design [limits::corner ss_3v0_m40] layout $scaled $diffusion]
-    lappend lines "## 4 Poles at ss_3v0_m40" ""
+    lappend lines "## 4 Output conductance at 1.3 V and 3.6 V" ""
+    lappend lines "The output conductance gout = gds6 + gds8 sets the DC gain. At 3.6 V and vcm = 1.3 V, M6 holds 2.3 V across drain and source and M8 1.3 V. The tables below give both devices there, for the adopted point and for the committed sizes before this run, and name the device that carries the larger part of gout." ""
+    foreach {label point} [list "adopted point" $design "committed sizes" $start] {
+        lappend lines "For the $label ([point_sizes $point]) the figures are as follows." ""
+        lappend lines {*}[conductance_rows $point] ""
+    }
+
+    set worst_pm [lindex [worst_point $result pm] 0]
+    set ss [ota::figures $design [point_corner $worst_pm] layout $scaled $diffusion]
+    lappend lines "## 5 Poles at $worst_pm" ""
+    lappend lines "The phase margin of the adopted point is least at $worst_pm, where its poles are as follows." ""
     lappend lines "The node capacitances include gate, overlap and drawn junction capacitance and the wiring. The wiring of each net is the extracted wiring of sizing/wiring.tcl, scaled by the net's metal2 track length in the rows of this point against that of the extracted layout, which gives n1 [fixed [dict get $scaled n1] 1] fF, n2 [fixed [dict get $scaled n2] 1] fF, n5 [fixed [dict get $scaled n5] 1] fF and out [fixed [dict get $scaled out] 1] fF." ""
     lappend lines "| Node | Capacitance | Pole |" "|---|---|---|"
     foreach {node pole} {n1 p1 n2 p2 n5 p5} {
@@ -694,15 +733,24 @@ proc command_size {} {
 
     # every part of the search, its survivors evaluated again without the
     # rounded memo
-    set totals [dict create count 0 outside 0 screened 0 survived 0]
+    set totals [dict create count 0 outside 0 screened 0 survived 0 outside_exact 0]
     set exact {}
     foreach part [read_parts $parts] {
-        foreach key [dict keys $totals] {
+        foreach key {count outside screened survived} {
             dict incr totals $key [dict get $part $key]
         }
+
+        # a survivor that leaves the tables at a point the search did not
+        # judge is dropped as in the search
         foreach item [dict get $part kept] {
             set design [lindex $item 1]
-            set result [evaluate_all $design]
+            if {[catch {evaluate_all $design} result options]} {
+                if {![string match "lut: *" $result]} {
+                    return -options $options $result
+                }
+                dict incr totals outside_exact
+                continue
+            }
             lappend exact [list [dict get $result least] $design $result]
         }
     }

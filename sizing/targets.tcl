@@ -7,16 +7,17 @@
 # bench conditions
 set target(bias_current)    2e-6
 
-# Rows and the corners where the search judges each, those where a row has
-# been worst. The points that the search hands on are judged again at every
-# corner of the row. The offset is sized to 2.5 mV sigma, under the 3 mV
+# Rows and the points where the search judges each, those where a row has
+# been worst, as a corner and, for a row held at input levels, the level.
+# The points that the search hands on are judged again at every corner and
+# level of the row. The offset is sized to 2.5 mV sigma, under the 3 mV
 # limit, so that a 40-sample sigma stays below 3 mV with about 95 %
 # probability.
 set target(rows) {
-    gain    {ff_3v6_125 ss_3v6_125}
-    ugf     {sf_3v0_125 ss_3v0_125 fs_3v0_125}
-    pm      {ss_3v0_m40 fs_3v0_m40}
-    idd     {fs_3v6_m40}
+    gain    {{ff_3v6_125 vcm=1.3} {ss_3v0_125 vcm=2.3} {ss_3v6_125 vcm=1.3}}
+    ugf     {{fs_3v0_125 vcm=1.3} {ss_3v0_125 vcm=1.3} {sf_3v0_125 vcm=1.3}}
+    pm      {{sf_3v0_m40 vcm=2.3} {ss_3v0_m40 vcm=2.3} {sf_3v6_m40 vcm=2.3}}
+    idd     {{ff_3v6_125 vcm=2.3} {fs_3v6_m40 vcm=2.3}}
     offset  {tt_3v0_m40 tt_3v0_125}
 }
 set target(offset_sigma)    2.5
@@ -49,11 +50,11 @@ set search(pair_units)      {4 8 12 16}
 
 # pmos loads and mirrors, two fingers per unit
 set search(load_fw)         {1 2 4}
-set search(load_l)          {1 1.5 2 3 4}
+set search(load_l)          {1 1.5 2 2.5 3 4}
 
 # nmos mirror, two fingers per unit, as finger width and unit count
 set search(sink)            {{1 1} {2 1} {4 1} {4 2}}
-set search(sink_l)          {1 1.5 2 3 4}
+set search(sink_l)          {1 1.5 2 2.5 3 4}
 
 # fixed parts of every point
 set fixed(pair_fingers)     1

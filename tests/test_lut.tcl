@@ -386,8 +386,8 @@ use minimal
 test file-minimal "the table every defective one is made from reads" -body {
     list [expr {[dict get [lut::at nfet tt_27 1 1 0 1 1e-7] vth] == 0.685}] \
         [expr {[dict get [lut::junction nfet tt_27 1] cj_gate] == 4e-17}] \
-        [dict get [lut::at nfet tt_27 1 1 0 0.5 1e-8] isub_w]
-} -result {1 1 0}
+        [expr {[dict get [lut::at nfet tt_27 1 1 0 0.5 1e-8] isub_w] == 0}]
+} -result {1 1 1}
 
 set header l,wf,vsb,vds,vgs,id_w,gm_id,gmb_id,vea,cgg_w,cgs_w,cgd_w,cdd_w,vth,isub_w
 foreach {folder message} [list \
@@ -398,7 +398,7 @@ foreach {folder message} [list \
     inf                " line 6: 'inf' is not a number" \
     zero_current       " line 2 has a current density of zero or below" \
     vgs_not_rising     ": the sweep at l=1 wf=1 vsb=0 vds=0.5 does not rise at vgs=0.55" \
-    current_not_rising ": the sweep at l=1 wf=1 vsb=0 vds=0.5 does not rise at vgs=1" \
+    current_not_rising ": the sweep at l=1 wf=1 vsb=0 vds=0.5 does not rise at vgs=1.0" \
     no_sweep           " has no gate sweep at l=2 wf=1 vsb=0 vds=1.5" \
     one_row            " has no gate sweep at l=1 wf=1 vsb=0 vds=1.5" \
     isub_negative      " line 5 has an isub_w below zero" \
@@ -409,6 +409,35 @@ foreach {folder message} [list \
         error_of {lut::at nfet tt_27 1 1 0 0.5 1e-7}
     } -match glob -result "lut: */tests/cases/lut/$folder/nfet_tt_27.csv$message"
 }
+# Read two lines at a time, a fault past the first block names its own line.
+foreach {folder message} {
+    field_count   " line 3 has 14 fields, not 15"
+    not_a_number  " line 4: 'twelve' is not a number"
+    inf           " line 6: 'inf' is not a number"
+    zero_current  " line 2 has a current density of zero or below"
+    isub_negative " line 5 has an isub_w below zero"
+} {
+    test table-blocks-$folder "a table with $folder stops at its line when read in blocks" -setup {
+        set lut::block_lines 2
+    } -body {
+        use $folder
+        error_of {lut::at nfet tt_27 1 1 0 0.5 1e-7}
+    } -cleanup {
+        set lut::block_lines 20000
+    } -match glob -result "lut: */tests/cases/lut/$folder/nfet_tt_27.csv$message"
+}
+test table-blocks-minimal "a whole table read in blocks of one line gives the same point" -setup {
+    set lut::block_lines 1
+} -body {
+    use minimal
+    set blocks [lut::at nfet tt_27 1 1 0 1 1e-7]
+    set lut::block_lines 20000
+    use minimal
+    expr {$blocks eq [lut::at nfet tt_27 1 1 0 1 1e-7]}
+} -cleanup {
+    set lut::block_lines 20000
+} -result 1
+
 test table-read-again "a table that did not read stops again" -body {
     use no_sweep
     error_of {lut::at nfet tt_27 1 1 0 0.5 1e-7}
