@@ -14,7 +14,7 @@ set pair_units      12
 set pair_fingers    1
 
 # pmos loads M3, M4 and mirrors M5, M6
-set load_w          4
+set load_w          8
 set load_l          2
 set load_units      3
 set load_fingers    2
@@ -22,7 +22,7 @@ set mirror_units    4
 
 # nmos mirror M7, M8
 set sink_w          2
-set sink_l          3
+set sink_l          2.5
 set sink_units      1
 set sink_fingers    2
 
