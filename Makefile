@@ -182,7 +182,8 @@ finger-check: $(NETLIST) $(GDS) build/ports.toml
 # ----------------------------------------------------------------------------
 
 # The predictions of sizing/size_ota.tcl against signoff sim on the schematic:
-# ac at tt and ss_3v0_m40, and 40 mismatch samples of mc at tt_3v0_125.
+# ac at tt, ss_3v0_m40 and tt_3v6_125, and 40 mismatch samples of mc at
+# tt_3v0_125.
 # The section is added to build/sizing/report.md, so make size runs first.
 size-check: size $(NETLIST) $(BENCHES) build/ports.toml
 	tclsh sizing/check.tcl

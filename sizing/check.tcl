@@ -10,13 +10,17 @@ source [file join $root benches checks values.tcl]
 # Comparisons
 # ============================================================================
 
-# figure  corner  printed name  bench  rule  limit
+# figure  corner  vcm  printed name  bench  rule  limit
 set comparisons {
-    gain    tt          gain_db  ac  gain_ratio  0.20
-    ugf     tt          ugf_mhz  ac  ratio       0.20
-    pm      ss_3v0_m40  pm_deg   ac  phase       0.25
-    offset  tt_3v0_125  vos_mv   mc  sigma       {0.7 1.4}
+    gain    tt          1.65  gain_db  ac  gain_ratio  0.20
+    ugf     tt          1.65  ugf_mhz  ac  ratio       0.20
+    pm      ss_3v0_m40  1.65  pm_deg   ac  phase       0.25
+    gain    tt_3v6_125  1.3   gain_db  ac  gain_ratio  0.20
+    ugf     tt_3v6_125  1.3   ugf_mhz  ac  ratio       0.20
+    pm      tt_3v6_125  1.3   pm_deg   ac  phase       0.25
+    offset  tt_3v0_125  -     vos_mv   mc  sigma       {0.7 1.4}
 }
+set fields      7
 set samples     40
 set sigma_floor 0.001
 set config      signoff/ota.toml
@@ -53,6 +57,20 @@ foreach {key value} $argv {
 }
 cd $root
 limits::load signoff/ota.limits.toml
+
+# Each ac level must be one that the row is held at, written as the limits
+# file writes it, because signoff sim names its run folders with that text.
+foreach {figure corner level name bench rule limit} $comparisons {
+    set levels [limits::row_levels $figure]
+    if {[catch {limits::corner $corner} message]} {
+        puts stderr "check.tcl: $message"
+        exit 2
+    }
+    if {($level eq "-" && [llength $levels] > 0) || ($level ne "-" && $level ni $levels)} {
+        puts stderr "check.tcl: $figure at $corner is compared at vcm '$level', but the row is held at '[join $levels {, }]'"
+        exit 2
+    }
+}
 
 # ============================================================================
 # Reading
@@ -179,6 +197,68 @@ proc run_logged {log args} {
     return 0
 }
 
+# sim_misses LOG BENCH: the binding rows that the signoff sim output in LOG
+# reports missed on the schematic, as {ok ROWS} or {fail REASON}. Every
+# line must be a figure line of BENCH, a row met or missed, or the closing
+# line, so a failed run, a row not measured or any other message fails.
+proc sim_misses {log bench} {
+    if {![file isfile $log]} {
+        return [list fail "no file $log"]
+    }
+    set handle [open $log]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+
+    set missed {}
+    set closed 0
+    foreach line $lines {
+        if {$closed} {
+            return [list fail "line after the closing line of $log: '$line'"]
+        }
+        if {[regexp "^$bench \[^:\]+: (.*)\$" $line -> figures]} {
+            foreach item [split $figures ,] {
+                if {![regexp {^ ?[a-z][a-z0-9_]*=[^=]+$} $item]} {
+                    return [list fail "run not read in $log: '$line'"]
+                }
+            }
+        } elseif {[regexp {^row (\S+), (met|missed) on the schematic: } $line -> row verdict]} {
+            if {[catch {limits::row $row} spec]} {
+                return [list fail "$log names a row $row that the limits file does not hold"]
+            }
+            if {$verdict eq "missed" && !([dict exists $spec stretch] && [dict get $spec stretch])} {
+                lappend missed $row
+            }
+        } elseif {[regexp {^Not a sign-off\. .*runs in \S+$} $line]} {
+            set closed 1
+        } else {
+            return [list fail "unread line in $log: '$line'"]
+        }
+    }
+    if {!$closed} {
+        return [list fail "no closing line in $log"]
+    }
+    return [list ok [unique $missed]]
+}
+
+# point CORNER LEVEL: the name of a run at CORNER and input level LEVEL,
+# as signoff sim names its ac runs (tt_3v6_125_vcm_1.3), or CORNER alone
+# for level -
+proc point {corner level} {
+    if {$level eq "-"} {
+        return $corner
+    }
+    return ${corner}_vcm_$level
+}
+
+# place CORNER LEVEL: a run's corner and level as the output names them,
+# in signoff's form (tt_3v6_125 vcm=1.3)
+proc place {corner level} {
+    if {$level eq "-"} {
+        return $corner
+    }
+    return "$corner vcm=$level"
+}
+
 # unique LIST: LIST without repeats, in order
 proc unique {list} {
     set kept {}
@@ -190,7 +270,9 @@ proc unique {list} {
     return $kept
 }
 
-set corners [unique [lmap {figure corner name bench rule limit} $comparisons {set corner}]]
+set predictions [unique [lmap {figure corner level name bench rule limit} $comparisons {
+    list $corner $level
+}]]
 set runs {}
 set failures [dict create]
 
@@ -202,26 +284,36 @@ if {$option(--predicted) ne ""} {
     set predicted [file join $option(--work) predicted]
     file delete -force $predicted
     file mkdir $predicted
-    foreach corner $corners {
+    foreach pair $predictions {
+        lassign $pair corner level
         set command [list tclsh $option(--predictor) predict --root $root --sizes $option(--sizes) \
-                         --overrides $option(--overrides) --corner $corner --view schematic]
-        set log [file join $predicted $corner.log]
+                         --overrides $option(--overrides) --corner $corner]
+        if {$level ne "-"} {
+            lappend command --vcm $level
+        }
+        lappend command --view schematic
+        set name [point $corner $level]
+        set log [file join $predicted $name.log]
+        set errors [file join $predicted $name.err]
         if {![file isfile $option(--predictor)]} {
-            dict set failures predicted $corner "no predictor $option(--predictor)"
+            dict set failures predicted $name "no predictor $option(--predictor)"
             set status missing
-        } elseif {[catch {exec {*}$command > $log 2> [file join $predicted $corner.err]} message options]} {
-            dict set failures predicted $corner "predictor failed at $corner, see [file join $predicted $corner.err]"
+        } elseif {[catch {exec {*}$command > $log 2> $errors} message options]} {
+            dict set failures predicted $name "predictor failed at [place $corner $level], see $errors"
             set status failed
         } else {
             set status "exit 0"
         }
-        lappend runs [list "prediction $corner" [join $command] $status]
+        lappend runs [list "prediction [place $corner $level]" [join $command] $status]
     }
 }
 
 # simulations
 # signoff sim empties its folder on every call, so each bench is called once,
 # with all its corners, and its runs are copied before the next call.
+# signoff sim also exits 1 when a binding row is missed on the schematic,
+# which a compared point may do. That status is accepted only when its
+# output reads as whole runs and names such a row.
 if {$option(--simulated) ne ""} {
     set simulated $option(--simulated)
     lappend runs [list simulation "logs in $simulated" "not run again"]
@@ -230,7 +322,7 @@ if {$option(--simulated) ne ""} {
     file delete -force $simulated
     file mkdir $simulated
     foreach bench {ac mc} {
-        set bench_corners [unique [lmap {figure corner name on rule limit} $comparisons {
+        set bench_corners [unique [lmap {figure corner level name on rule limit} $comparisons {
             if {$on ne $bench} continue
             set corner
         }]]
@@ -248,12 +340,21 @@ if {$option(--simulated) ne ""} {
         set handle [open $log]
         regexp -line {runs in (\S+)$} [read $handle] -> folder
         close $handle
-        if {$status != 0} {
+        set misses [sim_misses $log $bench]
+        set missed [lindex $misses 1]
+        if {$status ni {0 1}} {
             dict set failures simulated $bench "signoff sim exited with status $status, see $log"
+        } elseif {[lindex $misses 0] ne "ok"} {
+            dict set failures simulated $bench "signoff sim exited with status $status, [lindex $misses 1]"
+        } elseif {$status == 1 && [llength $missed] == 0} {
+            dict set failures simulated $bench "signoff sim exited with status 1 and missed no binding row, see $log"
         } elseif {$folder eq "" || ![file isdirectory [file join $folder $bench]]} {
             dict set failures simulated $bench "signoff sim named no run folder for $bench, see $log"
         } else {
             file copy -force [file join $folder $bench] [file join $simulated $bench]
+        }
+        if {[lindex $misses 0] eq "ok" && [llength $missed] > 0} {
+            append note ", missed on the schematic: [join $missed {, }]"
         }
         lappend runs [list "simulation $bench" [join $command] "$note, exit $status"]
     }
@@ -263,17 +364,18 @@ if {$option(--simulated) ne ""} {
 # Comparison
 # ============================================================================
 
-# read_predicted CORNER NAME and read_simulated BENCH CORNER NAME give
-# {ok VALUE ?NOTE?} or {fail REASON}
-proc read_predicted {corner name} {
+# read_predicted CORNER LEVEL NAME and read_simulated BENCH CORNER LEVEL
+# NAME give {ok VALUE ?NOTE?} or {fail REASON}
+proc read_predicted {corner level name} {
     global failures predicted
-    if {[dict exists $failures predicted $corner]} {
-        return [list fail [dict get $failures predicted $corner]]
+    set point [point $corner $level]
+    if {[dict exists $failures predicted $point]} {
+        return [list fail [dict get $failures predicted $point]]
     }
-    return [values::printed [file join $predicted $corner.log] $name]
+    return [values::printed [file join $predicted $point.log] $name]
 }
 
-proc read_simulated {bench corner name} {
+proc read_simulated {bench corner level name} {
     global failures simulated
     if {[dict exists $failures simulated $bench]} {
         return [list fail [dict get $failures simulated $bench]]
@@ -281,27 +383,16 @@ proc read_simulated {bench corner name} {
     if {$bench eq "mc"} {
         return [sample_sigma [file join $simulated mc] $corner]
     }
-    return [values::printed [file join $simulated $bench [run_folder $bench $corner] run.log] $name 1]
-}
-
-# The ac rows are held at several input levels, and signoff sim runs each
-# level in a folder of its own (tt_vcm_1.65). The predictor takes the
-# corner's own vcm, so the simulation at that level is compared.
-proc run_folder {bench corner} {
-    if {$bench ne "ac"} {
-        return $corner
-    }
-    set params [dict get [limits::corner $corner] params]
-    return ${corner}_vcm_[dict get $params vcm]
+    return [values::printed [file join $simulated $bench [point $corner $level] run.log] $name 1]
 }
 
 set units {gain_db dB ugf_mhz MHz pm_deg deg vos_mv mV}
 set rows {}
 set failed 0
-set count [expr {[llength $comparisons] / 6}]
-foreach {figure corner name bench rule limit} $comparisons {
-    set prediction [read_predicted $corner $name]
-    set simulation [read_simulated $bench $corner $name]
+set count [expr {[llength $comparisons] / $fields}]
+foreach {figure corner level name bench rule limit} $comparisons {
+    set prediction [read_predicted $corner $level $name]
+    set simulation [read_simulated $bench $corner $level $name]
     set unit [dict get $units $name]
     set note ""
     set shown_predicted "not read"
@@ -339,8 +430,8 @@ foreach {figure corner name bench rule limit} $comparisons {
     if {$verdict ne "pass"} {
         incr failed
     }
-    puts "$verdict $figure $corner: predicted $shown_predicted, simulated $shown_simulated, $detail"
-    lappend rows [list $figure $corner $shown_predicted $shown_simulated $difference $bound $verdict $detail $note]
+    puts "$verdict $figure [place $corner $level]: predicted $shown_predicted, simulated $shown_simulated, $detail"
+    lappend rows [list $figure $corner $level $shown_predicted $shown_simulated $difference $bound $verdict $detail $note]
 }
 
 # ============================================================================
@@ -350,19 +441,20 @@ foreach {figure corner name bench rule limit} $comparisons {
 set title "## Prediction against simulation"
 set section {}
 lappend section $title ""
-lappend section "The predictions of $option(--predictor) for $option(--sizes) are compared below with the schematic runs of signoff sim listed in the second table. The DC gain is compared in V/V, the phase margin within a quarter of the phase that the simulated loop gives up to its non-dominant poles, and the offset sigma as the ratio of the predicted to the $samples-sample figure."
+lappend section "The predictions of $option(--predictor) for $option(--sizes) are compared below with the schematic runs of signoff sim listed in the second table. Each ac figure is predicted and simulated at the input level in the vcm column. The DC gain is compared in V/V, the phase margin within a quarter of the phase that the simulated loop gives up to its non-dominant poles, and the offset sigma as the ratio of the predicted to the $samples-sample figure."
 lappend section ""
-lappend section "| Figure | Corner | Predicted | Simulated | Difference | Limit | Verdict |"
-lappend section "|---|---|---|---|---|---|---|"
+lappend section "| Figure | Corner | vcm | Predicted | Simulated | Difference | Limit | Verdict |"
+lappend section "|---|---|---|---|---|---|---|---|"
 foreach row $rows {
-    lassign $row figure corner shown_predicted shown_simulated difference bound verdict detail note
+    lassign $row figure corner level shown_predicted shown_simulated difference bound verdict detail note
+    set shown_level [expr {$level eq "-" ? "-" : "$level V"}]
     if {$note ne ""} {
         append shown_simulated " ($note)"
     }
     if {$verdict ne "pass" && $difference eq "none"} {
         set verdict "fail: $detail"
     }
-    lappend section "| $figure | $corner | $shown_predicted | $shown_simulated | $difference | $bound | $verdict |"
+    lappend section "| $figure | $corner | $shown_level | $shown_predicted | $shown_simulated | $difference | $bound | $verdict |"
 }
 lappend section ""
 lappend section "The runs are listed in the table below."

@@ -253,7 +253,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
 | tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, the vcm levels of the ac parameter against the `at` of each ac row, the columns that the echo lines of each template write against the parameter's variables, and copies with a limit moved, a level moved, the levels dropped, vcm swept in the large parameter, two columns turned round, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
 | tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the eight figures of `make cace-smoke` against `signoff sim` of the ac bench at tt and vcm 1.65 V on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
-| tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
+| tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions at both input levels, missing or garbled runs, runs and predictions of another level, the level passed to the predictor, the output and exit status of signoff sim, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 | make settling-hand | after the sign-off run, the settling at tt against the closed form of slew plus linear settling (benches/README.md, Section 8) |
 | make step-error-hand | after the sign-off run, the step error of the large bench at ff_3v6_125 against the integral of 1/(1 + A) over the loop gains at the step's levels (benches/README.md, Section 9) |
