@@ -44,7 +44,7 @@ For the layout view the model takes the drawn junctions (0.30 µm of diffusion b
 
 The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit 48ff0b9) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall, at B = 3/2, needs an odd mirror count, which the layout cannot draw yet. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl.
 
-The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt and ss_3v0_m40 (at the three input levels of the ac rows, of which the corner's vcm of 1.65 V is compared) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The model predicts the figures at the corner's vcm only, so the gain at 1.3 V, where the row now misses (Section 1.4), has no prediction yet.
+The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 (at the three input levels of the ac rows) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The check compares tt and ss_3v0_m40 at the corner's vcm of 1.65 V, and tt_3v6_125 at 1.3 V, where the gain row misses (Section 1.4). There `tclsh sizing/check.tcl` at commit baf5be5 predicted 38.54 dB, 11.43 MHz and 73.75 degrees against 37.27 dB, 11.09 MHz and 73.95 degrees on the schematic, so the model reads the gain 15.7 % high in V/V at that point.
 
 | Row | Corner | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The predictions are compared with simulation in the table below. The schematic c
 | idd | ff_3v6_125 | | | 40.49 µA | 40.52 µA |
 | offset sigma | tt_3v0_125 | 2.31 mV | 2.29 mV (40 samples) | 2.31 mV | 2.55 mV (40 samples) |
 
-`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail.
+`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail. Because `signoff sim` exits with status 1 when a binding row is missed on the schematic, as the gain row is at tt_3v6_125 and 1.3 V, the check accepts that status only when every line that `signoff sim` prints is a run's figures, a row met or missed, or its closing line.
 
 ### 1.3 Layout
 
