@@ -44,7 +44,7 @@ For the layout view the model takes the drawn junctions (0.30 µm of diffusion b
 
 The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit 48ff0b9) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall, at B = 3/2, needs an odd mirror count, which the layout cannot draw yet. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl.
 
-The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt and ss_3v0_m40 (at the three input levels of the ac rows, of which the corner's vcm of 1.65 V is compared) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The model predicts the figures at the corner's vcm only, so the gain at 1.3 V, where the row now misses (Section 1.4), has no prediction yet.
+The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 (at the three input levels of the ac rows) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The check compares tt and ss_3v0_m40 at the corner's vcm of 1.65 V, and tt_3v6_125 at 1.3 V, where the gain row misses (Section 1.4). There `tclsh sizing/check.tcl` at commit baf5be5 predicted 38.54 dB, 11.43 MHz and 73.75 degrees against 37.27 dB, 11.09 MHz and 73.95 degrees on the schematic, so the model reads the gain 15.7 % high in V/V at that point.
 
 | Row | Corner | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The predictions are compared with simulation in the table below. The schematic c
 | idd | ff_3v6_125 | | | 40.49 µA | 40.52 µA |
 | offset sigma | tt_3v0_125 | 2.31 mV | 2.29 mV (40 samples) | 2.31 mV | 2.55 mV (40 samples) |
 
-`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail.
+`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail. Because `signoff sim` exits with status 1 when a binding row is missed on the schematic, as the gain row is at tt_3v6_125 and 1.3 V, the check accepts that status only when every line that `signoff sim` prints is a run's figures, a row met or missed, or its closing line.
 
 ### 1.3 Layout
 
@@ -253,7 +253,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
 | tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, the vcm levels of the ac parameter against the `at` of each ac row, the columns that the echo lines of each template write against the parameter's variables, and copies with a limit moved, a level moved, the levels dropped, vcm swept in the large parameter, two columns turned round, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
 | tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the eight figures of `make cace-smoke` against `signoff sim` of the ac bench at tt and vcm 1.65 V on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
-| tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions, missing or garbled runs, and the model with B inverted, which must fail |
+| tests/test_size_check.sh | make size-check on stored figures just inside and past each of its limits in both directions at both input levels, missing or garbled runs, runs and predictions of another level, the level passed to the predictor, the output and exit status of signoff sim, and the model with B inverted, which must fail |
 | make size-check | the predictions of the adopted sizes against the schematic runs of Section 1.2 |
 | make settling-hand | after the sign-off run, the settling at tt against the closed form of slew plus linear settling (benches/README.md, Section 8) |
 | make step-error-hand | after the sign-off run, the step error of the large bench at ff_3v6_125 against the integral of 1/(1 + A) over the loop gains at the step's levels (benches/README.md, Section 9) |
