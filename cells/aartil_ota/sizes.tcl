@@ -22,7 +22,7 @@ set mirror_units    4
 
 # nmos mirror M7, M8
 set sink_w          2
-set sink_l          2.5
+set sink_l          2
 set sink_units      1
 set sink_fingers    2
 
