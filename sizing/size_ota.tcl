@@ -724,24 +724,16 @@ proc adopted_point {exact} {
     return $best_drawable
 }
 
-proc command_size {} {
-    global target search wiring diffusion root
-    setup
-    set out [option out [file join $root build sizing]]
-    set parts [option parts [file join $out part]]
-    file mkdir $out
-
-    # every part of the search, its survivors evaluated again without the
-    # rounded memo
+# The survivors of every part judged at every point of the specification.
+# A survivor that leaves the tables at a point the search did not judge is
+# dropped and counted, as the search drops such points.
+proc judge_survivors {parts} {
     set totals [dict create count 0 outside 0 screened 0 survived 0 outside_exact 0]
     set exact {}
-    foreach part [read_parts $parts] {
+    foreach part $parts {
         foreach key {count outside screened survived} {
             dict incr totals $key [dict get $part $key]
         }
-
-        # a survivor that leaves the tables at a point the search did not
-        # judge is dropped as in the search
         foreach item [dict get $part kept] {
             set design [lindex $item 1]
             if {[catch {evaluate_all $design} result options]} {
@@ -754,6 +746,19 @@ proc command_size {} {
             lappend exact [list [dict get $result least] $design $result]
         }
     }
+    return [list $totals $exact]
+}
+
+proc command_size {} {
+    global target search wiring diffusion root
+    setup
+    set out [option out [file join $root build sizing]]
+    set parts [option parts [file join $out part]]
+    file mkdir $out
+
+    # every part of the search, its survivors evaluated again without the
+    # rounded memo
+    lassign [judge_survivors [read_parts $parts]] totals exact
     if {![llength $exact]} {
         error "size_ota: no point of the search stayed inside the tables"
     }

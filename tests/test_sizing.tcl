@@ -155,13 +155,24 @@ proc stub_figures {args} {
         dict set stub $corner $figure $value
     }
 }
+# A figure given for "CORNER vcm=LEVEL" stands at that level alone.
 proc ota::figures {design corner view wiring diffusion} {
-    global stub stub_views stub_outside_tail
+    global stub stub_views stub_outside_tail stub_broken_tail stub_levels
     lappend stub_views $view
+    set name [dict get $corner name]
+    set level [format_value [dict get $corner params vcm]]
+    lappend stub_levels "$name vcm=$level"
     if {[info exists stub_outside_tail] && [dict get $design tail_units] == $stub_outside_tail} {
         error "lut: nfet ss_m40 at 9 nA/um is under the table"
     }
-    return [dict get $stub [dict get $corner name]]
+    if {[info exists stub_broken_tail] && [dict get $design tail_units] == $stub_broken_tail} {
+        error "can't read \"gm3\": no such variable"
+    }
+    set figures [dict get $stub $name]
+    if {[dict exists $stub "$name vcm=$level"]} {
+        set figures [dict merge $figures [dict get $stub "$name vcm=$level"]]
+    }
+    return $figures
 }
 
 proc evaluated {result} {
@@ -243,6 +254,138 @@ test evaluate-floor-just-inside "a margin just over the floor goes on" -setup $f
     set result [evaluate $case_point 0.1]
     list [dict exists $result stopped] [llength [evaluated $result]]
 } -result {0 7}
+
+# ----------------------------------------------------------------------------
+# Input levels
+# ----------------------------------------------------------------------------
+
+foreach {name point expected} {
+    own      tt                         {tt 1.65}
+    level    {tt_3v0_125 vcm=1.3}       {tt_3v0_125 1.3}
+    exponent {ff_3v6_125 vcm=2.3e0}     {ff_3v6_125 2.3}
+} {
+    test point-$name "the point '$point' names its corner and level" -body {
+        set corner [point_corner $point]
+        list [dict get $corner name] [format_value [dict get $corner params vcm]]
+    } -result $expected
+}
+foreach {name point message} {
+    garbled  {tt vcm=x}              "size_ota: cannot read 'vcm=x' in the point 'tt vcm=x'"
+    empty    {tt vcm=}               "size_ota: cannot read 'vcm=' in the point 'tt vcm='"
+    other    {tt cload=1p}           "size_ota: cannot read 'cload=1p' in the point 'tt cload=1p'"
+    three    {tt vcm=1.3 vcm=2.3}    "size_ota: cannot read the point 'tt vcm=1.3 vcm=2.3'"
+    nothing  {}                      "size_ota: cannot read the point ''"
+    unknown  {nokit_tt vcm=1.3}      "limits: no corner named nokit_tt"
+} {
+    test point-$name "the point '$point' stops" -body {
+        error_of {point_corner $point}
+    } -result $message
+}
+
+set levels_setup {
+    load_limits limits_levels.toml
+    unset -nocomplain ::checks ::all_checks
+    set ::stub_levels {}
+}
+set levels_cleanup {
+    load_limits limits.toml
+    unset -nocomplain ::checks ::all_checks
+}
+
+test levels-row "a row held at two levels gives them in order" -setup $levels_setup -body {
+    list [limits::row_levels gain] [limits::row_levels ugf]
+} -cleanup $levels_cleanup -result {{1.3 2.3} {}}
+test levels-points "each corner of a row is taken at each of its levels" -setup $levels_setup -body {
+    list [row_points gain] [row_points ugf] [row_points offset]
+} -cleanup $levels_cleanup -result {{{ss_3v0_125 vcm=1.3} {ss_3v0_125 vcm=2.3} {ff_3v6_125 vcm=1.3} {ff_3v6_125 vcm=2.3}} {ss_3v0_125 ff_3v6_125} ss_3v0_125}
+test levels-evaluated "every level reaches the model" -setup $levels_setup -body {
+    stub_figures
+    evaluate_all $case_point
+    lsort -unique $stub_levels
+} -cleanup $levels_cleanup -result {{ff_3v6_125 vcm=1.3} {ff_3v6_125 vcm=1.65} {ff_3v6_125 vcm=2.3} {ss_3v0_125 vcm=1.3} {ss_3v0_125 vcm=1.65} {ss_3v0_125 vcm=2.3}}
+test levels-least-first "the lower of two levels binds, first level lower" -setup $levels_setup -body {
+    stub_figures {ff_3v6_125 vcm=1.3} gain_db 41.0 {ff_3v6_125 vcm=2.3} gain_db 42.0
+    set result [evaluate_all $case_point]
+    list [rounded [dict get $result least]] [dict get $result binding]
+} -cleanup $levels_cleanup -result {0.025000 {gain at ff_3v6_125 vcm=1.3}}
+test levels-least-second "the lower of two levels binds, second level lower" -setup $levels_setup -body {
+    stub_figures {ff_3v6_125 vcm=1.3} gain_db 42.0 {ff_3v6_125 vcm=2.3} gain_db 41.0
+    set result [evaluate_all $case_point]
+    list [rounded [dict get $result least]] [dict get $result binding]
+} -cleanup $levels_cleanup -result {0.025000 {gain at ff_3v6_125 vcm=2.3}}
+test levels-own-not-judged "the corner's own vcm does not judge a row held at levels" -setup $levels_setup -body {
+    stub_figures ff_3v6_125 gain_db 30.0 {ff_3v6_125 vcm=1.3} gain_db 50.0 {ff_3v6_125 vcm=2.3} gain_db 50.0 \
+        ss_3v0_125 gain_db 30.0 {ss_3v0_125 vcm=1.3} gain_db 50.0 {ss_3v0_125 vcm=2.3} gain_db 50.0
+    dict get [evaluate_all $case_point] rows gain
+} -cleanup $levels_cleanup -result {{ss_3v0_125 vcm=1.3} {50.0 0.25} {ss_3v0_125 vcm=2.3} {50.0 0.25} {ff_3v6_125 vcm=1.3} {50.0 0.25} {ff_3v6_125 vcm=2.3} {50.0 0.25}}
+test levels-search-point "a point of the search at a level is judged there" -setup {
+    unset -nocomplain ::checks
+    set ::stub_levels {}
+    set saved_rows $target(rows)
+    set target(rows) {gain {{ff_3v6_125 vcm=1.3}}}
+} -body {
+    stub_figures {ff_3v6_125 vcm=1.3} gain_db 39.0
+    set result [evaluate $case_point -Inf]
+    list [dict get $result binding] [lsort -unique $stub_levels]
+} -cleanup {
+    set target(rows) $saved_rows
+    unset -nocomplain ::checks
+} -result {{gain at ff_3v6_125 vcm=1.3} {{ff_3v6_125 vcm=1.3}}}
+
+foreach {row message} {
+    pm  "limits: row pm is held at no vcm"
+    idd "limits: row idd is held at vcm 'high', not a number"
+    ugf "limits: row ugf is held at temp, which the sizing does not vary"
+} {
+    test levels-garbled-$row "a row whose levels cannot be read stops" -setup {
+        load_limits limits_levels_garbled.toml
+    } -body {
+        error_of {row_points $row}
+    } -cleanup $levels_cleanup -result $message
+}
+test levels-other-parameter "a row held at vcm and another parameter stops" -body {
+    error_of {limits::row_levels gain}
+} -result "limits: row gain is held at cload, which the sizing does not vary"
+
+# ----------------------------------------------------------------------------
+# Survivors
+# ----------------------------------------------------------------------------
+
+# Two parts of one survivor each, tail 6 and tail 8.
+proc survivor_parts {} {
+    global case_point
+    set parts {}
+    foreach tail {6 8} count {10 20} {
+        lappend parts [dict create ratio {3 4} count $count outside 1 screened 2 survived 1 \
+            kept [list [list 0.1 [dict replace $case_point tail_units $tail]]]]
+    }
+    return $parts
+}
+set survivors_setup {
+    load_limits limits_levels.toml
+    unset -nocomplain ::all_checks ::stub_outside_tail ::stub_broken_tail
+    stub_figures
+}
+set survivors_cleanup {
+    load_limits limits.toml
+    unset -nocomplain ::all_checks ::stub_outside_tail ::stub_broken_tail
+}
+
+test survivors-kept "every survivor inside the tables is judged and kept" -setup $survivors_setup -body {
+    lassign [judge_survivors [survivor_parts]] totals exact
+    list $totals [lmap item $exact {dict get [lindex $item 1] tail_units}]
+} -cleanup $survivors_cleanup -result {{count 30 outside 2 screened 4 survived 2 outside_exact 0} {6 8}}
+foreach tail {6 8} {
+    test survivors-outside-$tail "a survivor that leaves the tables is dropped and counted, tail $tail" -setup $survivors_setup -body {
+        set ::stub_outside_tail $tail
+        lassign [judge_survivors [survivor_parts]] totals exact
+        list [dict get $totals outside_exact] [lmap item $exact {dict get [lindex $item 1] tail_units}]
+    } -cleanup $survivors_cleanup -result [list 1 [expr {14 - $tail}]]
+}
+test survivors-other-error "an error other than a table's stops" -setup $survivors_setup -body {
+    set ::stub_broken_tail 8
+    error_of {judge_survivors [survivor_parts]}
+} -cleanup $survivors_cleanup -result {can't read "gm3": no such variable}
 
 # ----------------------------------------------------------------------------
 # Tie among drawable points
