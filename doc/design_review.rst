@@ -344,12 +344,10 @@ its failing case, the severity, the fix and the test that covers it.
        3.6 V corner but ss_3v6_m40, because M6 then has 2.3 V across it.
      - high
      - The ac rows are held at vcm 1.3, 1.65 and 2.3 V in the limits file.
-       The re-sizing for the gain row at 1.3 V is not made yet, so the row
-       stands in signoff/pending with its worst figure, and so does the fault
-       inputs_swapped_gain, which cannot catch while the row fails without
-       it.
-     - spec:gain at 63 points; ota:spec:gain and
-       ota:faults:inputs_swapped_gain in signoff/pending.
+       Until the re-sizing of Section 6 the row stood in signoff/pending
+       with its worst figure, and so did the fault inputs_swapped_gain,
+       which cannot catch while the row fails without it.
+     - spec:gain at 63 points; the fault inputs_swapped_gain.
    * - 2
      - The swing counted levels where the buffer has switched off. The range
        over which out − inp stays within 10 mV of its value at vcm gave
@@ -424,3 +422,121 @@ its failing case, the severity, the fix and the test that covers it.
        left open), tests/test_settling_hand.sh (the three levels in both
        orders, a ugf without a level), tests/test_size_check.sh (another
        level's run present, or alone), tests/test_cace_smoke.sh.
+
+
+6 Cases of the re-sizing over the input range
+==============================================
+
+With the ac rows held at vcm 1.3, 1.65 and 2.3 V, the gain of the sizes of
+commit 3ab414c fell to 34.66 dB at ff_3v6_125 and 1.3 V, and nine of the 63
+points missed. The sizing was made to judge every ac row at the three levels,
+and the block was re-sized, drawn and extracted until the wiring it was sized
+on was its own. Each case that came out of it is held in the table below with
+its failing case, the severity, the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - M6 set the gain at 1.3 V and 3.6 V. The kit's pfet_g5v0d10v5 at
+       L = 2 µm with 2 µm fingers, as M3 to M6 were drawn, loses its Early
+       voltage above about 1.6 V of VSD. At ff_125 and 0.33 µA/µm the device
+       tables give VEA = 3.7 V at 2.3 V, where the same device has 26.4 V
+       with 4 µm fingers, 27.8 V at L = 2.5 µm and 46.2 V at L = 3 µm. The
+       model gave M6 79 % to 92 % of the output conductance at the ten 3.6 V
+       corners (make size at commit 44ba57d, committed sizes of 3ab414c).
+     - high
+     - The sizing judges every ac row at each level of the limits file, the
+       tables hold L = 2.5 µm, and the search takes load and sink lengths of
+       2.5 µm. It adopted 4 µm load fingers at L = 2 µm (8 µm per unit). M6
+       still carries 51 % to 77 % of the output conductance, most at ss,
+       where the model gives VEA6 = 9.0 V to 10.2 V.
+     - Section 4 of build/sizing/report.md (gds and VEA of M6 and M8 at
+       every 3.6 V corner and vcm = 1.3 V); make size-check at tt_3v6_125
+       and 1.3 V; spec:gain at 63 points.
+   * - 2
+     - The nfet tables ended at 1.2 V of body voltage, and at vcm = 2.3 V
+       the tail sits at up to 1.31 V (ff_3v6_125), so the model could not
+       judge that level at most corners.
+     - high
+     - Body voltages 0 to 2.0 V in 0.4 V steps.
+     - The adopted point is judged at all 63 points in the report.
+   * - 3
+     - With the larger tables each search process grew to 4.4 GB, and
+       three of eight processes on this 23 GB machine were ended by the
+       kernel's out-of-memory killer. The reader split a whole table at once, and an
+       nfet table of 51 MB took 670 MB.
+     - medium
+     - The tables are read in blocks of 20,000 lines and kept as doubles
+       (423 MB for the same table, 3.5 GB for one search part), and make
+       size runs no more search parts at once than MemAvailable holds at 4
+       GB each.
+     - tests/test_lut.tcl (faults past the first block of two lines name
+       their line; one-line blocks give the same point).
+   * - 4
+     - A point that survived the search could leave the tables at a level
+       the search had not judged (the pair at 0.096 V of VDS at fs_3v0_m40
+       and 1.3 V), and make size stopped.
+     - medium
+     - Such a survivor is dropped and counted, as the search drops points
+       that leave the tables, and any other error still stops.
+     - tests/test_sizing.tcl (survivors-outside-6, survivors-outside-8,
+       survivors-other-error).
+   * - 5
+     - signoff sim exits with status 1 when a binding row misses on the
+       schematic, as the gain did at tt_3v6_125 and 1.3 V, and make
+       size-check read that status as a failed simulation.
+     - medium
+     - size-check accepts status 1 only when every printed line is a run's
+       figures, a row met or missed, or the closing line, and a binding row
+       is among the missed.
+     - tests/test_size_check.sh (signoff sim output and exit cases).
+   * - 6
+     - The re-sized block has thin margins on the RC netlist: 0.33 dB of
+       gain at ss_3v6_125 and 1.3 V, 0.67 degrees of phase margin at
+       ss_3v6_m40 and 2.3 V, and 0.13 mV of offset sigma at tt_3v0_125.
+       One of the 40 samples at tt_3v0_125 has 9.93 MHz of unity-gain
+       frequency, so the yield stretch row reads 0.975.
+     - medium
+     - None yet. The supply current limit fixes the tail and mirror
+       currents, the unity-gain frequency at 125 °C then fixes B and the
+       pair, and the phase margin at −40 °C, where the pair's gm/ID is 1.7
+       times that at 125 °C, and the offset pull the load's width and length
+       against each other. The model's best drawable point has a smallest
+       margin of 2.1 %. The levers left are the wiring of n1 and n2 (56.8
+       fF of 337 fF and 50.7 fF of 298 fF at ss_3v6_m40), B = 3/2 with a dummy unit
+       (aartil::mirror), and larger bias devices for the tail's mismatch.
+     - The figures of README.md, Section 1.4; aartil:stretch:yield in
+       signoff/pending.
+
+The sizing loop took two passes, listed in the table below. Each pass ran
+make size, drew and extracted the layout and ran `signoff sim
+signoff/ota.toml ac` at all 63 points on the RC netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Pass
+     - Sizes and the wiring they were sized on
+     - Worst figures on the RC netlist
+   * - 1
+     - Load 8/2 µm, sink 1 x 2/2.5 µm, B = 4/3, tail 8, pair 12 x 7.5/1 µm,
+       on the wiring of layout 48ff0b9 (n1 52.7 fF, n2 46.7 fF).
+     - Gain 40.60 dB (ss_3v6_125, 1.3 V), ugf 10.45 MHz (fs_3v0_125, 1.3
+       V), phase margin 59.9996 degrees (sf_3v6_m40, 2.3 V), one point
+       under the row. The taller pmos row raised n1 to 56.8 fF and n2 to
+       50.7 fF.
+   * - 2
+     - Load 8/2 µm, sink 1 x 2/2 µm, the rest as pass 1, on the wiring of
+       layout a79ebd1 (pass 1). make size on the wiring of this layout
+       (c5a6aa0) returns the same sizes.
+     - Gain 40.33 dB, ugf 10.50 MHz, phase margin 60.67 degrees
+       (ss_3v6_m40, 2.3 V), supply current 40.98 µA, every point met. The
+       CI run of commit 02efee0 gave the same figures.

@@ -26,37 +26,45 @@ Sizes are held once in cells/aartil_ota/sizes.tcl, which both the schematic (thr
 | Devices | W per unit | L | Units | Fingers per unit |
 |---|---|---|---|---|
 | M1, M2 | 7.5 µm | 1 µm | 12 each | 1 |
-| M3, M4 | 4 µm | 2 µm | 3 each | 2 |
-| M5, M6 | 4 µm | 2 µm | 4 each (B = 4/3) | 2 |
-| M7, M8 | 2 µm | 3 µm | 1 each | 2 |
+| M3, M4 | 8 µm | 2 µm | 3 each | 2 |
+| M5, M6 | 8 µm | 2 µm | 4 each (B = 4/3) | 2 |
+| M7, M8 | 2 µm | 2 µm | 1 each | 2 |
 | M9 | 2 µm | 2 µm | 1 | 2 |
 | M10 | 2 µm | 2 µm | 8 | 2 |
 
 ### 1.2 Sizing
 
-The sizing applies the gm/ID method of Section 2.1.3 of the Diamond MOSFET thesis, Eq. (1) to (4), to device tables swept from the kit's models. `make lut` runs ngspice on nfet_g5v0d10v5 and pfet_g5v0d10v5 through the combined model library, one single-threaded run per device type and table corner, at every process corner at -40 °C and 125 °C and at tt at 27 °C. Each run sweeps VGS from 0 to 3.3 V in 20 mV steps at L from 0.5 µm to 8 µm, finger widths of 1, 2, 4 and 7.5 µm, ten drain voltages and, for the nfet, four body voltages, and writes build/lut/TYPE_CORNER.csv with ID/W, gm/ID, gmb/ID, VEA = ID/gds, the gate and drain capacitances per µm and the impact-ionization current. Two smaller tables hold the drain junction capacitance against reverse voltage and the kit's corner shift of the threshold against total device width. sizing/lut.tcl reads the tables and interpolates in log(ID/W) along each sweep and linearly between grid voltages. It refuses lookups under 10 nA/µm, where the pfet's gm/ID is not monotonic, and stops on a missing file, a garbled line or a request outside the table.
+The sizing applies the gm/ID method of Section 2.1.3 of the Diamond MOSFET thesis, Eq. (1) to (4), to device tables swept from the kit's models. `make lut` runs ngspice on nfet_g5v0d10v5 and pfet_g5v0d10v5 through the combined model library, one single-threaded run per device type and table corner, at every process corner at -40 °C and 125 °C and at tt at 27 °C. Each run sweeps VGS from 0 to 3.3 V in 20 mV steps at eleven lengths from 0.5 µm to 8 µm (2.5 µm among them), finger widths of 1, 2, 4 and 7.5 µm, ten drain voltages from 0.1 V to 3.1 V and, for the nfet, six body voltages from 0 to 2.0 V, which cover the tail at vcm = 2.3 V, and writes build/lut/TYPE_CORNER.csv with ID/W, gm/ID, gmb/ID, VEA = ID/gds, the gate and drain capacitances per µm and the impact-ionization current. Two smaller tables hold the drain junction capacitance against reverse voltage and the kit's corner shift of the threshold against total device width. sizing/lut.tcl reads the tables in blocks of 20,000 lines, keeps their values as doubles and interpolates in log(ID/W) along each sweep and linearly between grid voltages. It refuses lookups under 10 nA/µm, where the pfet's gm/ID is not monotonic, and stops on a missing file, a garbled line or a request outside the table.
 
-The model (sizing/model.tcl) solves the operating point at each corner with both inputs at the common-mode voltage, the diodes and the tail voltage by iteration, and builds the loop gain in unity gain from the path through M2, M4 and M6 and the path through M1, M3, M5, M7 and M8. The poles at n1, n2 and n5 take gate, overlap and junction capacitance, with the gate-drain capacitances at their Miller gain at the crossing, and the gate-drain overlaps give right-half-plane zeros. The unity-gain frequency and phase margin are read from that loop gain. The offset sigma refers the threshold mismatch of every matched device to the input, with the kit's coefficients of 8.2 mV·µm (nfet) and 12 mV·µm (pfet). The supply current includes the bias current. The report also gives fT = B (gm/ID)1,2 ID1,2 / (2π CL) and AV0 = (gm/ID)1,2 VEA6 VEA8 / (VEA6 + VEA8) beside Eq. (3) as printed, whose factor B cancels once VEA is taken at each device's own current.
+The model (sizing/model.tcl) solves the operating point at each corner with both inputs and the output at the input level of the point (vcm), the diodes and the tail voltage by iteration, and builds the loop gain in unity gain from the path through M2, M4 and M6 and the path through M1, M3, M5, M7 and M8. The poles at n1, n2 and n5 take gate, overlap and junction capacitance, with the gate-drain capacitances at their Miller gain at the crossing, and the gate-drain overlaps give right-half-plane zeros. The unity-gain frequency and phase margin are read from that loop gain. The offset sigma refers the threshold mismatch of every matched device to the input, with the kit's coefficients of 8.2 mV·µm (nfet) and 12 mV·µm (pfet). The supply current includes the bias current. The report also gives fT = B (gm/ID)1,2 ID1,2 / (2π CL) and AV0 = (gm/ID)1,2 VEA6 VEA8 / (VEA6 + VEA8) beside Eq. (3) as printed, whose factor B cancels once VEA is taken at each device's own current.
 
 For the layout view the model takes the drawn junctions (0.30 µm of diffusion between gates) and the wiring of sizing/wiring.tcl, which `make wiring` writes from the extracted netlist of the last sign-off run with the metal2 track length of each net in that layout. The wiring of a point is scaled by its own track lengths, which the row plans of cells/aartil_ota/rows.tcl give, the same plans that the layout draws. The extracted netlist holds one instance per finger, so the layout view takes the kit's width-dependent corner shift of one finger.
 
-`make size` searches B as load to mirror units (1/1 to 3/1 in ten ratios), the tail count (4 to 10 units, even), the pair (4 to 16 units of 7.5 µm, L from 1 µm to 3 µm), the load finger width and length, and the sink width and length, 192,000 points in all. Pairs of B and tail count whose nominal supply current is over the idd limit are not evaluated. The search runs in four processes, judges each row at the corners where it has been worst, and drops a point at the first row under the best smallest margin found so far. The points within 3 % of each ratio's best are judged again at every corner of the specification, against the offset target of 2.5 mV at tt_3v0_125. The adopted point is the one of least row area among the drawable points (an even count on M5 and M6) within 0.5 % of the best. build/sizing/report.md gives the point, its margins at each row's worst corner, the ten best points and the poles at ss_3v0_m40.
+`make size` searches B as load to mirror units (1/1 to 3/1 in ten ratios), the tail count (4 to 10 units, even), the pair (4 to 16 units of 7.5 µm, L from 1 µm to 3 µm), the load finger width and length (1 µm to 4 µm, 2.5 µm among them), and the sink width and length (1 µm to 4 µm), 276,480 points in all. Pairs of B and tail count whose nominal supply current is over the idd limit are not evaluated. The search runs in four processes, no more of them at once than the free memory holds at 4 GB each, judges each row at the points where it has been worst, and drops a point at the first row under the best smallest margin found so far. A point is a corner and, for the rows that the limits file holds at vcm 1.3, 1.65 and 2.3 V, one of those levels. The points within 3 % of each ratio's best are judged again at every corner and level of the specification, against the offset target of 2.5 mV at tt_3v0_125, and a point that leaves the tables there is dropped. The adopted point is the one of least row area among the drawable points (an even count on M5 and M6) within 0.5 % of the best. build/sizing/report.md gives the point, its margins at each row's worst point, the ten best points, gds and VEA of M6 and M8 at vcm = 1.3 V at every 3.6 V corner for the adopted and the committed sizes, and the poles at the worst phase margin.
 
-The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit 48ff0b9) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall, at B = 3/2, needs an odd mirror count, which the layout cannot draw yet. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl.
+At 3.6 V and vcm = 1.3 V, M6 has 2.3 V across it, and its output conductance sets the gain there. The kit's pfet_g5v0d10v5 loses its Early voltage above about 1.6 V at L = 2 µm with 2 µm fingers, which the earlier sizes drew: at ff_125 and 0.33 µA/µm the tables give VEA = 3.7 V at 2.3 V, against 26.4 V with 4 µm fingers and 27.8 V at L = 2.5 µm. `make size` at commit 44ba57d, whose committed sizes were the earlier ones, gave M6 79 % to 92 % of the output conductance at the ten 3.6 V corners for those sizes, and the report of the CI run of commit 02efee0 gives 51 % to 77 % for the adopted ones (doc/design_review.rst, Section 6).
 
-The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 (at the three input levels of the ac rows) and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and the RC column is the sign-off run of Section 1.4 at vcm 1.65 V, at the corner where each row is worst at that level. The check compares tt and ss_3v0_m40 at the corner's vcm of 1.65 V, and tt_3v6_125 at 1.3 V, where the gain row misses (Section 1.4). There `tclsh sizing/check.tcl` at commit baf5be5 predicted 38.54 dB, 11.43 MHz and 73.75 degrees against 37.27 dB, 11.09 MHz and 73.95 degrees on the schematic, so the model reads the gain 15.7 % high in V/V at that point.
+The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit c5a6aa0) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall (sink 4/2.5 µm) lies within the 0.5 % tie of the adopted one and takes more row area. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl. The margins that the model predicts for the adopted point are thin (2.1 % on gain at ss_3v6_125 and vcm 1.3 V, 3.1 % on the phase margin at ss_3v6_m40 and 2.3 V), because the supply current limit, the unity-gain frequency at 125 °C, the phase margin at −40 °C and the offset pull the load against each other.
 
-| Row | Corner | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
-|---|---|---|---|---|---|
-| gain | tt | 50.04 dB | 49.58 dB | 50.04 dB | 49.58 dB |
-| gain | ff_3v6_125 | | | 43.59 dB | 42.70 dB |
-| ugf | tt | 14.82 MHz | 14.73 MHz | 14.34 MHz | 14.15 MHz |
-| ugf | ss_3v0_125 | | | 11.03 MHz | 10.86 MHz |
-| pm | ss_3v0_m40 | 69.59 degrees | 68.96 degrees | 64.46 degrees | 63.01 degrees |
-| idd | ff_3v6_125 | | | 40.49 µA | 40.52 µA |
-| offset sigma | tt_3v0_125 | 2.31 mV | 2.29 mV (40 samples) | 2.31 mV | 2.55 mV (40 samples) |
+The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and compares tt and ss_3v0_m40 at 1.65 V and tt_3v6_125 at 1.3 V. The RC column is the sign-off run of Section 1.4, at the same points and at the point where each row is worst. Both come from the CI run of commit 02efee0.
 
-`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail. Because `signoff sim` exits with status 1 when a binding row is missed on the schematic, as the gain row is at tt_3v6_125 and 1.3 V, the check accepts that status only when every line that `signoff sim` prints is a run's figures, a row met or missed, or its closing line.
+| Row | Corner | vcm | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
+|---|---|---|---|---|---|---|
+| gain | tt | 1.65 V | 48.97 dB | 48.80 dB | 48.97 dB | 48.80 dB |
+| gain | tt_3v6_125 | 1.3 V | 46.23 dB | 46.08 dB | 46.23 dB | 46.08 dB |
+| gain | ss_3v6_125 | 1.3 V | | | 40.85 dB | 40.33 dB |
+| ugf | tt | 1.65 V | 14.68 MHz | 14.79 MHz | 14.27 MHz | 14.27 MHz |
+| ugf | tt_3v6_125 | 1.3 V | 11.14 MHz | 11.16 MHz | 10.87 MHz | 10.80 MHz |
+| ugf | fs_3v0_125 | 1.3 V | | | 10.55 MHz | 10.50 MHz |
+| pm | ss_3v0_m40 | 1.65 V | 67.41 degrees | 66.94 degrees | 63.55 degrees | 62.30 degrees |
+| pm | tt_3v6_125 | 1.3 V | 71.80 degrees | 71.26 degrees | 68.11 degrees | 67.00 degrees |
+| pm | ss_3v6_m40 | 2.3 V | | | 61.87 degrees | 60.67 degrees |
+| idd | ss_3v6_125 | 2.3 V | | | 41.04 µA | 40.98 µA |
+| offset sigma | tt_3v0_125 | | 2.44 mV | 2.34 mV (40 samples) | 2.44 mV | 2.87 mV (40 samples) |
+
+On the layout the model reads the phase margin 1.1 to 1.3 degrees high and the gain at the worst point 0.5 dB high. The two 40-sample offset figures differ by 23 % although the model gives one sigma for both, because the extracted netlist holds one instance per finger and so draws other random numbers. One sigma of a 40-sample estimate is 11 % of the figure.
+
+`make size-check` fails when the gain (in V/V) or the unity-gain frequency is more than 20 % off, when the phase margin is off by more than a quarter of the phase that the simulated loop gives up, or when the offset ratio leaves 0.7 to 1.4. A copy of the model with B inverted (tests/faults/sizing_b_inverted.patch) misses the unity-gain frequency by 41 % and must fail. Because `signoff sim` exits with status 1 when a binding row is missed on the schematic, the check accepts that status only when every line that `signoff sim` prints is a run's figures, a row met or missed, or its closing line.
 
 ### 1.3 Layout
 
@@ -68,38 +76,38 @@ The outline lies 0.3 µm beyond every drawn shape, with its lower left corner at
 
 ### 1.4 Figures
 
-The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 3a3b6ce (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 2-7`), with the RC netlist that signoff extracts, at all 21 corners of the specification. The gain, ugf, pm, idd, psrr and noise rows hold at vcm 1.3, 1.65 and 2.3 V, so each of them is judged at 63 points. Each figure is the worst value over its points. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
+The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 02efee0 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`), with the RC netlist that signoff extracts, at all 21 corners of the specification. The gain, ugf, pm, idd, psrr and noise rows hold at vcm 1.3, 1.65 and 2.3 V, so each of them is judged at 63 points. Each figure is the worst value over its points. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
-| gain | at least 40 dB | 34.66 dB, unmet | ff_3v6_125, vcm 1.3 V |
-| ugf | at least 10 MHz | 10.45 MHz | fs_3v0_125, vcm 1.3 V |
-| pm | at least 60 degrees | 62.00 degrees | ss_3v6_m40, vcm 2.3 V |
-| idd | at most 50 µA | 40.90 µA | ff_3v6_125, vcm 2.3 V |
-| offset | sigma at most 3 mV | 2.55 mV | tt_3v0_125 |
-| settling | at most 500 ns | 150.5 ns | ss_3v0_125 |
-| yield (stretch) | mean pass at least 0.99 | 1.0 (40 of 40) | both mismatch corners |
-| swing (stretch) | at least 1.5 V | 1.467 V, unmet | fs_3v0_125 |
-| psrr (stretch) | at least 60 dB | 37.85 dB, unmet | ff_3v6_125, vcm 1.3 V, from vss |
-| noise (stretch) | at most 50 nV/√Hz | 88.32 nV/√Hz, unmet | fs_3v6_125, vcm 1.3 V |
-| area (stretch) | at most 3000 µm² | 2884 µm² | |
+| gain | at least 40 dB | 40.33 dB | ss_3v6_125, vcm 1.3 V |
+| ugf | at least 10 MHz | 10.50 MHz | fs_3v0_125, vcm 1.3 V |
+| pm | at least 60 degrees | 60.67 degrees | ss_3v6_m40, vcm 2.3 V |
+| idd | at most 50 µA | 40.98 µA | ss_3v6_125, vcm 2.3 V |
+| offset | sigma at most 3 mV | 2.87 mV | tt_3v0_125 |
+| settling | at most 500 ns | 151.4 ns | fs_3v0_125 |
+| yield (stretch) | mean pass at least 0.99 | 0.975 (39 of 40), unmet | tt_3v0_125 |
+| swing (stretch) | at least 1.5 V | 1.552 V | fs_3v0_125 |
+| psrr (stretch) | at least 60 dB | 41.00 dB, unmet | ss_3v6_125, vcm 1.3 V, from vss |
+| noise (stretch) | at most 50 nV/√Hz | 106.5 nV/√Hz, unmet | fs_3v6_125, vcm 1.3 V |
+| area (stretch) | at most 3000 µm² | 3044.5 µm², unmet | |
 
-The run ends in SIGNOFF OPEN for the ota configuration, so the block is not signed off. Lock, drc, lvs, pex, lef and rebuilt pass, goals is not applicable, and spec and faults fail only on items of signoff/pending. The gain row misses at 9 of its 63 points, every one at vcm 1.3 V and 3.6 V (ff_3v6_125 34.66, fs_3v6_125 37.19, tt_3v6_125 37.29, ff_3v6_m40 37.31, sf_3v6_125 37.38, ss_3v6_125 39.67, fs_3v6_m40 39.73, tt_3v6_m40 39.84 and sf_3v6_m40 39.94 dB). There the output sits at 1.3 V, so M6 has 2.3 V across it, and at 2.3 V the same corner gives 48.53 dB. The fault inputs_swapped_gain can catch nothing while spec:gain fails without it, so it stands in signoff/pending as well, and the same patch is still caught through spec:settling by inputs_swapped_settling. Nine of the ten faults pass. At vcm 1.65 V alone every binding row is met as before (gain 42.70 dB at ff_3v6_125). The psrr, noise and swing stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their best figures.
+The run ends in SIGNOFF OPEN for the ota configuration, so the block is not signed off. Lock, drc, lvs, pex, lef and rebuilt pass, goals is not applicable, spec passes on its binding rows, and faults pass with all ten faults caught. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
 
-signoff/pending held 29 rows after this run. Besides the five above it lists the capacitor array, the primitive cells, the guard check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 bounds the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
+signoff/pending held 28 rows after this run. Besides the four stretch rows above it lists the capacitor array, the primitive cells, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
-The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before this one (2.13 V at ff_3v0_125 in the CI run of commit 40d222a). At nine of the ten 3.0 V corners the low end of the swing is set by the unity-gain frequency, and at the five 3.6 V corners at 125 °C by the slope, between 1.31 V and 1.52 V, which is the gain row missing at 1.3 V seen from the large bench.
+The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before commit 3a3b6ce. Over the 21 corners the low end of the swing lies between 0.86 V (sf_3v0_m40) and 1.18 V (ss_3v6_125), and the high end between 2.64 V (sf_3v0_125) and 3.37 V (fs_3v6_m40).
 
-The large bench also prints the static error of the 1 V step, step_err_mv, which has no row. It is worst at ff_3v6_125 with −6.78 mV, and lies between −2.64 mV and −6.78 mV over the 21 corners. At that corner the hand check of benches/README.md, Section 9, gives −7.62 mV from the loop gains at the step's levels, a ratio of 1.12.
+The large bench also prints the static error of the 1 V step, step_err_mv, which has no row. It is worst at ss_3v6_125 with −7.18 mV, and lies between −2.76 mV and −7.18 mV over the 21 corners. At ff_3v6_125 the hand check of benches/README.md, Section 9, gives −4.34 mV from the loop gains at the step's levels against −4.10 mV from the bench, a ratio of 1.06.
 
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
 
 | Net | Wiring capacitance |
 |---|---|
-| n1 | 52.7 fF |
-| n2 | 46.7 fF |
-| n5 | 20.3 fF |
-| out | 15.5 fF |
+| n1 | 56.8 fF |
+| n2 | 50.7 fF |
+| n5 | 20.5 fF |
+| out | 17.0 fF |
 | tail | 44.4 fF |
 
 ## 2 Use
@@ -247,9 +255,9 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures, an ngspice error line and missing or incomplete limits, which must exit non-zero |
 | tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
 | tests/test_step_error_hand.sh | the hand check of the step error on stored values and logs: the hand figure against a second evaluation and against 40 dB at every level, just inside and past each edge of its band, the bench figure doubled, halved, in volts and with its sign turned, 6 dB more gain at every level, the levels in another order, turned between the ends or beyond the step, a step that falls first, and missing, garbled, repeated or misplaced figures, logs and levels, each of which must fail |
-| tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, and missing or garbled files |
+| tests/test_lut.tcl | the table reader on hand tables: interpolation in current, drain and body voltage, isub and its slope, the width shift and the junctions against hand values, 10 nA/µm just refused and just taken, every edge of the table, missing or garbled files, and tables read two lines or one line at a time, where a fault past the first block must name its own line and a point must come out the same |
 | tests/test_lut_sim.tcl | the built tables against ngspice at seven devices of both types at tt_27 and ss_m40 (current 2 %, gm/ID and gate capacitance 3 %, VEA 10 %), junction capacitance, impact-ionization current and its slope, and the width shift |
-| tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, and the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values |
+| tests/test_sizing.tcl | the limits reader, the margins just inside and past each bound, the least margin and the tie-break by row area in both orders, the idd screen, the sizes, wiring and search-part readers on missing or garbled files, the track lengths against sizing/wiring.tcl, the model's gain, unity-gain frequency, phase margin, offset and supply current against hand values, points at an input level read and garbled ones refused, rows held at levels expanded to each corner and level with the lower of two levels binding in both orders, levels that cannot be read, and survivors that leave the tables dropped and counted while any other error stops |
 | tests/test_cace_deck.sh | the bench translator on a netlist that holds every name of its map: each signoff parameter mapped, the sweep variable at its nominal value in one .param line, the lines with a CACE-only name dropped with their continuation lines, and an unknown name, a name with a default, an expression, an escaped or unclosed placeholder, an empty or missing input, each of which must stop without leaving a deck |
 | tests/test_cace_datasheet.sh | the limits of benches/cace/aartil_ota.yaml against every row of signoff/ota.limits.toml (stretch rows without failing), its corners and default conditions against the corners, and the nominal bias current against the translator, the vcm levels of the ac parameter against the `at` of each ac row, the columns that the echo lines of each template write against the parameter's variables, and copies with a limit moved, a level moved, the levels dropped, vcm swept in the large parameter, two columns turned round, a stretch row made binding, a process or the top supply left out, the load or bias moved, or a garbled file, and a missing limits file, each of which must fail |
 | tests/test_cace_smoke.sh | the figure reader of the smoke run on a missing, garbled, nan, repeated or short figure and a missing file, runs with an unknown parameter, a datasheet that CACE refuses and a missing template, each of which must fail, and the eight figures of `make cace-smoke` against `signoff sim` of the ac bench at tt and vcm 1.65 V on the schematic within 1 %, which copies scaled by 2 and by 1/2 must miss |
