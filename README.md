@@ -157,14 +157,14 @@ Every sample must print vos_mv, gain_db, ugf_mhz, pm_deg, idd_ua and settle_ns f
 | build/mc200/run.txt | the run record that make writes: folder, log, commit, start, end, command and exit status |
 | build/mc200/summary.md | the summary |
 
-The run of `make mc200 MC200_CORES=6` at commit 40d222a took 17.6 minutes on six cores and gave the figures in the table below. Its sigmas equal those that `signoff sim` printed for the same samples (2.0266 mV and 2.3408 mV), which is the second computation of the summary's figures. The statistics of the summary are held to hand values by tests/test_mc_summary.py.
+The run of `make mc200 MC200_CORES=5` at commit 39b0492, with the sizes of Section 1.1, took 7.4 minutes on five cores and gave the figures in the table below. Its sigmas equal those that `signoff sim` printed for the same samples (2.26 mV and 2.60 mV), which is the second computation of the summary's figures. The statistics of the summary are held to hand values by tests/test_mc_summary.py.
 
 | Corner | Sigma of vos_mv | 95 % interval | Passed | Lower bound of the yield | Least ugf | Least pm | Longest settling |
 |---|---|---|---|---|---|---|---|
-| tt_3v0_m40 | 2.027 mV | 1.846 to 2.247 mV | 200 of 200 | 98.5 % | 15.50 MHz | 61.85 degrees | 158.0 ns |
-| tt_3v0_125 | 2.341 mV | 2.132 to 2.596 mV | 200 of 200 | 98.5 % | 10.10 MHz | 66.50 degrees | 159.7 ns |
+| tt_3v0_m40 | 2.260 mV | 2.058 to 2.506 mV | 200 of 200 | 98.5 % | 15.05 MHz | 60.83 degrees | 166.6 ns |
+| tt_3v0_125 | 2.601 mV | 2.368 to 2.884 mV | 199 of 200 | 97.7 % | 9.93 MHz | 65.72 degrees | 165.5 ns |
 
-At 125 °C one sample of 200 comes within 1 % of the 10 MHz row, so the unity-gain frequency, not the offset, now has the least mismatch margin.
+The one failed sample at 125 °C is sample 3, with 9.93 MHz of unity-gain frequency, which is also the sample that misses in the 40-sample sign-off run. The 95 % interval of the offset sigma at 125 °C stays under the 3 mV row, and the 40-sample figure of the sign-off run (2.87 mV) lies near its top. The run of the same target at commit 40d222a, with the sizes before commit a79ebd1, gave 2.027 mV and 2.341 mV and 200 of 200 at both corners.
 
 ### 2.4 Characterisation with CACE
 
@@ -203,7 +203,7 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
 
 `make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C, vcm 1.65 V) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the eight figures of the ac bench to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
-`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. That commit ran the ac parameter at vcm 1.65 V only and read the supply rejection from vdd alone, and the datasheet now makes 298 runs. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least, with the earlier 10 mV definition of the swing, and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias.
+`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. That commit ran the ac parameter at vcm 1.65 V only and read the supply rejection from vdd alone, and the datasheet now makes 298 runs. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least, with the earlier 10 mV definition of the swing, and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias. Those runs were made with the sizes before commit a79ebd1, and `make datasheet` has not been run on the sizes of Section 1.1.
 
 | Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
 |---|---|---|---|
