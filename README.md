@@ -98,6 +98,8 @@ signoff/pending held 28 rows after this run. Besides the four stretch rows above
 
 The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before commit 3a3b6ce. Over the 21 corners the low end of the swing lies between 0.86 V (sf_3v0_m40) and 1.18 V (ss_3v6_125), and the high end between 2.64 V (sf_3v0_125) and 3.37 V (fs_3v6_m40).
 
+signoff notes that an operating point of the large bench converged only through ngspice's transient fallback. In the run logs that is the first point of the swing's DC sweep (input at 0 V, where the buffer is off) at fs_3v6_m40, sf_3v6_m40, ss_3v0_m40 and tt_3v6_m40, and no ac or mc run needed it. The swing is read from vcm outwards, and the bench sets it to 0 when the sweep point at vcm lies more than 10 mV from the operating point, which happened at no corner.
+
 The large bench also prints the static error of the 1 V step, step_err_mv, which has no row. It is worst at ss_3v6_125 with −7.18 mV, and lies between −2.76 mV and −7.18 mV over the 21 corners. At ff_3v6_125 the hand check of benches/README.md, Section 9, gives −4.34 mV from the loop gains at the step's levels against −4.10 mV from the bench, a ratio of 1.06.
 
 The wiring capacitance of the inner nets in the same run's extracted netlist, read by `make caps` (build/reports/net_caps.md), is given in the table below, coupling to other signal nets included.
@@ -119,7 +121,7 @@ The project needs the machine's tools on PATH: Magic 8.3, netgen, xschem, ngspic
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which the run prints. The block is not signed off while that list holds a row, and it holds every row, view, fault and block of the project that is not built or not met yet.
 
-Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views` (copies the built LEF into views/, which CI never writes) and `make caps`. The sizing of Section 1.2 has its own targets: `make lut` (device tables), `make size` (build/sizing/sizes.tcl and report.md), `make adopt-sizes` (copies the sizes into cells/aartil_ota, which CI never writes), `make size-check` (predictions against simulation) and `make wiring` (rewrites sizing/wiring.tcl from the last sign-off run). After a change of sizes, the layout, `make signoff` and `make wiring` are run, and then `make size` again until it returns the adopted sizes.
+Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views` (copies the built LEF into views/, which CI never writes) and `make caps`. The sizing of Section 1.2 has its own targets: `make lut` (device tables), `make size` (build/sizing/sizes.tcl and report.md), `make adopt-sizes` (copies the sizes into cells/aartil_ota, which CI never writes), `make size-check` (predictions against simulation) and `make wiring` (rewrites sizing/wiring.tcl from the last sign-off run). After a change of sizes, the layout, `make signoff` and `make wiring` are run, and then `make size` again until it returns the adopted sizes. Each of the four search parts of `make size` holds up to 4 GB of device tables, and the target runs no more of them at once than the free memory holds.
 
 ### 2.1 The symbol in a testbench
 
@@ -203,22 +205,22 @@ CACE is installed from PyPI into .venv, outside build/, by `make cace-install`, 
 
 `make cace-smoke` runs scripts/cace_smoke.py, which copies the ac parameter at the default conditions (tt, 3.3 V, 27 °C, vcm 1.65 V) into build/cace/smoke/smoke.yaml, runs CACE headless on it with two jobs, and writes the eight figures of the ac bench to build/cace/smoke/figures.txt. It fails when CACE exits with an error, when the run leaves no simulation summary (CACE exits 0 on a datasheet that it refuses) and when a figure is missing or not a number. It takes about 12 s. `make datasheet` is not run in CI. It writes its runs under build/cace/runs, with the CACE summary in summary.md of each run folder and the plots of the sweeps, the loop gain and the step beside their parameters. CACE runs on the schematic only, and the figures of the extracted layout are those of signoff.
 
-`make datasheet` on the schematic of commit 73fe209 took 8 min 34 s with three simulations at a time (208 runs), and CACE reported no failure. That commit ran the ac parameter at vcm 1.65 V only and read the supply rejection from vdd alone, and the datasheet now makes 298 runs. The psrr and noise figures and the sweeps show their limits without failing. Over the 45 points of the ac parameter the worst values were 42.30 µA, 42.60 dB, 10.87 MHz, 68.96 degrees, 45.31 dB of supply rejection and 88.53 nV/√Hz. The large parameter gave a swing of 2.13 V at least, with the earlier 10 mV definition of the swing, and a settling time of 140.2 ns at most, and the offset sigma was 1.94 mV at -40 °C and 2.29 mV at 125 °C. The sweeps gave the figures in the table below. The supply current does not depend on the load, and it was 34.32 µA, 42.30 µA and 50.20 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias. Those runs were made with the sizes before commit a79ebd1, and `make datasheet` has not been run on the sizes of Section 1.1.
+`make datasheet` on the schematic of commit 39b0492, with the sizes of Section 1.1, took 6 min 48 s with three simulations at a time (298 runs), `make cace-install` included, and CACE reported no failure. The psrr and noise figures and the sweeps show their limits without failing. Over the 135 runs of the ac parameter (its conditions at vcm 1.3, 1.65 and 2.3 V) the worst values were 43.06 µA, 40.33 dB, 10.56 MHz, 65.56 degrees, 41.01 dB of supply rejection (from vss) and 106.7 nV/√Hz. The large parameter gave a swing of 1.629 V at least and a settling time of 146.5 ns at most, and the offset sigma of the 40 CACE samples was 1.99 mV at -40 °C and 2.34 mV at 125 °C. The sweeps gave the figures in the table below, at vcm = 1.65 V. The supply current does not depend on the load, and at the corner of the idd sweep it was 34.23 µA, 42.26 µA and 50.22 µA at 1.6 µA, 2.0 µA and 2.4 µA of bias. The run of the same target at commit 73fe209, with the sizes before commit a79ebd1 and the ac parameter at vcm 1.65 V only, gave 42.60 dB of gain at least.
 
 | Bias | Load | ugf at sf_3v0_125 | pm at ss_3v0_m40 |
 |---|---|---|---|
-| 1.6 µA | 1 pF | 15.61 MHz | 57.37 degrees |
-| 2.0 µA | 1 pF | 19.16 MHz | 55.01 degrees |
-| 2.4 µA | 1 pF | 22.55 MHz | 53.05 degrees |
-| 1.6 µA | 2 pF | 8.78 MHz | 70.66 degrees |
-| 2.0 µA | 2 pF | 10.87 MHz | 68.96 degrees |
-| 2.4 µA | 2 pF | 12.88 MHz | 67.49 degrees |
-| 1.6 µA | 3 pF | 6.09 MHz | 76.41 degrees |
-| 2.0 µA | 3 pF | 7.55 MHz | 75.13 degrees |
-| 2.4 µA | 3 pF | 8.97 MHz | 74.01 degrees |
-| 1.6 µA | 4 pF | 4.65 MHz | 79.56 degrees |
-| 2.0 µA | 4 pF | 5.78 MHz | 78.55 degrees |
-| 2.4 µA | 4 pF | 6.87 MHz | 77.66 degrees |
+| 1.6 µA | 1 pF | 15.49 MHz | 54.56 degrees |
+| 2.0 µA | 1 pF | 19.04 MHz | 52.38 degrees |
+| 2.4 µA | 1 pF | 22.44 MHz | 50.52 degrees |
+| 1.6 µA | 2 pF | 8.83 MHz | 68.58 degrees |
+| 2.0 µA | 2 pF | 10.93 MHz | 66.94 degrees |
+| 2.4 µA | 2 pF | 12.97 MHz | 65.50 degrees |
+| 1.6 µA | 3 pF | 6.14 MHz | 74.85 degrees |
+| 2.0 µA | 3 pF | 7.62 MHz | 73.61 degrees |
+| 2.4 µA | 3 pF | 9.07 MHz | 72.49 degrees |
+| 1.6 µA | 4 pF | 4.70 MHz | 78.35 degrees |
+| 2.0 µA | 4 pF | 5.84 MHz | 77.35 degrees |
+| 2.4 µA | 4 pF | 6.96 MHz | 76.46 degrees |
 
 ## 3 Library
 
