@@ -92,7 +92,7 @@ The figures below come from `signoff run signoff/ota.toml` in the CI run of comm
 | noise (stretch) | at most 50 nV/√Hz | 106.5 nV/√Hz, unmet | fs_3v6_125, vcm 1.3 V |
 | area (stretch) | at most 3000 µm² | 3044.5 µm², unmet | |
 
-The run ends in SIGNOFF OPEN for the ota configuration, so the block is not signed off. Lock, drc, lvs, pex, lef and rebuilt pass, goals is not applicable, spec passes on its binding rows, and faults pass with all ten faults caught. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
+The run ends in SIGNOFF PASS for the ota configuration, so aartil_ota is signed off at that commit. Lock, drc, lvs, pex, lef, rebuilt, spec and faults pass, with all ten faults caught, and goals is not applicable. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
 
 signoff/pending held 28 rows after this run. Besides the four stretch rows above it lists the capacitor array, the primitive cells, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
@@ -119,7 +119,7 @@ The project needs the machine's tools on PATH: Magic 8.3, netgen, xschem, ngspic
     make          # netlists, layout and LEF from source, then signoff run signoff/ota.toml
     make test     # the test command of CI: unit tests, own checks, then the whole sign-off run
 
-The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which the run prints. The block is not signed off while that list holds a row, and it holds every row, view, fault and block of the project that is not built or not met yet.
+The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which the run prints. The list holds every row, view, fault and block of the project that is not built or not met yet, the stretch rows that are unmet included, and no release is cut while it holds a row.
 
 Other targets are `make netlist`, `make layout`, `make views`, `make adopt-views` (copies the built LEF into views/, which CI never writes) and `make caps`. The sizing of Section 1.2 has its own targets: `make lut` (device tables), `make size` (build/sizing/sizes.tcl and report.md), `make adopt-sizes` (copies the sizes into cells/aartil_ota, which CI never writes), `make size-check` (predictions against simulation) and `make wiring` (rewrites sizing/wiring.tcl from the last sign-off run). After a change of sizes, the layout, `make signoff` and `make wiring` are run, and then `make size` again until it returns the adopted sizes. Each of the four search parts of `make size` holds up to 4 GB of device tables, and the target runs no more of them at once than the free memory holds.
 

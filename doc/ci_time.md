@@ -64,3 +64,5 @@ With the ac rows held at vcm 1.3, 1.65 and 2.3 V, the ac bench runs 63 times in 
 The sign-off run takes most of the time, about 17 minutes on two cores in the run of 3a3b6ce, against the 20 minutes that were set aside for it. The ac bench makes a loop gain, two supply-rejection points and a noise analysis at each of its 63 points (about 4.5 s of CPU each, read from the run folders of the sign-off run of 0c33068 on five cores). The mc bench makes a loop gain and a 2 µs transient for each of its 80 samples (about 13 s of CPU each on the RC netlist), and the large bench a DC sweep, 6 to 18 AC sweeps and the same transient at 21 corners (about 15 s to 20 s each), which adds about a minute on two cores to the run above. ngspice runs in the hsa mode under signoff, where each DC point of the RC netlist costs about 0.1 s of CPU, so the swing sweep takes 20 mV steps, and a latched buffer skips it. Both transients use the KLU solver. The device tables and the sizing search take about 4 minutes each, and the rest of CI about 3 minutes.
 
 The whole run stays under the 60-minute limit on two cores, with about 36 minutes left in the run of 3a3b6ce for the capacitor array and the primitive cells, for which 6 minutes were set aside. make mc200 (400 mc runs) and make datasheet (298 CACE runs on the schematic) are not part of CI.
+
+The re-sizing over the three input levels enlarged the device tables (eleven lengths, six body voltages for the nfet) and the search (276,480 points, each row judged at a corner and a level). The whole of `bash .ci/run` was run in a clean clone of commit 02efee0 beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 1716 s (28.6 minutes). Its sign-off run took 652 s for spec and 458 s for the ten faults. While it ran, `make mc200` (7.4 minutes) and later `make datasheet` (6.8 minutes) held cores 2 to 6, so the parts of the run are not compared with those of 3a3b6ce. The same commit less the pending rows, commit 2ce7ccc, ran `bash .ci/run` on all eight cores in 846 s (14.1 minutes) up to the end of its sign-off run.
