@@ -46,7 +46,7 @@ At 3.6 V and vcm = 1.3 V, M6 has 2.3 V across it, and its output conductance set
 
 The sizes above are a fixed point of the loop of sizing and layout. Their layout (commit c5a6aa0) was extracted, `make wiring` recorded its wiring, and `make size` on that wiring returns the same sizes. The best point overall (sink 4/2.5 µm) lies within the 0.5 % tie of the adopted one and takes more row area. `make caps` fails when n1, n2 or n5 of the last sign-off run is more than 2 fF from sizing/wiring.tcl. The margins that the model predicts for the adopted point are thin (2.1 % on gain at ss_3v6_125 and vcm 1.3 V, 3.1 % on the phase margin at ss_3v6_m40 and 2.3 V), because the supply current limit, the unity-gain frequency at 125 °C, the phase margin at −40 °C and the offset pull the load against each other.
 
-The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and compares tt and ss_3v0_m40 at 1.65 V and tt_3v6_125 at 1.3 V. The RC column is the sign-off run of Section 1.4, at the same points and at the point where each row is worst. Both come from the CI run of commit 02efee0.
+The predictions are compared with simulation in the table below. The schematic column is `make size-check`, which runs the ac bench on the schematic at tt, ss_3v0_m40 and tt_3v6_125 and the mc bench with 40 samples at tt_3v0_125 through `signoff sim`, and compares tt and ss_3v0_m40 at 1.65 V and tt_3v6_125 at 1.3 V. The RC column is the sign-off run of Section 1.4, at the same points and at the point where each row is worst. Both come from the CI run of commit 02efee0, and the layout predictions from `tclsh sizing/size_ota.tcl predict --view layout` on the sizes and wiring of that commit.
 
 | Row | Corner | vcm | Predicted, schematic | Schematic | Predicted, layout | RC netlist |
 |---|---|---|---|---|---|---|
