@@ -474,7 +474,7 @@ its failing case, the severity, the fix and the test that covers it.
        nfet table of 51 MB took 670 MB.
      - medium
      - The tables are read in blocks of 20,000 lines and kept as doubles
-       (423 MB for the same table, 3.5 GB for one search part), and make
+       (357 MB for the same table, 3.5 GB for one search part), and make
        size runs no more search parts at once than MemAvailable holds at 4
        GB each.
      - tests/test_lut.tcl (faults past the first block of two lines name

@@ -201,7 +201,7 @@ proc lut::read_table {type corner} {
                     dict set seen vsb $vsb 1
                     dict set seen vds $vds 1
                 }
-                # kept as doubles alone, which take half the memory of the text
+                # doubles without their text take a sixth less memory
                 lappend rows($sweep) [lmap field [lrange $fields 4 end] {expr {$field + 0.0}}]
             }
         }
