@@ -167,29 +167,41 @@ comparison_case() {
 # Agreement
 # ============================================================================
 
+# bound_cases NAME FILE FIGURE RULE SIMULATED: predictions in FILE just
+# inside and just past each bound of RULE around SIMULATED, the past ones
+# failing NAME. The gain is bounded at 20 % in V/V and the ugf at 20 %
+# either way, the phase margin at a quarter of 90 - pm_sim either way.
+bound_cases() {
+    local name=$1 file=$2 figure=$3 rule=$4 sim=$5 tolerance
+    local high_inside high_past low_inside low_past
+    case $rule in
+        gain)
+            high_inside=$(decibels_times "$sim" 1.2) high_past=$(decibels_times "$sim" 1.2001)
+            low_inside=$(decibels_times "$sim" 0.8) low_past=$(decibels_times "$sim" 0.7999) ;;
+        ratio)
+            high_inside=$(scaled "$sim" 1.2) high_past=$(scaled "$sim" 1.2001)
+            low_inside=$(scaled "$sim" 0.8) low_past=$(scaled "$sim" 0.7999) ;;
+        phase)
+            tolerance=$(awk -v s="$sim" 'BEGIN { printf "%.15g", 0.25 * (90 - s) }')
+            high_inside=$(plus "$sim" "$tolerance") high_past=$(plus "$sim" "$(plus "$tolerance" 0.001)")
+            low_inside=$(plus "$sim" "-$tolerance") low_past=$(plus "$sim" "-$(plus "$tolerance" 0.001)") ;;
+        *)
+            report "${name}_bounds" 1 "no rule $rule"; return ;;
+    esac
+    comparison_case "${name}_high_inside" "" "set_line $file $figure $high_inside"
+    comparison_case "${name}_high_past" "$name" "set_line $file $figure $high_past"
+    comparison_case "${name}_low_inside" "" "set_line $file $figure $low_inside"
+    comparison_case "${name}_low_past" "$name" "set_line $file $figure $low_past"
+}
+
 comparison_case base "" ":"
 
-# DC gain in V/V, 20 % either way
-comparison_case gain_high_inside "" "set_line predicted/tt_vcm_1.65.log gain_db $(decibels_times $sim_gain_tt 1.2)"
-comparison_case gain_high_past gain "set_line predicted/tt_vcm_1.65.log gain_db $(decibels_times $sim_gain_tt 1.2001)"
-comparison_case gain_low_inside "" "set_line predicted/tt_vcm_1.65.log gain_db $(decibels_times $sim_gain_tt 0.8)"
-comparison_case gain_low_past gain "set_line predicted/tt_vcm_1.65.log gain_db $(decibels_times $sim_gain_tt 0.7999)"
+bound_cases gain predicted/tt_vcm_1.65.log gain_db gain "$sim_gain_tt"
+bound_cases ugf predicted/tt_vcm_1.65.log ugf_mhz ratio "$sim_ugf_tt"
+bound_cases pm predicted/ss_3v0_m40_vcm_1.65.log pm_deg phase "$sim_pm_ss"
 
 # The printed form of the thesis with B = 2 reads 6 dB high.
 comparison_case gain_printed_form gain "set_line predicted/tt_vcm_1.65.log gain_db $(plus $sim_gain_tt 6.02)"
-
-# unity-gain frequency, 20 % either way
-comparison_case ugf_high_inside "" "set_line predicted/tt_vcm_1.65.log ugf_mhz $(scaled $sim_ugf_tt 1.2)"
-comparison_case ugf_high_past ugf "set_line predicted/tt_vcm_1.65.log ugf_mhz $(scaled $sim_ugf_tt 1.2001)"
-comparison_case ugf_low_inside "" "set_line predicted/tt_vcm_1.65.log ugf_mhz $(scaled $sim_ugf_tt 0.8)"
-comparison_case ugf_low_past ugf "set_line predicted/tt_vcm_1.65.log ugf_mhz $(scaled $sim_ugf_tt 0.7999)"
-
-# phase margin, a quarter of 90 - pm_sim either way
-pm_tolerance=$(awk -v s="$sim_pm_ss" 'BEGIN { printf "%.15g", 0.25 * (90 - s) }')
-comparison_case pm_high_inside "" "set_line predicted/ss_3v0_m40_vcm_1.65.log pm_deg $(plus $sim_pm_ss $pm_tolerance)"
-comparison_case pm_high_past pm "set_line predicted/ss_3v0_m40_vcm_1.65.log pm_deg $(plus $sim_pm_ss "$(plus $pm_tolerance 0.001)")"
-comparison_case pm_low_inside "" "set_line predicted/ss_3v0_m40_vcm_1.65.log pm_deg $(plus $sim_pm_ss -$pm_tolerance)"
-comparison_case pm_low_past pm "set_line predicted/ss_3v0_m40_vcm_1.65.log pm_deg $(plus $sim_pm_ss "-$(plus $pm_tolerance 0.001)")"
 
 # A second pole at half or twice its frequency roughly doubles or halves the
 # phase that it takes from 90 degrees.
@@ -213,21 +225,9 @@ comparison_case offset_double offset "set_line predicted/tt_3v0_125.log vos_mv $
 # bounds of the 1.65 V comparisons
 
 at_1v3=predicted/tt_3v6_125_vcm_1.3.log
-comparison_case gain_1v3_high_inside "" "set_line $at_1v3 gain_db $(decibels_times $sim_gain_1v3 1.2)"
-comparison_case gain_1v3_high_past gain_1v3 "set_line $at_1v3 gain_db $(decibels_times $sim_gain_1v3 1.2001)"
-comparison_case gain_1v3_low_inside "" "set_line $at_1v3 gain_db $(decibels_times $sim_gain_1v3 0.8)"
-comparison_case gain_1v3_low_past gain_1v3 "set_line $at_1v3 gain_db $(decibels_times $sim_gain_1v3 0.7999)"
-
-comparison_case ugf_1v3_high_inside "" "set_line $at_1v3 ugf_mhz $(scaled $sim_ugf_1v3 1.2)"
-comparison_case ugf_1v3_high_past ugf_1v3 "set_line $at_1v3 ugf_mhz $(scaled $sim_ugf_1v3 1.2001)"
-comparison_case ugf_1v3_low_inside "" "set_line $at_1v3 ugf_mhz $(scaled $sim_ugf_1v3 0.8)"
-comparison_case ugf_1v3_low_past ugf_1v3 "set_line $at_1v3 ugf_mhz $(scaled $sim_ugf_1v3 0.7999)"
-
-pm_1v3_tolerance=$(awk -v s="$sim_pm_1v3" 'BEGIN { printf "%.15g", 0.25 * (90 - s) }')
-comparison_case pm_1v3_high_inside "" "set_line $at_1v3 pm_deg $(plus $sim_pm_1v3 $pm_1v3_tolerance)"
-comparison_case pm_1v3_high_past pm_1v3 "set_line $at_1v3 pm_deg $(plus $sim_pm_1v3 "$(plus $pm_1v3_tolerance 0.001)")"
-comparison_case pm_1v3_low_inside "" "set_line $at_1v3 pm_deg $(plus $sim_pm_1v3 -$pm_1v3_tolerance)"
-comparison_case pm_1v3_low_past pm_1v3 "set_line $at_1v3 pm_deg $(plus $sim_pm_1v3 "-$(plus $pm_1v3_tolerance 0.001)")"
+bound_cases gain_1v3 $at_1v3 gain_db gain "$sim_gain_1v3"
+bound_cases ugf_1v3 $at_1v3 ugf_mhz ratio "$sim_ugf_1v3"
+bound_cases pm_1v3 $at_1v3 pm_deg phase "$sim_pm_1v3"
 
 # The 1.65 V gain of the same corner is 7.5 dB higher, so a prediction read
 # at the wrong level misses by far more than the bound.
