@@ -454,18 +454,30 @@ proc point_sizes {design} {
     return "B = [ratio_text $design], load [format_value [dict get $design load_w]]/[format_value [dict get $design load_l]], sink [dict get $design sink_units] x [format_value [dict get $design sink_w]]/[format_value [dict get $design sink_l]]"
 }
 
-# gds of M6 and M8 at vcm = 1.3 V at each 3.6 V corner
+# The highest supply and the lowest level of the gain row, where M6 has the
+# most voltage across it.
+proc conductance_point {} {
+    set vdd [tcl::mathfunc::max {*}[lmap name [limits::names] {dict get [limits::corner $name] vdd}]]
+    set levels [limits::row_levels gain]
+    if {![llength $levels]} {
+        error "size_ota: the gain row is held at no input level"
+    }
+    return [list $vdd [tcl::mathfunc::min {*}$levels]]
+}
+
+# gds of M6 and M8 at that level at each corner of that supply
 proc conductance_rows {design} {
     global diffusion
+    lassign [conductance_point] vdd level
     set scaled [design_wiring $design]
     set rows {}
     lappend rows "| Corner | VSD6 | gds6 | VEA6 | VDS8 | gds8 | VEA8 | Share of M6 | Sets the gain | Gain |"
     lappend rows "|---|---|---|---|---|---|---|---|---|---|"
     foreach name [limits::names] {
-        if {[dict get [limits::corner $name] vdd] != 3.6} {
+        if {[dict get [limits::corner $name] vdd] != $vdd} {
             continue
         }
-        set f [ota::figures $design [point_corner [list $name vcm=1.3]] layout $scaled $diffusion]
+        set f [ota::figures $design [point_corner [list $name vcm=[format_value $level]]] layout $scaled $diffusion]
         set gds6 [dict get $f gds6_ns]
         set gds8 [dict get $f gds8_ns]
         set share [expr {$gds6 / ($gds6 + $gds8)}]
@@ -533,11 +545,23 @@ proc write_report {path totals start best best_drawable exact} {
     lappend lines "| supply current | [fixed [dict get $tt idd_ua] 2] µA |" ""
     lappend lines "The printed form of Eq. (3) keeps B4,6, but the output conductances of M6 and M8 scale with their current B4,6 ID1,2, so B4,6 cancels when VEA is taken at each device's own current. The printed form therefore reads 20 log10(B) = [fixed [expr {20 * log10([dict get $tt b])}] 2] dB high." ""
 
-    lappend lines "## 4 Output conductance at 1.3 V and 3.6 V" ""
-    lappend lines "The output conductance gout = gds6 + gds8 sets the DC gain. At 3.6 V and vcm = 1.3 V, M6 holds 2.3 V across drain and source and M8 1.3 V. The tables below give both devices there, for the adopted point and for the committed sizes before this run, and name the device that carries the larger part of gout." ""
-    foreach {label point} [list "adopted point" $design "committed sizes" $start] {
-        lappend lines "For the $label ([point_sizes $point]) the figures are as follows." ""
-        lappend lines {*}[conductance_rows $point] ""
+    lassign [conductance_point] vdd level
+    set vdd [format_value $vdd]
+    set level [format_value $level]
+    lappend lines "## 4 Output conductance at $level V and $vdd V" ""
+    lappend lines "The output conductance gout = gds6 + gds8 sets the DC gain. At $vdd V and vcm = $level V, M6 holds [format_value [expr {$vdd - $level}]] V across drain and source and M8 $level V. The table below gives both devices there for the adopted point ([point_sizes $design]) and names the device that carries the larger part of gout." ""
+    lappend lines {*}[conductance_rows $design] ""
+    set same 1
+    foreach name $aartil_ota::size_names {
+        if {[dict get $start $name] != [dict get $design $name]} {
+            set same 0
+        }
+    }
+    if {$same} {
+        lappend lines "The committed sizes before this run are the adopted ones." ""
+    } else {
+        lappend lines "For the committed sizes before this run ([point_sizes $start]) the figures are as follows." ""
+        lappend lines {*}[conductance_rows $start] ""
     }
 
     set worst_pm [lindex [worst_point $result pm] 0]

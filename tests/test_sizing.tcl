@@ -347,6 +347,25 @@ test levels-other-parameter "a row held at vcm and another parameter stops" -bod
     error_of {limits::row_levels gain}
 } -result "limits: row gain is held at cload, which the sizing does not vary"
 
+# The report's output-conductance table is taken at the highest supply and
+# the gain row's lowest level, read in both orders.
+foreach {file expected} {
+    limits_levels.toml          {3.6 1.3}
+    limits_levels_reversed.toml {3.6 1.3}
+} {
+    test conductance-point-$file "the highest supply and lowest level of $file" -setup {
+        load_limits $file
+    } -body {
+        lassign [conductance_point] vdd level
+        list [format_value $vdd] [format_value $level]
+    } -cleanup $levels_cleanup -result $expected
+}
+test conductance-point-no-level "a gain row held at no level stops" -setup {
+    load_limits limits_levels_garbled.toml
+} -body {
+    error_of conductance_point
+} -cleanup $levels_cleanup -result "size_ota: the gain row is held at no input level"
+
 # ----------------------------------------------------------------------------
 # Survivors
 # ----------------------------------------------------------------------------

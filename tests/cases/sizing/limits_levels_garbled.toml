@@ -27,3 +27,8 @@ name   = "ugf"
 figure = "ac.ugf_mhz"
 at     = {temp = [-40, 125]}
 min    = 10
+
+[[spec]]
+name   = "gain"
+figure = "ac.gain_db"
+min    = 40

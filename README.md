@@ -40,7 +40,7 @@ The model (sizing/model.tcl) solves the operating point at each corner with both
 
 For the layout view the model takes the drawn junctions (0.30 µm of diffusion between gates) and the wiring of sizing/wiring.tcl, which `make wiring` writes from the extracted netlist of the last sign-off run with the metal2 track length of each net in that layout. The wiring of a point is scaled by its own track lengths, which the row plans of cells/aartil_ota/rows.tcl give, the same plans that the layout draws. The extracted netlist holds one instance per finger, so the layout view takes the kit's width-dependent corner shift of one finger.
 
-`make size` searches B as load to mirror units (1/1 to 3/1 in ten ratios), the tail count (4 to 10 units, even), the pair (4 to 16 units of 7.5 µm, L from 1 µm to 3 µm), the load finger width and length (1 µm to 4 µm, 2.5 µm among them), and the sink width and length (1 µm to 4 µm), 276,480 points in all. Pairs of B and tail count whose nominal supply current is over the idd limit are not evaluated. The search runs in four processes, no more of them at once than the free memory holds at 4 GB each, judges each row at the points where it has been worst, and drops a point at the first row under the best smallest margin found so far. A point is a corner and, for the rows that the limits file holds at vcm 1.3, 1.65 and 2.3 V, one of those levels. The points within 3 % of each ratio's best are judged again at every corner and level of the specification, against the offset target of 2.5 mV at tt_3v0_125, and a point that leaves the tables there is dropped. The adopted point is the one of least row area among the drawable points (an even count on M5 and M6) within 0.5 % of the best. build/sizing/report.md gives the point, its margins at each row's worst point, the ten best points, gds and VEA of M6 and M8 at vcm = 1.3 V at every 3.6 V corner for the adopted and the committed sizes, and the poles at the worst phase margin.
+`make size` searches B as load to mirror units (1/1 to 3/1 in ten ratios), the tail count (4 to 10 units, even), the pair (4 to 16 units of 7.5 µm, L from 1 µm to 3 µm), the load finger width and length (1 µm to 4 µm, 2.5 µm among them), and the sink width and length (1 µm to 4 µm), 276,480 points in all. Pairs of B and tail count whose nominal supply current is over the idd limit are not evaluated. The search runs in four processes, no more of them at once than the free memory holds at 4 GB each, judges each row at the points where it has been worst, and drops a point at the first row under the best smallest margin found so far. A point is a corner and, for the rows that the limits file holds at vcm 1.3, 1.65 and 2.3 V, one of those levels. The points within 3 % of each ratio's best are judged again at every corner and level of the specification, against the offset target of 2.5 mV at tt_3v0_125, and a point that leaves the tables there is dropped. The adopted point is the one of least row area among the drawable points (an even count on M5 and M6) within 0.5 % of the best. build/sizing/report.md gives the point, its margins at each row's worst point, the ten best points, gds and VEA of M6 and M8 at the gain row's lowest level (1.3 V) at every corner of the highest supply (3.6 V), for the adopted sizes and for the committed ones where they differ, and the poles at the worst phase margin.
 
 At 3.6 V and vcm = 1.3 V, M6 has 2.3 V across it, and its output conductance sets the gain there. The kit's pfet_g5v0d10v5 loses its Early voltage above about 1.6 V at L = 2 µm with 2 µm fingers, which the earlier sizes drew: at ff_125 and 0.33 µA/µm the tables give VEA = 3.7 V at 2.3 V, against 26.4 V with 4 µm fingers and 27.8 V at L = 2.5 µm. `make size` at commit 44ba57d, whose committed sizes were the earlier ones, gave M6 79 % to 92 % of the output conductance at the ten 3.6 V corners for those sizes, and the report of the CI run of commit 02efee0 gives 51 % to 77 % for the adopted ones (doc/design_review.rst, Section 6).
 
