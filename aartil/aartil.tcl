@@ -8,6 +8,6 @@ namespace eval aartil {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules geometry mos ring route} {
+foreach part {rules geometry mos ring route pair mirror} {
     source [file join $aartil::home $part.tcl]
 }
