@@ -194,12 +194,14 @@ proc aartil::mirror_plan {args} {
     set out [expr {[lindex [dict get $ring outer] 2] + $margin(track_overhang)}]
     lassign [dict get $ring band] bx1 by1 bx2 by2
     set terminals [dict create]
+    set tracks [dict create]
     dict for {net boxes} [dict get $row terminals] {
         foreach box $boxes {
             lassign $box tx1 ty1 - ty2
             set track [list $tx1 $ty1 $out $ty2]
             lappend shapes [rect metal2 {*}$track]
             dict lappend terminals $net [list metal2 {*}$track]
+            dict lappend tracks $net $track
             if {$net eq $source && $body eq $source} {
                 lappend shapes [via_at via1 $rule(via1_size) [expr {$bx2 - $rule(tap_width) / 2}] \
                                     [expr {($ty1 + $ty2) / 2}]]
@@ -208,7 +210,7 @@ proc aartil::mirror_plan {args} {
     }
     dict lappend terminals $body [list metal1 $bx1 $by1 $bx2 [expr {$by1 + $rule(tap_width)}]]
 
-    return [dict create shapes $shapes labels $labels terminals $terminals \
+    return [dict create shapes $shapes labels $labels terminals $terminals tracks $tracks \
                 devices [dict get $row devices] gates [dict get $row gates] slots $slots \
                 ring $ring body $body box [bbox $shapes]]
 }
