@@ -220,6 +220,7 @@ datasheet: $(CACE)
 
 unit:
 	tclsh tests/test_aartil.tcl
+	tclsh tests/test_matched.tcl
 
 magic-test:
 	@mkdir -p build/tests

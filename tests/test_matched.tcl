@@ -309,6 +309,15 @@ foreach units {{M3 2 M5 3 M4 2 M6 3} {M7 2 M8 2} {M9 1 M10 8} {M3 3 M5 4 M4 3 M6
     test mirror-centroid-[join $units -] "every device centres on the group" -body {
         centred [mirror_of $units]
     } -result {}
+    test mirror-units-[join $units -] "every device has its units' fingers" -body {
+        set boxes [gate_boxes [mirror_of $units]]
+        set wrong {}
+        foreach {device count} $units {
+            set found [llength [lsearch -all -index 0 -exact $boxes $device]]
+            if {$found != 2 * $count} { lappend wrong "$device $found" }
+        }
+        set wrong
+    } -result {}
 }
 listed_miss "mirror-centroid-M3-1-M5-2-M4-1-M6-2: two devices of one unit cannot both sit at the group centre, so aartil::mirror stops" {
     test mirror-centroid-M3-1-M5-2-M4-1-M6-2 "every device centres on the group" -body {

@@ -52,6 +52,62 @@ foreach {name type w l nf dummies ring} $cases {
     dict set results $name [list $found [expr {$nf + 2 * $dummies}] $wrong]
 }
 
+# Pairs and mirrors: fingers of each device by its gate and drain nets,
+# each of the requested W and L. Shorted dummies are counted apart.
+proc device_fingers {name w l} {
+    set spice [read [open $name.spice]]
+    set count [dict create]
+    set wrong {}
+    foreach line [split $spice \n] {
+        if {![regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__[np]fet_g5v0d10v5} $line -> drain gate source]} continue
+        if {![regexp -nocase {\mw=([0-9.e+-]+)} $line -> ew] || ![regexp -nocase {\ml=([0-9.e+-]+)} $line -> el]} {
+            lappend wrong "unread device line: $line"
+            continue
+        }
+        if {abs($ew - $w) > 1e-6 || abs($el - $l) > 1e-6} { lappend wrong "w=$ew l=$el" }
+        set ends [lsort [list $drain $source]]
+        dict incr count "$gate [join $ends /]"
+    }
+    return [list $count $wrong]
+}
+
+set matched {
+    pair_n   {aartil::pair pair_n -type nfet -w 7.5 -l 1 -units 4 -fingers 1 -rows 2
+              -gates {inn inp} -drains {n1 n2} -source tail}
+             {{inn n1/tail} 4 {inp n2/tail} 4 {tail tail/tail} 4}
+             7.5 1
+    pair_p4  {aartil::pair pair_p4 -type pfet -w 1 -l 0.5 -units 8 -fingers 1 -rows 4
+              -gates {ga gb} -drains {da db} -source s}
+             {{ga da/s} 8 {gb db/s} 8 {s s/s} 8}
+             1 0.5
+    mirror_p {aartil::mirror mirror_p -type pfet -w 4 -l 2 -fingers 2 -units {M3 3 M5 4 M4 3 M6 4}
+              -devices {M3 {gate n1 drain n1} M5 {gate n1 drain n5} M4 {gate n2 drain n2} M6 {gate n2 drain out}}
+              -source vdd}
+             {{n1 n1/vdd} 6 {n1 n5/vdd} 8 {n2 n2/vdd} 6 {n2 out/vdd} 8 {vdd vdd/vdd} 4}
+             4 2
+    mirror_n {aartil::mirror mirror_n -type nfet -w 2 -l 2 -fingers 2 -units {M9 1 M10 6}
+              -devices {M9 {gate ibias drain ibias} M10 {gate ibias drain tail}} -source vss}
+             {{ibias ibias/vss} 2 {ibias tail/vss} 12 {vss vss/vss} 2}
+             2 2
+}
+foreach {name command expected w l} $matched {
+    {*}$command
+    save $name
+    extract all
+    ext2spice lvs
+    ext2spice
+    lassign [device_fingers $name $w $l] count wrong
+    set found 0
+    foreach {key want} $expected {
+        set got [expr {[dict exists $count $key] ? [dict get $count $key] : 0}]
+        if {$got != $want} { lappend wrong "$key: $got fingers, not $want" }
+        incr found $got
+    }
+    set total [tcl::mathop::+ {*}[dict values $count]]
+    if {$total != $found} { lappend wrong "[expr {$total - $found}] fingers of other nets: $count" }
+    dict set results $name [list $found $total $wrong]
+}
+
 # control: a poly bar 0.1 um beside a gate must show as a DRC error
 set plan [aartil::mos_plan -type nfet -w 1 -l 0.5 -nf 1 -source s]
 aartil::new_cell poly_close
