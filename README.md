@@ -229,11 +229,19 @@ The package aartil is loaded in Magic with `lappend auto_path aartil; package re
 | Procedure | Does |
 |---|---|
 | aartil::mos_plan, aartil::mos | a row of thick-oxide fingers with shared drains, gate straps on poly and li, met2 tracks and optional shorted dummies |
+| aartil::pair_plan, aartil::pair | a common-centroid pair in 2 or 4 rows, with shorted dummies at every row end, its own ring and a met3 trunk for each net |
+| aartil::mirror_plan, aartil::mirror, aartil::mirror_slots | a mirror of unit devices interdigitated in one row, with shorted dummies at both ends and at the centre where the counts need one, in its own ring |
 | aartil::ring_plan, aartil::ring | a p+ tap ring or an n+ tap ring in n-well, with li and met1 over the band and a continuity check |
 | aartil::trunks, aartil::track_to_trunk, aartil::ring_tie | met3 trunks and the met2 and via joins to them |
 | aartil::label_all, aartil::keep_outline, aartil::fix_outline | port labels with their direction and use, and the outline that the LEF takes as its size |
 
-Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and every drawing margin that is no rule value has a named entry in the margin block of the same file. A width under 0.42 µm, a length under 0.5 µm, a value off the 5 nm grid, nf under 1 or an unknown device type stops with an error that names the parameter.
+A row can strap a chosen gate net above it and the other below (-gates), run a net's track below the row or on both sides (-below), and hold inner dummy fingers, which rise through a gap in the top strap's poly to a contacted head of their own, tied to the source risers of their middle regions, while the strap's li runs on over the gap.
+
+The pair is drawn in rows of finger pairs that share a drain. Each row holds k finger pairs of each side in the pattern ABBA repeated (ABBAAB for k = 3), and every second row has the two sides exchanged. Both centroids therefore fall on the centre of the array in x and y, and the rows are mirror images of each other with A and B exchanged. Side A straps its gate above each row and runs its drain up, and side B straps below and runs down, so no gate strap lies under the other side's drain risers. The source runs both ways, and the outer source tracks of neighbouring rows coincide. Every gate and drain track runs on to the far edge of the last trunk, so the two sides have equal track lengths and via counts, and each track crosses every trunk but its own. The unit count must be even, and units times fingers must give each row a whole number of finger pairs per side.
+
+The mirror places whole units, each an even number of fingers sharing their drains, symmetrically about the centre of one row. A device of odd count takes the centre slot, or shares three pair positions a, b and a + b with a second device of odd count, one taking -(a + b), a and b and the other the mirror image, and a shorted dummy unit then fills the centre. For {M3 2 M5 3 M4 2 M6 3}, slots 0 to 10 hold M3 at 0 and 10, M4 at 1 and 9, M5 at 2, 6 and 7, M6 at 3, 4 and 8, and the dummy at 5. The other units are placed in mirrored pairs from the ends inward, device by device in turn. Two devices of a single unit each cannot both sit at the centre, so such counts stop with a message, and {M3 1 M5 2 M4 1 M6 2} must be drawn as {M3 2 M5 4 M4 2 M6 4}. Each drain runs to the side of its own gate's strap, the source runs up to one track, and where the body is the source net the source track is tied to the ring by a via on the band that it crosses.
+
+Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and every drawing margin that is no rule value has a named entry in the margin block of the same file. A width under 0.42 µm, a length under 0.5 µm, a value off the 5 nm grid, nf under 1 or an unknown device type stops with an error that names the parameter, and so do an odd pair unit count, a row count other than 2 or 4, a unit count under 1 and a device named twice.
 
 ## 4 Tests
 
@@ -242,7 +250,8 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | Test | Checks |
 |---|---|
 | tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins, port labels with a direction or use out of their lists |
-| tests/test_mos_magic.tcl | rows of both types drawn in Magic are clean in its full DRC and extract with the requested W, L and count; a planted poly spacing error is found |
+| tests/test_matched.tcl | the pair's centroids within 1 nm of each other in x and y for both types, 2 to 12 units and 2 and 4 rows, equal gate and drain track lengths and via1 and via2 counts of the two sides, no gate strap under the other side's drain risers (a one-row pair with every drain run up must show the crossing), the mirror's device centroids within 1 nm of the group centre for seven unit lists, the 2:3 example slot by slot, dummies, straps, the source tie, the row options -gates and -below, inner dummies, and every bad input, each of which must stop with its parameter named |
+| tests/test_mos_magic.tcl | rows of both types, two pairs and two mirrors drawn in Magic are clean in its full DRC and extract with the requested W, L and finger count per device; a planted poly spacing error is found |
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
 | tests/test_net_caps.sh | the per-net capacitance reading against a hand-worked netlist, its total just inside and past the extractor's, and garbled or missing input |
@@ -284,6 +293,8 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 | fingers_tied_drain | the finger check drops every device whose drain and source share a net, whatever its gate | tests/test_fingers.sh (a capacitor-connected device must fail with "no schematic device") |
 
 tests/faults/sizing_b_inverted.patch is applied by tests/test_size_check.sh to a copy of sizing/, not by signoff. The model then takes B inverted, and make size-check must fail.
+
+One case of tests/test_matched.tcl fails and stays in as a listed miss. It asks for every device of {M3 1 M5 2 M4 1 M6 2} to centre on the group, which no placement of whole units can give, since the single units of M3 and M4 would both have to sit at the centre. aartil::mirror stops on these counts.
 
 Two cases of tests/test_lut.tcl fail and stay in as listed misses, printed apart, that do not fail the run. At a grid body voltage lut::at_vgs blends the two drain sweeps at the fixed gate voltage, which is faster and within 0.2 % of ngspice at vsb = 0, so it is not the exact inverse of lut::at there. The cases at_vgs-vds and at_vgs-inverse-two_segments expect the inverse.
 
