@@ -189,24 +189,48 @@ proc aartil::mirror_plan {args} {
     set shapes [concat [dict get $row shapes] [dict get $ring shapes]]
     set labels [dict get $row labels]
 
-    # tracks run out past the ring; the source is tied to the ring's band
-    # where it crosses it when the two are one net
-    set out [expr {[lindex [dict get $ring outer] 2] + $margin(track_overhang)}]
+    # Trunks right of the ring join each net's tracks, a diode's gate and
+    # drain among them, with the source in the middle. Every track runs on
+    # to the far edge of the last trunk, as in the pair. The source track is
+    # tied to the ring's band where it crosses it when the two are one net.
+    set order [concat [lreverse [lrange $above 0 end-1]] [list $source] $below]
+    foreach net $gate_nets {
+        if {$net ni $order} { set order [linsert $order [expr {$net eq [lindex $gate_nets 1] ? "end" : 0}] $net] }
+    }
+    set x [expr {[lindex [dict get $ring outer] 2] + $margin(row_space)}]
+    set trunk_least [expr {$rule(m3_area) / $margin(trunk_width)}]
+    set trunks [dict create]
+    foreach net $order {
+        set ys {}
+        foreach box [dict get $row terminals $net] { lappend ys [lindex $box 1] [lindex $box 3] }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $margin(trunk_end)}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $margin(trunk_end), $y1 + $trunk_least)}]
+        dict set trunks $net [list $x $y1 [expr {$x + $margin(trunk_width)}] $y2]
+        incr x $margin(trunk_pitch)
+    }
+    set end [lindex [dict get $trunks [lindex $order end]] 2]
+    set shapes [concat $shapes [trunk_shapes $trunks]]
+
     lassign [dict get $ring band] bx1 by1 bx2 by2
     set terminals [dict create]
     set tracks [dict create]
     dict for {net boxes} [dict get $row terminals] {
+        lassign [dict get $trunks $net] kx1 - kx2
         foreach box $boxes {
             lassign $box tx1 ty1 - ty2
-            set track [list $tx1 $ty1 $out $ty2]
+            set track [list $tx1 $ty1 $end $ty2]
             lappend shapes [rect metal2 {*}$track]
-            dict lappend terminals $net [list metal2 {*}$track]
+            lappend shapes [via_at via2 $rule(via2_size) [expr {($kx1 + $kx2) / 2}] [expr {($ty1 + $ty2) / 2}]]
             dict lappend tracks $net $track
             if {$net eq $source && $body eq $source} {
                 lappend shapes [via_at via1 $rule(via1_size) [expr {$bx2 - $rule(tap_width) / 2}] \
                                     [expr {($ty1 + $ty2) / 2}]]
             }
         }
+    }
+    dict for {net box} $trunks {
+        dict set terminals $net [list [list metal3 {*}$box]]
+        lappend labels [list $net metal3 {*}$box 0]
     }
     dict lappend terminals $body [list metal1 $bx1 $by1 $bx2 [expr {$by1 + $rule(tap_width)}]]
 

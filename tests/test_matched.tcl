@@ -359,8 +359,7 @@ test mirror-source-tie-via "a via1 joins the source track to the ring's band" -b
     set plan [aartil::mirror_plan -type pfet -w 2 -l 1 -units {A 1 B 2} \
                   -devices {A {gate g drain g} B {gate g drain d}} -source vdd]
     lassign [dict get $plan ring band] - - bx2
-    set track [lindex [dict get $plan terminals vdd] 0]
-    lassign $track - - ty1 - ty2
+    lassign [lindex [dict get $plan tracks vdd] 0] - ty1 - ty2
     set found 0
     foreach via [aartil::on_layer [dict get $plan shapes] via1] {
         lassign [centre_of $via] cx cy
@@ -368,6 +367,24 @@ test mirror-source-tie-via "a via1 joins the source track to the ring's band" -b
     }
     set found
 } -result 1
+test mirror-joined "a diode's gate and drain tracks meet on its trunk" -body {
+    set plan [mirror_of {M3 2 M5 3 M4 2 M6 3}]
+    set open {}
+    foreach net {g_M3 g_M5} {
+        set trunk [lindex [dict get $plan terminals $net] 0]
+        set tracks [dict get $plan tracks $net]
+        foreach box $tracks {
+            set joined 0
+            foreach via [aartil::on_layer [dict get $plan shapes] via2] {
+                lassign [centre_of $via] cx cy
+                if {[inside $cx $cy [list metal2 {*}$box]] && [inside $cx $cy $trunk]} { set joined 1 }
+            }
+            if {!$joined} { lappend open "$net track $box" }
+        }
+        lappend open [llength $tracks]
+    }
+    set open
+} -result {2 2}
 test mirror-source-apart "no tie when the body is another net" -body {
     set plan [aartil::mirror_plan -type nfet -w 2 -l 1 -units {A 1 B 2} \
                   -devices {A {gate g drain g} B {gate g drain d}} -source s]
