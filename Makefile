@@ -28,6 +28,7 @@ DATASHEET = benches/cace/aartil_ota.yaml
 .PHONY: step-error-hand-test step-error-hand
 .PHONY: lef-test finger-test size-check-test sizing-test mc200 mc-summary-test
 .PHONY: cace-install cace-smoke datasheet cace-deck-test cace-datasheet-test cace-smoke-test
+.PHONY: prims-cells prims-layout prims-schematic adopt-prims prims-signoff prims-test
 
 all: signoff
 
@@ -142,6 +143,44 @@ build/ports.toml: $(PORTS) scripts/port_order.tcl
 	tclsh scripts/port_order.tcl $(PORTS) toml > $@.tmp && mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
+# Primitive cells
+# ----------------------------------------------------------------------------
+
+PRIMS_TABLE    = cells/prims/matrix.tcl
+PRIMS_READER   = $(PRIMS_TABLE) cells/prims/cells.tcl cells/aartil_ota/rows.tcl $(SIZES)
+PRIMS_CELLS   := $(shell tclsh cells/prims/cells.tcl names)
+PRIMS_GDS      = $(PRIMS_CELLS:%=build/gds/%.gds)
+
+prims-cells:
+	@test -n "$(PRIMS_CELLS)" || { tclsh cells/prims/cells.tcl names; exit 1; }
+
+prims-layout: prims-cells $(PRIMS_GDS)
+
+prims-schematic: build/prims/prims.spice
+
+# Magic draws every cell in one run.
+$(PRIMS_GDS) &: cells/prims/layout.tcl $(PRIMS_READER) $(LIBRARY) scripts/magic_batch.tcl
+	@mkdir -p build/prims
+	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/prims/layout.log 2>&1 || { tail -20 build/prims/layout.log; exit 1; }
+	@grep -c ' ports$$' build/prims/layout.log | sed 's/$$/ primitive cells drawn/'
+
+build/prims/prims.spice: cells/prims/schematic.tcl $(PRIMS_READER)
+	@mkdir -p build/prims
+	tclsh $< $@
+
+build/prims/cells.toml: $(PRIMS_READER)
+	@mkdir -p build/prims
+	tclsh cells/prims/cells.tcl toml > $@.tmp && mv $@.tmp $@
+
+# The schematics are generated; a [[rebuilt]] entry of signoff/prims.toml
+# holds the committed copy equal to a fresh build.
+adopt-prims: build/prims/prims.spice
+	cp build/prims/prims.spice cells/prims/prims.spice
+
+prims-signoff: prims-layout build/prims/prims.spice build/prims/cells.toml
+	signoff run signoff/prims.toml
+
+# ----------------------------------------------------------------------------
 # Monte Carlo, 200 samples
 # ----------------------------------------------------------------------------
 
@@ -221,6 +260,9 @@ datasheet: $(CACE)
 unit:
 	tclsh tests/test_aartil.tcl
 
+prims-test:
+	tclsh tests/test_prims_matrix.tcl
+
 magic-test:
 	@mkdir -p build/tests
 	AARTIL_SCRIPT=tests/test_mos_magic.tcl $(MAGIC) scripts/magic_batch.tcl > build/tests/magic.log 2>&1 || { cat build/tests/magic.log; exit 1; }
@@ -291,10 +333,10 @@ lut-test: lut
 size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
-test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test \
+test: unit prims-test magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test \
       large-test pass-test settling-hand-test step-error-hand-test mc-summary-test lef-test finger-test \
       cace-deck-test cace-datasheet-test cace-smoke-test lut-test sizing-test size-check-test size-check \
-      signoff caps settling-hand step-error-hand
+      signoff prims-signoff caps settling-hand step-error-hand
 
 clean:
 	rm -rf build
