@@ -259,6 +259,7 @@ datasheet: $(CACE)
 
 unit:
 	tclsh tests/test_aartil.tcl
+	tclsh tests/test_matched.tcl
 
 prims-test:
 	tclsh tests/test_prims_matrix.tcl
