@@ -147,7 +147,7 @@ build/ports.toml: $(PORTS) scripts/port_order.tcl
 # ----------------------------------------------------------------------------
 
 PRIMS_TABLE    = cells/prims/matrix.tcl
-PRIMS_READER   = $(PRIMS_TABLE) cells/prims/cells.tcl cells/aartil_ota/rows.tcl $(SIZES)
+PRIMS_READER   = $(PRIMS_TABLE) cells/prims/cells.tcl cells/aartil_ota/rows.tcl $(SIZES) $(LIBRARY)
 PRIMS_CELLS   := $(shell tclsh cells/prims/cells.tcl names)
 PRIMS_GDS      = $(PRIMS_CELLS:%=build/gds/%.gds)
 
@@ -159,7 +159,7 @@ prims-layout: prims-cells $(PRIMS_GDS)
 prims-schematic: build/prims/prims.spice
 
 # Magic draws every cell in one run.
-$(PRIMS_GDS) &: cells/prims/layout.tcl $(PRIMS_READER) $(LIBRARY) scripts/magic_batch.tcl
+$(PRIMS_GDS) &: cells/prims/layout.tcl $(PRIMS_READER) scripts/magic_batch.tcl
 	@mkdir -p build/prims
 	AARTIL_SCRIPT=$< $(MAGIC) scripts/magic_batch.tcl > build/prims/layout.log 2>&1 || { tail -20 build/prims/layout.log; exit 1; }
 	@grep -c ' ports$$' build/prims/layout.log | sed 's/$$/ primitive cells drawn/'

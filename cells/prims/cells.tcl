@@ -16,10 +16,9 @@ namespace eval prims {
         pairs    {name type w l fingers units rows nets}
         mirrors  {name type w l fingers units nets}
     }
-    variable rail {nfet vss pfet vdd}
-    variable ring {nfet p pfet n}
-    variable grid 5
 }
+lappend auto_path [file join $prims::root aartil]
+package require aartil
 source [file join $prims::root cells aartil_ota rows.tcl]
 
 # ----------------------------------------------------------------------------
@@ -95,8 +94,7 @@ proc prims::lines {table name text} {
 }
 
 proc prims::device_type {where type} {
-    variable rail
-    if {![dict exists $rail $type]} {
+    if {![dict exists $aartil::body_of_type $type]} {
         error "$where: type '$type' is neither nfet nor pfet"
     }
     return $type
@@ -123,7 +121,7 @@ proc prims::row_cell {entry} {
 
 # A pair or mirror gives the width of a unit, drawn as fingers of equal width.
 proc prims::finger_width {where unit_nm fingers} {
-    variable grid
+    set grid $aartil::rule(grid)
     if {$unit_nm % ($fingers * $grid)} {
         error "$where: w of [um $unit_nm] um per unit does not split into $fingers fingers on the $grid nm grid"
     }
@@ -159,7 +157,6 @@ proc prims::pair_cell {entry pair_nets} {
 }
 
 proc prims::mirror_cell {entry mirror_nets} {
-    variable rail
     dict with entry {}
     device_type $where $type
     set unit_nm [length_nm $where w [resolve $where w $w]]
@@ -202,7 +199,7 @@ proc prims::mirror_cell {entry mirror_nets} {
         set drain [dict get $terminals drain]
         if {$drain ni $gates && $drain ni $drains} { lappend drains $drain }
     }
-    set source [dict get $rail $type]
+    set source [dict get $aartil::body_of_type $type]
     return [dict create name $name kind mirror type $type \
                 ports [concat $gates $drains $source] \
                 w [um $w_nm] l [um $l_nm] fingers $fingers_per_unit \
@@ -318,10 +315,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$table eq ""} {
         set table $prims::table
     }
-    set cells [prims::read_matrix $table]
-    switch -- $form {
-        names   { puts [join [lmap cell $cells {dict get $cell name}]] }
-        toml    { puts [prims::toml $cells $table] }
-        default { error "usage: tclsh cells/prims/cells.tcl names|toml ?TABLE?" }
+    if {$form ni {names toml}} {
+        puts stderr "usage: tclsh cells/prims/cells.tcl names|toml ?TABLE?"
+        exit 2
+    }
+    if {[catch {prims::read_matrix $table} cells]} {
+        puts stderr "cells.tcl: $cells"
+        exit 1
+    }
+    if {$form eq "names"} {
+        puts [join [lmap cell $cells {dict get $cell name}]]
+    } else {
+        puts [prims::toml $cells $table]
     }
 }

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 set root [pwd]
-lappend auto_path [file join $root aartil]
-package require aartil
 source [file join $root cells prims cells.tcl]
 
 namespace eval prims {
@@ -57,18 +55,53 @@ proc prims::row_terminals {plan ring body} {
     return $terminals
 }
 
+# A mirror leaves each net on met2 tracks, and a diode's gate and drain
+# tracks are one net that the level above must join. Every net of more than
+# one track gets a met3 trunk to the right of the track ends.
+proc prims::join_tracks {terminals ports} {
+    set joined {}
+    foreach net $ports {
+        set tracks [lmap shape [dict get $terminals $net] {
+            expr {[lindex $shape 0] eq "metal2" ? [lrange $shape 1 end] : [continue]}
+        }]
+        if {[llength $tracks] > 1} { dict set joined $net $tracks }
+    }
+    if {![dict size $joined]} { return {} }
+
+    set ends {}
+    dict for {net tracks} $joined {
+        foreach track $tracks { lappend ends [lindex $track 2] }
+    }
+    set x [expr {[tcl::mathfunc::max {*}$ends] + $aartil::margin(row_space)}]
+    set least [expr {$aartil::rule(m3_area) / $aartil::margin(trunk_width)}]
+    set trunks {}
+    dict for {net tracks} $joined {
+        set y1 [expr {[tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 1}]] - $aartil::margin(trunk_end)}]
+        set y2 [expr {[tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 3}]] + $aartil::margin(trunk_end)}]
+        set y2 [expr {max($y2, $y1 + $least)}]
+        dict set trunks $net [list $x $y1 [expr {$x + $aartil::margin(trunk_width)}] $y2]
+        incr x $aartil::margin(trunk_pitch)
+    }
+    set shapes [aartil::trunk_shapes $trunks]
+    dict for {net tracks} $joined {
+        foreach track $tracks {
+            set shapes [concat $shapes [aartil::track_to_trunk $track [dict get $trunks $net]]]
+        }
+    }
+    return $shapes
+}
+
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
 
 proc prims::draw {cell} {
-    variable ring
     dict with cell {}
     switch -- $kind {
         row {
             set plan [aartil::mos $name -type $type -w $w -l $l -nf $nf -dummies $dummies -source s]
-            set ring_plan [aartil::ring [dict get $ring $type] [aartil::row_box $plan]]
-            set terminals [row_terminals $plan $ring_plan b]
+            set guard [aartil::ring [dict get $aartil::ring_of_type $type] [aartil::row_box $plan]]
+            set terminals [row_terminals $plan $guard b]
         }
         pair {
             set plan [aartil::pair $name -type $type -w $w -l $l -units $units -fingers $fingers \
@@ -79,6 +112,7 @@ proc prims::draw {cell} {
             set plan [aartil::mirror $name -type $type -w $w -l $l -fingers $fingers \
                           -units $units -devices $devices -source $source -body $body]
             set terminals [dict get $plan terminals]
+            aartil::paint [join_tracks $terminals $ports]
         }
     }
     aartil::label_all [port_labels $cell $terminals]

@@ -40,7 +40,37 @@ set rows {
 # Pairs of aartil::pair and mirrors of aartil::mirror
 # ----------------------------------------------------------------------------
 
-set pair_nets {}
-set mirror_nets {}
-set pairs {}
-set mirrors {}
+# Here w is the width of a unit, drawn as fingers of equal width, and units
+# of a pair are per side. A size of cells/aartil_ota/sizes.tcl may stand in
+# place of a number. A mirror's source and body are vss for nfet and vdd for
+# pfet.
+
+# gates, drains, source and body of each side
+set pair_nets {
+    plain  {gates {ga gb}   drains {da db}  source s     body b}
+    ota    {gates {inn inp} drains {n1 n2}  source tail  body vss}
+}
+
+# gate and drain of each mirror device
+set mirror_nets {
+    plain  {A {gate a drain a} B {gate a drain b}}
+    ota    {M3 {gate n1 drain n1} M5 {gate n1 drain n5} M4 {gate n2 drain n2} M6 {gate n2 drain out}}
+}
+
+#   name            type  w       l       fingers       units       rows  nets
+set pairs {
+    aartil_pair_n2  nfet  2       1       2             2           2     plain
+    aartil_pair_p8  pfet  1       0.5     1             8           4     plain
+    aartil_pair_t   nfet  pair_w  pair_l  pair_fingers  pair_units  2     ota
+}
+
+# The OTA's pmos group takes the committed sizes, and odd load counts give
+# it a centre dummy.
+#   name                    type  w       l       fingers       units                                                          nets
+set mirrors {
+    aartil_mirror_1to1      nfet  2       1       2             {A 2 B 2}                                                      plain
+    aartil_mirror_1to2      pfet  2       1       2             {A 1 B 2}                                                      plain
+    aartil_mirror_1to6      nfet  2       2       2             {A 1 B 6}                                                      plain
+    aartil_mirror_ota_pmos  pfet  load_w  load_l  load_fingers  {M3 load_units M5 mirror_units M4 load_units M6 mirror_units}  ota
+    aartil_mirror_t         pfet  load_w  load_l  load_fingers  {M3 2 M5 4 M4 2 M6 4}                                          ota
+}

@@ -64,9 +64,13 @@ proc prims::schematic {cells} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv output table
     if {$output eq ""} {
-        error "usage: tclsh cells/prims/schematic.tcl OUTPUT ?TABLE?"
+        puts stderr "usage: tclsh cells/prims/schematic.tcl OUTPUT ?TABLE?"
+        exit 2
     }
-    set cells [prims::read_matrix $table]
+    if {[catch {prims::read_matrix $table} cells]} {
+        puts stderr "schematic.tcl: $cells"
+        exit 1
+    }
     set scratch $output.tmp
     set file [open $scratch w]
     puts -nonewline $file [prims::schematic $cells]
