@@ -243,6 +243,36 @@ The mirror places whole units, each an even number of fingers sharing their drai
 
 Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and every drawing margin that is no rule value has a named entry in the margin block of the same file. A width under 0.42 µm, a length under 0.5 µm, a value off the 5 nm grid, nf under 1 or an unknown device type stops with an error that names the parameter, and so do an odd pair unit count, a row count other than 2 or 4, a unit count under 1 and a device named twice.
 
+### 3.1 Primitive cells
+
+A regression set of primitive cells holds the generators to the kit's rules over a spread of sizes, and it carries the two test cells of signoff/prims.limits.toml. The set is signed off in signoff/prims.toml. Every cell is drawn alone in its own ring by cells/prims/layout.tcl and written as build/gds/NAME.gds, and its schematic is one .subckt of cells/prims/prims.spice, written by cells/prims/schematic.tcl. The table is cells/prims/matrix.tcl. cells/prims/cells.tcl reads it for the layout, the schematics and build/prims/cells.toml, the cell list that the configuration includes. An entry with a missing, surplus or garbled column stops every reader with the entry and the parameter named, and so does a row set that leaves out a finger width, length, finger count or dummy setting of the spread for either device type. The sizes of aartil_pair_t, aartil_mirror_t and aartil_mirror_ota_pmos are names of cells/aartil_ota/sizes.tcl in the table, read together with overrides.tcl, so these cells follow the OTA's devices.
+
+The cells are listed in the table below. In pairs and mirrors the width is given per unit, and a unit is drawn as fingers of equal width.
+
+| Cells | Generator | Sizes | Ports |
+|---|---|---|---|
+| 8 nfet and 8 pfet rows, aartil_TYPE_wW_lL_nfN, with _dummies where end dummies are drawn | aartil::mos | finger width 0.42, 1, 7.5 and 20 µm, L 0.5, 2 and 8 µm, 1, 2 and 8 fingers, each value at least twice for each type, and half of each type with end dummies | d g s b |
+| aartil_pair_n2 | aartil::pair | nfet, 2 units a side of two 1 µm fingers, L 1 µm, 2 rows | ga gb da db s b |
+| aartil_pair_p8 | aartil::pair | pfet, 8 units a side of one 1 µm finger, L 0.5 µm, 4 rows | ga gb da db s b |
+| aartil_pair_t | aartil::pair | the OTA's M1 and M2 (pair_w, pair_l, pair_units a side, pair_fingers), 2 rows | inn inp n1 n2 tail vss |
+| aartil_mirror_1to1, aartil_mirror_1to2, aartil_mirror_1to6 | aartil::mirror | units {A 2 B 2} (nfet, L 1 µm), {A 1 B 2} (pfet, L 1 µm) and {A 1 B 6} (nfet, L 2 µm), two 1 µm fingers a unit | a b vss, a b vdd, a b vss |
+| aartil_mirror_ota_pmos | aartil::mirror | the OTA's M3 to M6 at the committed sizes, {M3 3 M5 4 M4 3 M6 4} with a centre dummy | n1 n2 n5 out vdd |
+| aartil_mirror_t | aartil::mirror | the 1:2 test mirror, {M3 2 M5 4 M4 2 M6 4} at the OTA's load_w, load_l and load_fingers | n1 n2 n5 out vdd |
+
+A row's source (s) and body (b) are separate ports, and the body is the ring, with the substrate under an nfet row and the n-well under a pfet row. A mirror's source is vss or vdd and is tied to its ring. Rows are labelled on their met2 tracks and on the bottom side of the ring's met1 band, pairs on their met3 trunks and the same side of the band, and mirrors on the first met2 track of each net. aartil::mirror leaves every net on met2 tracks, so the gate and drain tracks of a diode are open in a mirror drawn alone. The layout therefore joins every net of more than one track on a met3 trunk to the right of the track ends. aartil_pair_t and aartil_mirror_t are extracted with parasitics = "rc" and the other cells with "c".
+
+The targets of the set are listed in the table below.
+
+| Target | Does |
+|---|---|
+| make prims-layout | every cell's GDS, in one Magic run |
+| make prims-schematic | build/prims/prims.spice |
+| make adopt-prims | copies build/prims/prims.spice into cells/prims, which CI never writes, and a [[rebuilt]] entry of signoff/prims.toml holds the two equal |
+| make prims-signoff | signoff run signoff/prims.toml, in `make test` after `make signoff` |
+| make prims-test | tests/test_prims_matrix.tcl |
+
+`signoff run signoff/prims.toml --only drc,lvs,pex` at commit 88dd4f5 passed drc, lvs and pex on all 24 cells. Under `taskset -c 6,7` it took 11.3 s of wall time and 18.1 s of user CPU, and three runs gave 11.3 to 11.9 s and 18.1 to 19.5 s. scripts/fingers.py, run on each cell's .subckt against that run's extracted netlist, found every finger count and finger width equal, which lvs does not compare.
+
 ## 4 Tests
 
 `make test` runs the tests below before the sign-off run, except make settling-hand and make step-error-hand, which read that run. Each prints one line per case and fails on any failed case.
@@ -250,6 +280,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | Test | Checks |
 |---|---|
 | tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins, port labels with a direction or use out of their lists |
+| tests/test_prims_matrix.tcl | the primitive cell table reader on a small table (tests/cases/prims/base.tcl): cell names and port orders, the test cells' sizes read from a sizes file and moved with it, finger widths from unit widths, the schematic lines (W as finger width times fingers), each row, pair and mirror entry with a column missing, surplus or garbled or just past its limit (0 fingers, 3 rows, dummies 2, a unit that does not split into its fingers), rows that leave out a value of the spread, and missing or garbled tables and sizes, each of which must stop with the parameter named, and the committed table's test cells against cells/aartil_ota/sizes.tcl |
 | tests/test_matched.tcl | the pair's centroids within 1 nm of each other in x and y for both types, 2 to 12 units and 2 and 4 rows, equal gate and drain track lengths and via1 and via2 counts of the two sides, no gate strap under the other side's drain risers (a one-row pair with every drain run up must show the crossing), the mirror's device centroids within 1 nm of the group centre for seven unit lists, the 2:3 example slot by slot, dummies, straps, the source tie, the row options -gates and -below, inner dummies, and every bad input, each of which must stop with its parameter named |
 | tests/test_mos_magic.tcl | rows of both types, two pairs and two mirrors drawn in Magic are clean in its full DRC and extract with the requested W, L and finger count per device; a planted poly spacing error is found |
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
