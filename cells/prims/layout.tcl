@@ -132,7 +132,9 @@ set cells [prims::read_matrix]
 file mkdir [file join $root build gds] [file join $root build prims layout]
 cd [file join $root build prims layout]
 foreach cell $cells {
-    prims::draw $cell
+    if {[catch {prims::draw $cell} message]} {
+        error "layout: [dict get $cell name]: $message"
+    }
     puts "[dict get $cell name]: [dict get $cell kind], [llength [dict get $cell ports]] ports"
 }
 cd $root
