@@ -55,42 +55,6 @@ proc prims::row_terminals {plan ring body} {
     return $terminals
 }
 
-# A mirror leaves each net on met2 tracks, and a diode's gate and drain
-# tracks are one net that the level above must join. Every net of more than
-# one track gets a met3 trunk to the right of the track ends.
-proc prims::join_tracks {terminals ports} {
-    set joined {}
-    foreach net $ports {
-        set tracks [lmap shape [dict get $terminals $net] {
-            expr {[lindex $shape 0] eq "metal2" ? [lrange $shape 1 end] : [continue]}
-        }]
-        if {[llength $tracks] > 1} { dict set joined $net $tracks }
-    }
-    if {![dict size $joined]} { return {} }
-
-    set ends {}
-    dict for {net tracks} $joined {
-        foreach track $tracks { lappend ends [lindex $track 2] }
-    }
-    set x [expr {[tcl::mathfunc::max {*}$ends] + $aartil::margin(row_space)}]
-    set least [expr {$aartil::rule(m3_area) / $aartil::margin(trunk_width)}]
-    set trunks {}
-    dict for {net tracks} $joined {
-        set y1 [expr {[tcl::mathfunc::min {*}[lmap track $tracks {lindex $track 1}]] - $aartil::margin(trunk_end)}]
-        set y2 [expr {[tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 3}]] + $aartil::margin(trunk_end)}]
-        set y2 [expr {max($y2, $y1 + $least)}]
-        dict set trunks $net [list $x $y1 [expr {$x + $aartil::margin(trunk_width)}] $y2]
-        incr x $aartil::margin(trunk_pitch)
-    }
-    set shapes [aartil::trunk_shapes $trunks]
-    dict for {net tracks} $joined {
-        foreach track $tracks {
-            set shapes [concat $shapes [aartil::track_to_trunk $track [dict get $trunks $net]]]
-        }
-    }
-    return $shapes
-}
-
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
@@ -112,7 +76,6 @@ proc prims::draw {cell} {
             set plan [aartil::mirror $name -type $type -w $w -l $l -fingers $fingers \
                           -units $units -devices $devices -source $source -body $body]
             set terminals [dict get $plan terminals]
-            aartil::paint [join_tracks $terminals $ports]
         }
     }
     aartil::label_all [port_labels $cell $terminals]
