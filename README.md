@@ -259,7 +259,7 @@ The cells are listed in the table below. In pairs and mirrors the width is given
 | aartil_mirror_ota_pmos | aartil::mirror | the OTA's M3 to M6 at the committed sizes, {M3 3 M5 4 M4 3 M6 4} with a centre dummy | n1 n2 n5 out vdd |
 | aartil_mirror_t | aartil::mirror | the 1:2 test mirror, {M3 2 M5 4 M4 2 M6 4} at the OTA's load_w, load_l and load_fingers | n1 n2 n5 out vdd |
 
-A row's source (s) and body (b) are separate ports, and the body is the ring, with the substrate under an nfet row and the n-well under a pfet row. A mirror's source is vss or vdd and is tied to its ring. Rows are labelled on their met2 tracks and on the bottom side of the ring's met1 band, pairs on their met3 trunks and the same side of the band, and mirrors on the first met2 track of each net. aartil::mirror leaves every net on met2 tracks, so the gate and drain tracks of a diode are open in a mirror drawn alone. The layout therefore joins every net of more than one track on a met3 trunk to the right of the track ends. aartil_pair_t and aartil_mirror_t are extracted with parasitics = "rc" and the other cells with "c".
+A row's source (s) and body (b) are separate ports, and the body is the ring, with the substrate under an nfet row and the n-well under a pfet row. A mirror's source is vss or vdd and is tied to its ring. Rows are labelled on their met2 tracks and on the bottom side of the ring's met1 band, and pairs and mirrors on their met3 trunks and the same side of the band. A mirror's trunks join the gate and drain tracks of each diode inside the cell. aartil_pair_t and aartil_mirror_t are extracted with parasitics = "rc" and the other cells with "c".
 
 The targets of the set are listed in the table below.
 
