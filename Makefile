@@ -28,6 +28,7 @@ DATASHEET = benches/cace/aartil_ota.yaml
 .PHONY: step-error-hand-test step-error-hand
 .PHONY: lef-test finger-test size-check-test sizing-test mc200 mc-summary-test
 .PHONY: cace-install cace-smoke datasheet cace-deck-test cace-datasheet-test cace-smoke-test
+.PHONY: prims-bench-test
 
 all: signoff
 
@@ -268,6 +269,9 @@ finger-test:
 mc-summary-test:
 	python3 tests/test_mc_summary.py
 
+prims-bench-test:
+	bash tests/test_prims_benches.sh
+
 cace-deck-test:
 	bash tests/test_cace_deck.sh
 
@@ -292,9 +296,9 @@ size-check-test: $(NETLIST) $(BENCHES) build/ports.toml
 	bash tests/test_size_check.sh
 
 test: unit magic-test caps-test netlist-test symbol-test layout-test loopgain-test acfig-test mc-test \
-      large-test pass-test settling-hand-test step-error-hand-test mc-summary-test lef-test finger-test \
-      cace-deck-test cace-datasheet-test cace-smoke-test lut-test sizing-test size-check-test size-check \
-      signoff caps settling-hand step-error-hand
+      large-test pass-test settling-hand-test step-error-hand-test mc-summary-test prims-bench-test \
+      lef-test finger-test cace-deck-test cace-datasheet-test cace-smoke-test lut-test sizing-test \
+      size-check-test size-check signoff caps settling-hand step-error-hand
 
 clean:
 	rm -rf build

@@ -254,6 +254,7 @@ Every rule value is held once in aartil/rules.tcl with its SKY130 rule name, and
 | tests/test_mc_summary.py | the Clopper-Pearson bound (40 and 200 of 200, 195 of 200) and the sigma interval against hand values, a hand case of two corners in both sample orders, figures at and just past their limits, one sample short and one over, and missing, garbled, repeated or failed runs and figures, each of which must fail |
 | tests/test_mc_bench.sh | the mc bench's offset with a source in series with inp, which must move it by the source (a turned sign, volts and a factor of 2 must miss), and missing, garbled or repeated readings |
 | tests/test_large_bench.sh | the swing, settling and step-error measures of the large and mc benches against toy buffers with closed-form waveforms, slopes and unity-gain frequencies: the worse edge rising or falling in both input orders, settling at 499 ns and 501 ns, offsets of 29 mV and 31 mV, a latched buffer, swings just under and over 1.5 V with each end the nearer to vcm in turn, a flat slope just over and under the limit, an end bisected on the unity-gain frequency at each side and at both, a unity-gain frequency under the row at vcm, the step error in both input orders, the swing limits against the gain and ugf rows, the CACE data file in the datasheet's order, an input with fewer than two edges and a missing or one-point sweep, and copies of the measures with one defect each, which must miss |
+| tests/test_prims_benches.sh | the pair and mirror benches of signoff/prims.toml on toy cells: offsets just inside and past the pair row in both signs, the servo's direction when cut short, mirror errors just inside and past the row on each side alone and against each other in both orders, copies of the decks with one defect each (benches/README.md, Section 10.3), which must miss, and failed runs and missing or garbled figures, which must fail |
 | tests/test_pass.sh | the mc bench's pass script on logs with every figure at its limit, each just past it, a negative supply current, and missing, garbled or repeated figures, an ngspice error line and missing or incomplete limits, which must exit non-zero |
 | tests/test_settling_hand.sh | the hand check of the settling on stored sizes and values, just inside and past its band, a factor of 2 in each input, and missing or garbled inputs |
 | tests/test_step_error_hand.sh | the hand check of the step error on stored values and logs: the hand figure against a second evaluation and against 40 dB at every level, just inside and past each edge of its band, the bench figure doubled, halved, in volts and with its sign turned, 6 dB more gain at every level, the levels in another order, turned between the ends or beyond the step, a step that falls first, and missing, garbled, repeated or misplaced figures, logs and levels, each of which must fail |
@@ -293,7 +294,7 @@ The documents beside this README are listed in the table below.
 
 | File | Holds |
 |---|---|
-| benches/README.md | the ac, large and mc benches, their elements, loop probe, measures and printed figures, the pass script, the checks of the probe and the measures, and the hand check of the settling |
+| benches/README.md | the ac, large and mc benches, their elements, loop probe, measures and printed figures, the pass script, the checks of the probe and the measures, the hand check of the settling, and the pair and mirror benches of the primitive cells |
 | benches/checks/ | run_loopgain.sh and its decks, which compare the loop probe with a loaded open loop on the OTA netlist at tt and ss_3v0_m40 in plain ngspice (run on its own, outside `make test`), and settling_hand.tcl, the hand check of the settling that `make test` runs after the sign-off run |
 | benches/cace/ | aartil_ota.yaml, the CACE datasheet of Section 2.4, and the script that takes the sigma of its offset samples |
 | doc/design_review.rst | the review findings and later cases, each with its failing case, severity, fix and the test that covers it |

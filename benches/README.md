@@ -351,3 +351,99 @@ The loop gains in the table below are those of the CI run of commit 3a3b6ce on t
 | 1.65 V | 42.699 dB | 0.007276 |
 | 2.3 V | 48.532 dB | 0.003730 |
 | hand figure | | −7.615 mV |
+
+## 10 Pair and mirror benches
+
+signoff/prims.toml runs two benches on the test cells of the primitive regression set, benches/prims/pair.spice on aartil_pair_t and benches/prims/mirror.spice on aartil_mirror_t. Both are plain ngspice decks written as text, and like the OTA's decks they set no model, temperature or corner parameter.
+
+    signoff sim signoff/prims.toml pair --corner tt
+    signoff sim signoff/prims.toml mirror --corner tt
+
+### 10.1 Pair
+
+The pair bench holds the test pair at the operating point of the OTA's input pair and finds the input difference at which the two drain currents are equal. Its elements are listed in the table below.
+
+| Element | Nodes | Value |
+|---|---|---|
+| x1 | inn, inp, n1, n2, tail, vss | aartil_pair_t |
+| Vdrain | drain, ground | {vdd} − 1.2 V |
+| Vn1, Vn2 | drain to n1, drain to n2 | 0 V, read for the drain currents |
+| Vss | vss, ground | 0 V |
+| Itail | from tail into vss | 16 µA |
+| Vinn | inn, ground | 1.65 V |
+| Bservo | from ground into servo | i(Vn1) − i(Vn2) |
+| Cservo | servo, ground | 10 pF, 0 V at the start |
+| Eservo | inp (+), inn (−) | v(servo) |
+
+The drains are held 1.2 V under vdd, because the OTA's diode loads hold n1 and n2 there. An operating point of aartil_ota in unity gain at tt and vcm = 1.65 V, run on the schematic in plain ngspice, put them 1.193 V and 1.196 V under vdd. The tail carries the OTA's tail current.
+
+Bservo integrates the difference of the drain currents on Cservo, and Eservo adds the integral to inn, so inp moves until the currents are equal. The deck runs the loop as a 10 µs transient from inp = inn. An operating point would find the same balance whatever the sign of the loop, while in the transient a loop of the wrong sign runs away. The time constant of the loop is Cservo/gm. On a copy of the pair with M2 1 % wider (W = 90.9 µm), open-loop DC sweeps in plain ngspice through the kit's combined library gave gm = 161 µS at tt, 123 µS at ss_3v0_125 and 206 µS at ff_3v6_m40, so the time constant is 81 ns at most and the run lasts more than 100 of them.
+
+The printed figures are given in the table below.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| vos_signed_uv | µV | v(inp) − v(inn) at the end of the run |
+| settle_uv | µV | largest change of v(inp) − v(inn) over the second half of the run |
+| vos_uv | µV | \|vos_signed_uv\| + settle_uv, judged by the row pair_vos |
+
+signoff fails a figure that meets a lone maximum only by being negative, so the row takes the magnitude. The settling term is added so that a servo that has not settled reads high, never low. In a first-order loop run for more than 1.4 time constants, the change over the second half is larger than the error left at the end.
+
+On the copy with M2 1 % wider, the bench read −481.438 µV at tt, −641.094 µV at ss_3v0_125 and −371.809 µV at ff_3v6_m40, with settle_uv at 3.2e-6 µV at most. The DC sweeps of inp in 10 µV steps, with the crossing of the drain currents interpolated, gave the same figures to the six digits printed.
+
+### 10.2 Mirror
+
+The mirror bench draws a reference current from each diode of the test mirror and holds each output at its own diode's voltage, so each side is read at equal gate and drain voltages. Its elements are listed in the table below.
+
+| Element | Nodes | Value |
+|---|---|---|
+| x1 | n1, n2, n5, out, vdd | aartil_mirror_t |
+| Vdd | vdd, ground | {vdd} |
+| Vm3, Iref1 | n1 to ref1, ref1 to ground | 0 V, and iref drawn from n1 |
+| Vm4, Iref2 | n2 to ref2, ref2 to ground | 0 V, and iref drawn from n2 |
+| E5, Vm5 | hold5 at v(n1), n5 to hold5 | 0 V between them |
+| E6, Vm6 | hold6 at v(n2), out to hold6 | 0 V between them |
+
+The reference current iref is 16/3 µA. The OTA runs 8 µA per side through its 3 load units, and each test diode has 2 units, so the test diodes run at the OTA's current density.
+
+The printed figures are given in the table below. Every current is read through its 0 V source.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| err_a_pct | % | 100 (I(M5) / (2 I(M3)) − 1) |
+| err_b_pct | % | 100 (I(M6) / (2 I(M4)) − 1) |
+| err_pct | % | the larger magnitude of the two, judged by the row mirror_err |
+
+The larger magnitude is taken as (a + b + \|a − b\|)/2 of the two magnitudes, so a side that reads nan leaves err_pct nan.
+
+### 10.3 Checks of the benches
+
+tests/test_prims_benches.sh runs both decks in plain ngspice on toy cells of the same names and ports, made of behavioural sources with no model. The header of each toy (tests/cases/prims_benches) gives vdd = 3.3 V and the planted values and is placed after the deck's title line. A run counts only when ngspice exits 0 with no error or warning in its log.
+
+The toy pair is a tanh pair of about 0.22 mS at balance, whose inp side sees its gate lowered by the planted offset, so the bench must read that offset exactly. Its currents grow with the drain voltage, so drains held apart move the balance. Offsets of +99, +101, −99 and −101 µV, one step either side of the row's limit, must be read within 0.5 µV with their sign, so that each reading stays on its own side. Cut to 150 ns, about three time constants of the toy's loop, the servo must have moved from 0 towards the planted offset on its side, and vos_uv must read above it. With n2 pulled 0.1 V low for 2 µs from 6 µs, settle_uv must read the toy's closed-form shift of 161.8 µV, and with the same pulse from 1 µs it must read 0.
+
+The toy mirror carries twice each diode's current times the planted error, with an output conductance, and its two diodes sit 47 mV apart. Errors of 0.49 % and 0.51 % on side a only and on side b only, −0.51 % on either side, and −0.51 % on one side against 0.49 % on the other in both orders must be read within 0.005 %.
+
+Copies of the decks with one defect each must run clean and read the figure outside its limit. They are listed in the table below with the readings of the script in ngspice 45.
+
+| Defect | Planted | Figure | Reading | True value |
+|---|---|---|---|---|
+| inp and inn swapped in Eservo | 99 µV | vos_uv | 2.36e7 µV | 99 µV |
+| n2 held 0.1 V under n1 | 99 µV | vos_uv | 260.8 µV | 99 µV |
+| vos_signed_uv with its sign turned | 99 µV | vos_signed_uv | −99 µV | 99 µV |
+| vos_signed_uv in volts | 99 µV | vos_signed_uv | 9.9e-5 | 99 µV |
+| vos_uv without the magnitude | −99 µV | vos_uv | −99 µV | 99 µV |
+| settling term left out, run cut to 150 ns | 99 µV | vos_uv | 95.6 µV | above 99 µV |
+| settling taken over the first half, n2 pulsed from 6 µs | 99 µV | settle_uv | 99 µV | 161.8 µV |
+| ratio 1 in place of 2 | a 0.49 % | err_pct | 100.98 % | 0.49 % |
+| side a read only | b 0.51 % | err_pct | 0 | 0.51 % |
+| side b read only | a 0.51 % | err_pct | 0 | 0.51 % |
+| better side reported | a 0.51 % | err_pct | 0 | 0.51 % |
+| better side reported | b 0.51 % | err_pct | 0 | 0.51 % |
+| larger signed error reported | a −0.51 %, b 0.49 % | err_pct | 0.49 % | 0.51 % |
+| larger signed error reported | a 0.49 %, b −0.51 % | err_pct | 0.49 % | 0.51 % |
+| err_a_pct with its sign turned | a 0.49 % | err_a_pct | −0.49 % | 0.49 % |
+| n5 held at side b's diode | a 0.49 % | err_a_pct | 0.724 % | 0.49 % |
+| out held at side a's diode | b 0.49 % | err_b_pct | 0.256 % | 0.49 % |
+
+A side that reads nan must leave err_pct not a number. Missing, empty, cut, nan, garbled and unit-suffixed figures must fail the reading, and so must copies of either deck whose run stops on an ngspice error, that print an ngspice error after the last figure, or that leave out the figure's print line.
