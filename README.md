@@ -92,9 +92,9 @@ The figures below come from `signoff run signoff/ota.toml` in the CI run of comm
 | noise (stretch) | at most 50 nV/√Hz | 106.5 nV/√Hz, unmet | fs_3v6_125, vcm 1.3 V |
 | area (stretch) | at most 3000 µm² | 3044.5 µm², unmet | |
 
-The run ends in SIGNOFF PASS for the ota configuration, so aartil_ota is signed off at that commit. Lock, drc, lvs, pex, lef, rebuilt, spec and faults pass, with all ten faults caught, and goals is not applicable. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
+The run ends in SIGNOFF PASS for the ota configuration, so aartil_ota is signed off at that commit. The CI run of commit ac2a119 (same conditions) gave every figure of the table above to the digits printed in report.json and also ended in SIGNOFF PASS for ota. Its rows are drawn through the extended aartil::mos of Section 3, and the OTA's Magic cell written at c67ca77 equals that of 6048b7b line for line but the timestamp. Lock, drc, lvs, pex, lef, rebuilt, spec and faults pass, with all ten faults caught, and goals is not applicable. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
 
-signoff/pending held 28 rows after this run. Besides the four stretch rows above it lists the capacitor array, the primitive cells, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
+signoff/pending held 28 rows after the run of 02efee0 and 21 after that of ac2a119, when the rows of the primitive cells left it. Besides the four stretch rows above it lists the capacitor array, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
 The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before commit 3a3b6ce. Over the 21 corners the low end of the swing lies between 0.86 V (sf_3v0_m40) and 1.18 V (ss_3v6_125), and the high end between 2.64 V (sf_3v0_125) and 3.37 V (fs_3v6_m40).
 
@@ -271,7 +271,14 @@ The targets of the set are listed in the table below.
 | make prims-signoff | signoff run signoff/prims.toml, in `make test` after `make signoff` |
 | make prims-test | tests/test_prims_matrix.tcl |
 
-`signoff run signoff/prims.toml --only drc,lvs,pex` at commit 88dd4f5 passed drc, lvs and pex on all 24 cells. Under `taskset -c 6,7` it took 11.3 s of wall time and 18.1 s of user CPU, and three runs gave 11.3 to 11.9 s and 18.1 to 19.5 s. scripts/fingers.py, run on each cell's .subckt against that run's extracted netlist, found every finger count and finger width equal, which lvs does not compare.
+`signoff run signoff/prims.toml` in the CI run of commit ac2a119 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`) ended in SIGNOFF PASS for prims, so the primitive cells and the two test cells are signed off at that commit. Lock, drc, lvs, pex, rebuilt and spec pass on all 24 cells, and lef, goals and faults are not applicable. The two rows were measured on the RC netlists at the three corners of signoff/prims.limits.toml, as given in the table below.
+
+| Row | Limit | tt | ss_3v0_125 | ff_3v6_m40 |
+|---|---|---|---|---|
+| pair_vos, aartil_pair_t | at most 100 µV | 0.082 µV | 0.091 µV | 0.078 µV |
+| mirror_err, aartil_mirror_t | at most 0.5 % | 0.049 % | 0.042 % | 0.058 % |
+
+The mirror's error is of opposite sign on its two sides, −0.027 % on side a (M5 against M3) and +0.049 % on side b (M6 against M4) at tt, as the run logs give them. The units of the two sides sit at different distances from the row centre (M3 at both ends, M6 nearest the centre), and the drains of side a run up while those of side b run down. Which of these sets the difference was not run down, and both sides stay under an eighth of the limit. The pair's offset is under 1 µV, which signoff's unit check would take for a figure printed without its prefix, so the pair bench lists vos_uv in as_printed. scripts/fingers.py, run on each cell's .subckt against the extracted netlist of a drc, lvs and pex run at commit 88dd4f5, found every finger count and finger width equal, which lvs does not compare. It is not part of `make test`.
 
 ## 4 Tests
 
