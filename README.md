@@ -271,7 +271,7 @@ The targets of the set are listed in the table below.
 | make prims-signoff | signoff run signoff/prims.toml, in `make test` after `make signoff` |
 | make prims-test | tests/test_prims_matrix.tcl |
 
-`signoff run signoff/prims.toml` in the CI run of commit ac2a119 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`) ended in SIGNOFF PASS for prims, so the primitive cells and the two test cells are signed off at that commit. Lock, drc, lvs, pex, rebuilt and spec pass on all 24 cells, and lef, goals and faults are not applicable. The two rows were measured on the RC netlists at the three corners of signoff/prims.limits.toml, as given in the table below.
+`signoff run signoff/prims.toml` in the CI run of commit ac2a119 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`) ended in SIGNOFF PASS for prims, so the primitive cells and the two test cells are signed off at that commit. Lock, drc, lvs, pex, rebuilt and spec pass on all 24 cells, and lef, goals and faults are not applicable. The three faults of Section 4 were added after that run. The two rows were measured on the RC netlists at the three corners of signoff/prims.limits.toml, as given in the table below.
 
 | Row | Limit | tt | ss_3v0_125 | ff_3v6_m40 |
 |---|---|---|---|---|
@@ -330,6 +330,14 @@ The faults in tests/faults are planted by signoff in a copy of the project, as [
 | idd_sign | the ac bench reads the supply current with its sign turned | tests/test_ac_figures.sh |
 | schematic_fingers | M9 at nf = 4 on the schematic only, W kept | make finger-check |
 | fingers_tied_drain | the finger check drops every device whose drain and source share a net, whatever its gate | tests/test_fingers.sh (a capacitor-connected device must fail with "no schematic device") |
+
+Three faults of the matched generators are [[fault]] entries of signoff/prims.toml. They are listed in the table below.
+
+| Fault | Change | Must fail |
+|---|---|---|
+| pair_rows_unswapped | every row of a pair drawn with the first row's pattern | tests/test_matched.tcl (pair-centroid-n12-f1-r2 among others) |
+| pair_drains_up | both sides' drains run up, over side A's gate strap | tests/test_matched.tcl (pair-straps-n12-f1-r2 among others) |
+| mirror_odd_outside | the odd partners' units at pair position a placed on the wrong sides | tests/test_matched.tcl (mirror-centroid-M3-3-M5-4-M4-3-M6-4 among others) |
 
 tests/faults/sizing_b_inverted.patch is applied by tests/test_size_check.sh to a copy of sizing/, not by signoff. The model then takes B inverted, and make size-check must fail.
 
