@@ -174,6 +174,77 @@ proc gate_straps {plan net} {
     return $found
 }
 
+# Gate and drain nets of every gate area, read from the drawn shapes alone:
+# the gate is the net of the li strap holding a poly contact on the poly
+# that the finger's poly meets, and the drain the net of a neighbouring
+# region's riser other than the source. Areas of no gate net (dummies) are
+# left out.
+proc drawn_devices {plan source} {
+    set shapes [dict get $plan shapes]
+    set polys [aartil::on_layer $shapes poly]
+    set contacts [aartil::on_layer $shapes pc]
+    set strap_net {}
+    set riser_net {}
+    dict for {net -} [dict get $plan tracks] {
+        foreach strap [gate_straps $plan $net] { lappend strap_net [list $net $strap] }
+        foreach strip [risers $plan $net] { lappend riser_net [list $net $strip] }
+    }
+    set found {}
+    foreach box [gate_boxes $plan] {
+        lassign $box - x1 y1 x2 y2
+        set gate ""
+        foreach poly $polys {
+            lassign $poly - px1 py1 px2 py2
+            if {$px1 > $x1 || $px2 < $x2 || $py1 > $y1 || $py2 < $y2} continue
+            set joined [lmap other $polys {
+                expr {[aartil::overlap_area [list $poly] [list $other]] > 0 ? $other : [continue]}
+            }]
+            foreach contact $contacts {
+                if {[aartil::overlap_area [list $contact] $joined] == 0} continue
+                foreach item $strap_net {
+                    lassign $item net strap
+                    if {[aartil::overlap_area [list $contact] [list $strap]] > 0 && $gate ne $net} {
+                        if {$gate ne ""} { error "finger at $x1 $y1 meets straps of $gate and $net" }
+                        set gate $net
+                    }
+                }
+            }
+        }
+        if {$gate eq ""} continue
+        set drains {}
+        foreach item $riser_net {
+            lassign $item net strip
+            lassign $strip - sx1 sy1 sx2 sy2
+            if {$sy1 > $y1 || $sy2 < $y2} continue
+            if {($sx2 <= $x1 && $sx2 > $x1 - 400) || ($sx1 >= $x2 && $sx1 < $x2 + 100)} {
+                if {$net ne $source && $net ni $drains} { lappend drains $net }
+            }
+        }
+        if {[llength $drains] != 1} { error "finger at $x1 $y1 has drains '$drains'" }
+        lappend found [list "$gate [lindex $drains 0]" $x1 $y1 $x2 $y2]
+    }
+    return $found
+}
+
+proc drawn_centroids {plan source} {
+    set sums [dict create]
+    foreach box [drawn_devices $plan $source] {
+        lassign $box key x1 y1 x2 y2
+        set a [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        dict update sums $key sum {
+            lassign [expr {[info exists sum] ? $sum : {0 0 0 0}}] area sx sy n
+            set sum [list [expr {$area + $a}] [expr {$sx + $a * ($x1 + $x2) / 2.0}] \
+                         [expr {$sy + $a * ($y1 + $y2) / 2.0}] [incr n]]
+        }
+    }
+    set centroids {}
+    dict for {key sum} $sums {
+        lassign $sum area sx sy n
+        lappend centroids $key [list [expr {$sx / $area}] [expr {$sy / $area}] $n]
+    }
+    return $centroids
+}
+
 # ----------------------------------------------------------------------------
 # Pair
 # ----------------------------------------------------------------------------
@@ -194,6 +265,13 @@ foreach {name type w l units fingers rows} $pairs {
         lassign [centroid $plan B] bx by
         expr {abs($ax - $bx) <= 1 && abs($ay - $by) <= 1 ? "same" : "A at $ax $ay, B at $bx $by"}
     } -result same
+    test pair-drawn-$name "the sides found from the drawn nets centre on one point" -body {
+        set centroids [drawn_centroids $plan tail]
+        lassign [dict get $centroids "inn n1"] ax ay an
+        lassign [dict get $centroids "inp n2"] bx by bn
+        list [dict size $centroids] $an $bn \
+            [expr {abs($ax - $bx) <= 1 && abs($ay - $by) <= 1 ? "same" : "A at $ax $ay, B at $bx $by"}]
+    } -result [list 2 [expr {$units * $fingers}] [expr {$units * $fingers}] same]
     test pair-count-$name "each side has its units' fingers, with W and L as asked" -body {
         set count [dict create A 0 B 0 dummy 0 end 0]
         foreach box [gate_boxes $plan] {
@@ -309,6 +387,20 @@ foreach units {{M3 2 M5 3 M4 2 M6 3} {M7 2 M8 2} {M9 1 M10 8} {M3 3 M5 4 M4 3 M6
     test mirror-centroid-[join $units -] "every device centres on the group" -body {
         centred [mirror_of $units]
     } -result {}
+    test mirror-drawn-[join $units -] "devices found from the drawn nets centre on the group" -body {
+        set plan [mirror_of $units]
+        set shapes [dict get $plan shapes]
+        lassign [lindex [concat [aartil::on_layer $shapes mvndiff] [aartil::on_layer $shapes mvpdiff]] 0] - x1 - x2
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set off {}
+        set fingers 0
+        foreach {key centroid} [drawn_centroids $plan s] {
+            lassign $centroid cx - n
+            incr fingers $n
+            if {abs($cx - $middle) > 1} { lappend off "$key [expr {$cx - $middle}] nm" }
+        }
+        list $fingers $off
+    } -result [list [expr {2 * [tcl::mathop::+ {*}[dict values $units]]}] {}]
     test mirror-units-[join $units -] "every device has its units' fingers" -body {
         set boxes [gate_boxes [mirror_of $units]]
         set wrong {}
