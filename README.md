@@ -271,7 +271,7 @@ The targets of the set are listed in the table below.
 | make prims-signoff | signoff run signoff/prims.toml, in `make test` after `make signoff` |
 | make prims-test | tests/test_prims_matrix.tcl |
 
-`signoff run signoff/prims.toml` in the CI run of commit ac2a119 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`) ended in SIGNOFF PASS for prims, so the primitive cells and the two test cells are signed off at that commit. Lock, drc, lvs, pex, rebuilt and spec pass on all 24 cells, and lef, goals and faults are not applicable. The three faults of Section 4 were added after that run. The two rows were measured on the RC netlists at the three corners of signoff/prims.limits.toml, as given in the table below.
+`signoff run signoff/prims.toml` in the CI run of commit ac2a119 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`) ended in SIGNOFF PASS for prims, so the primitive cells and the two test cells are signed off at that commit. Lock, drc, lvs, pex, rebuilt and spec pass on all 24 cells, and lef, goals and faults are not applicable. The three faults of Section 4 were added after that run. In the run of `bash .ci/run` at commit 3d515c8 (clean clone, empty HOME, all eight cores) all three were caught, and prims ended in SIGNOFF PASS again with the same two figures at every corner. The two rows were measured on the RC netlists at the three corners of signoff/prims.limits.toml, as given in the table below.
 
 | Row | Limit | tt | ss_3v0_125 | ff_3v6_m40 |
 |---|---|---|---|---|

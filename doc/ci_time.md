@@ -67,4 +67,4 @@ The whole run stays under the 60-minute limit on two cores, with about 36 minute
 
 The re-sizing over the three input levels enlarged the device tables (eleven lengths, six body voltages for the nfet) and the search (276,480 points, each row judged at a corner and a level). The whole of `bash .ci/run` was run in a clean clone of commit 02efee0 beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 1716 s (28.6 minutes). Its sign-off run took 652 s for spec and 458 s for the ten faults. While it ran, `make mc200` (7.4 minutes) and later `make datasheet` (6.8 minutes) held cores 2 to 6, so the parts of the run are not compared with those of 3a3b6ce. The same commit less the pending rows, commit 2ce7ccc, ran `bash .ci/run` on all eight cores in 846 s (14.1 minutes) up to the end of its sign-off run.
 
-The primitive cells of signoff/prims.toml (24 cells, two benches at three corners) were added at commit ac2a119. The whole of `bash .ci/run` was run in a clean clone of that commit beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 1710 s (28.5 minutes), with 631 s for the ota configuration's spec and 446 s for its ten faults. In the same clone afterwards, again under `taskset -c 0,1`, `make prims-signoff` took 13.4 s with its 24 layouts redrawn (21.1 s of user CPU), `make unit` 1.2 s, `make prims-test` 0.3 s, `make magic-test` 1.3 s and `make prims-bench-test` 1.8 s. The primitive cells therefore take well under the 6 minutes set aside for them and the capacitor array.
+The primitive cells of signoff/prims.toml (24 cells, two benches at three corners) were added at commit ac2a119. The whole of `bash .ci/run` was run in a clean clone of that commit beside shared/, with an empty HOME and only PATH, PDK_ROOT, PDK and CI set, under `taskset -c 0,1`. It was green in 1710 s (28.5 minutes), with 631 s for the ota configuration's spec and 446 s for its ten faults. In the same clone afterwards, again under `taskset -c 0,1`, `make prims-signoff` took 13.4 s with its 24 layouts redrawn (21.1 s of user CPU), `make unit` 1.2 s, `make prims-test` 0.3 s, `make magic-test` 1.3 s and `make prims-bench-test` 1.8 s. The primitive cells therefore take well under the 6 minutes set aside for them and the capacitor array. Commit 3d515c8, which adds three faults to the prims configuration, ran `bash .ci/run` on all eight cores in 938 s (15.6 minutes), with 25 s for the prims faults.
