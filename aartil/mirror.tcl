@@ -197,40 +197,19 @@ proc aartil::mirror_plan {args} {
     foreach net $gate_nets {
         if {$net ni $order} { set order [linsert $order [expr {$net eq [lindex $gate_nets 1] ? "end" : 0}] $net] }
     }
-    set x [expr {[lindex [dict get $ring outer] 2] + $margin(row_space)}]
-    set trunk_least [expr {$rule(m3_area) / $margin(trunk_width)}]
-    set trunks [dict create]
-    foreach net $order {
-        set ys {}
-        foreach box [dict get $row terminals $net] { lappend ys [lindex $box 1] [lindex $box 3] }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $margin(trunk_end)}]
-        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $margin(trunk_end), $y1 + $trunk_least)}]
-        dict set trunks $net [list $x $y1 [expr {$x + $margin(trunk_width)}] $y2]
-        incr x $margin(trunk_pitch)
-    }
-    set end [lindex [dict get $trunks [lindex $order end]] 2]
-    set shapes [concat $shapes [trunk_shapes $trunks]]
-
+    set x0 [expr {[lindex [dict get $ring outer] 2] + $margin(row_space)}]
+    set joined [join_tracks [dict get $row terminals] $order $x0]
+    set shapes [concat $shapes [dict get $joined shapes]]
+    set labels [concat $labels [dict get $joined labels]]
+    set terminals [dict get $joined terminals]
+    set tracks [dict get $joined routed]
     lassign [dict get $ring band] bx1 by1 bx2 by2
-    set terminals [dict create]
-    set tracks [dict create]
-    dict for {net boxes} [dict get $row terminals] {
-        lassign [dict get $trunks $net] kx1 - kx2
-        foreach box $boxes {
-            lassign $box tx1 ty1 - ty2
-            set track [list $tx1 $ty1 $end $ty2]
-            lappend shapes [rect metal2 {*}$track]
-            lappend shapes [via_at via2 $rule(via2_size) [expr {($kx1 + $kx2) / 2}] [expr {($ty1 + $ty2) / 2}]]
-            dict lappend tracks $net $track
-            if {$net eq $source && $body eq $source} {
-                lappend shapes [via_at via1 $rule(via1_size) [expr {$bx2 - $rule(tap_width) / 2}] \
-                                    [expr {($ty1 + $ty2) / 2}]]
-            }
+    if {$body eq $source} {
+        foreach track [dict get $tracks $source] {
+            lassign $track - ty1 - ty2
+            lappend shapes [via_at via1 $rule(via1_size) [expr {$bx2 - $rule(tap_width) / 2}] \
+                                [expr {($ty1 + $ty2) / 2}]]
         }
-    }
-    dict for {net box} $trunks {
-        dict set terminals $net [list [list metal3 {*}$box]]
-        lappend labels [list $net metal3 {*}$box 0]
     }
     dict lappend terminals $body [list metal1 $bx1 $by1 $bx2 [expr {$by1 + $rule(tap_width)}]]
 

@@ -431,8 +431,7 @@ proc aartil::mos_plan {args} {
 
     return [dict create shapes $shapes labels $labels terminals $terminals \
                 devices $summary type [dict get $row type] w $w l $l \
-                fingers $count pitch $pitch regions $regions gates $fingers_drawn \
-                straps [list $top_strap $bottom_strap]]
+                fingers $count pitch $pitch regions $regions gates $fingers_drawn]
 }
 
 # Box of the shapes that a ring around the row must enclose: everything but

@@ -178,37 +178,10 @@ proc aartil::pair_plan {args} {
     # and each crosses every trunk but its own.
     set order [list $drain_a $gate_a $source $gate_b $drain_b]
     set x0 [expr {[lindex [dict get $ring outer] 2] + $margin(row_space)}]
-    set trunk_least [expr {$rule(m3_area) / $margin(trunk_width)}]
-    set trunks [dict create]
-    set x $x0
-    foreach net $order {
-        set ys {}
-        foreach box [dict get $tracks $net] { lappend ys [lindex $box 1] [lindex $box 3] }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $margin(trunk_end)}]
-        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $margin(trunk_end), $y1 + $trunk_least)}]
-        dict set trunks $net [list $x $y1 [expr {$x + $margin(trunk_width)}] $y2]
-        incr x $margin(trunk_pitch)
-    }
-    set end [lindex [dict get $trunks $drain_b] 2]
-    set shapes [concat $shapes [trunk_shapes $trunks]]
-    set routed [dict create]
-    dict for {net boxes} $tracks {
-        lassign [dict get $trunks $net] kx1 - kx2
-        set far [expr {$net eq $source ? $kx2 : $end}]
-        foreach box $boxes {
-            lassign $box tx1 ty1 - ty2
-            set track [list $tx1 $ty1 $far $ty2]
-            lappend shapes [rect metal2 {*}$track]
-            lappend shapes [via_at via2 $rule(via2_size) [expr {($kx1 + $kx2) / 2}] [expr {($ty1 + $ty2) / 2}]]
-            dict lappend routed $net $track
-        }
-    }
-
-    set terminals [dict create]
-    dict for {net box} $trunks {
-        dict set terminals $net [list [list metal3 {*}$box]]
-        lappend labels [list $net metal3 {*}$box 0]
-    }
+    set joined [join_tracks $tracks $order $x0 [list $source]]
+    set shapes [concat $shapes [dict get $joined shapes]]
+    set labels [concat $labels [dict get $joined labels]]
+    set terminals [dict get $joined terminals]
     lassign [dict get $ring band] bx1 by1 bx2 by2
     dict set terminals $body [list [list metal1 $bx1 $by1 $bx2 [expr {$by1 + $rule(tap_width)}]]]
 
@@ -216,7 +189,8 @@ proc aartil::pair_plan {args} {
     set devices [dict create \
         A [dict create nf $nf w $w l $l gate $gate_a drain $drain_a source $source] \
         B [dict create nf $nf w $w l $l gate $gate_b drain $drain_b source $source]]
-    return [dict create shapes $shapes labels $labels terminals $terminals tracks $routed \
+    return [dict create shapes $shapes labels $labels terminals $terminals \
+                tracks [dict get $joined routed] \
                 devices $devices gates $fingers_drawn ring $ring body $body \
                 box [bbox $shapes]]
 }

@@ -68,3 +68,48 @@ proc aartil::ring_tie {plan side trunk} {
     set stub [list [expr {$cx - $half - $margin(track_lead)}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
     return [concat $shapes [track_to_trunk $stub $trunk]]
 }
+
+# Joins the met2 tracks of each net {net {x1 y1 x2 y2 ...}} on a met3 trunk
+# of its own, left to right in the order of nets from x0, each trunk as
+# long as its tracks span. Every track runs on to the far edge of the last
+# trunk, so that tracks of matched nets are equally long, but those of the
+# nets in own_end stop at their own trunk. Returns shapes, trunks, the
+# routed tracks, terminals and labels.
+proc aartil::join_tracks {tracks order x0 {own_end {}}} {
+    variable rule
+    variable margin
+    set least [expr {$rule(m3_area) / $margin(trunk_width)}]
+    set trunks [dict create]
+    set x $x0
+    foreach net $order {
+        set ys {}
+        foreach box [dict get $tracks $net] { lappend ys [lindex $box 1] [lindex $box 3] }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $margin(trunk_end)}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $margin(trunk_end), $y1 + $least)}]
+        dict set trunks $net [list $x $y1 [expr {$x + $margin(trunk_width)}] $y2]
+        incr x $margin(trunk_pitch)
+    }
+    set end [lindex [dict get $trunks [lindex $order end]] 2]
+
+    set shapes [trunk_shapes $trunks]
+    set routed [dict create]
+    dict for {net boxes} $tracks {
+        lassign [dict get $trunks $net] kx1 - kx2
+        set far [expr {$net in $own_end ? $kx2 : $end}]
+        foreach box $boxes {
+            lassign $box tx1 ty1 - ty2
+            set track [list $tx1 $ty1 $far $ty2]
+            lappend shapes [rect metal2 {*}$track]
+            lappend shapes [via_at via2 $rule(via2_size) [expr {($kx1 + $kx2) / 2}] [expr {($ty1 + $ty2) / 2}]]
+            dict lappend routed $net $track
+        }
+    }
+    set terminals [dict create]
+    set labels {}
+    dict for {net box} $trunks {
+        dict set terminals $net [list [list metal3 {*}$box]]
+        lappend labels [list $net metal3 {*}$box 0]
+    }
+    return [dict create shapes $shapes trunks $trunks routed $routed \
+                terminals $terminals labels $labels]
+}

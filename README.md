@@ -232,7 +232,7 @@ The package aartil is loaded in Magic with `lappend auto_path aartil; package re
 | aartil::pair_plan, aartil::pair | a common-centroid pair in 2 or 4 rows, with shorted dummies at every row end, its own ring and a met3 trunk for each net |
 | aartil::mirror_plan, aartil::mirror, aartil::mirror_slots | a mirror of unit devices interdigitated in one row, with shorted dummies at both ends and at the centre where the counts need one, in its own ring |
 | aartil::ring_plan, aartil::ring | a p+ tap ring or an n+ tap ring in n-well, with li and met1 over the band and a continuity check |
-| aartil::trunks, aartil::track_to_trunk, aartil::ring_tie | met3 trunks and the met2 and via joins to them |
+| aartil::trunks, aartil::track_to_trunk, aartil::ring_tie, aartil::join_tracks | met3 trunks and the met2 and via joins to them, and the trunks of the pair and the mirror, whose tracks run on to a common end |
 | aartil::label_all, aartil::keep_outline, aartil::fix_outline | port labels with their direction and use, and the outline that the LEF takes as its size |
 
 A row can strap a chosen gate net above it and the other below (-gates), run a net's track below the row or on both sides (-below), and hold inner dummy fingers, which rise through a gap in the top strap's poly to a contacted head of their own, tied to the source risers of their middle regions, while the strap's li runs on over the gap.
