@@ -4,6 +4,7 @@
 # Runs in plain tclsh: the plans are Tcl lists, so no Magic is needed.
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace import ::tcltest::*
 configure -verbose {}
 
@@ -16,13 +17,6 @@ proc gate_area {plan} {
                      [aartil::on_layer [dict get $plan shapes] mvpdiff]]
     # a finger's poly is one rectangle; straps lie off the diffusion
     return [aartil::overlap_area $diff [aartil::on_layer [dict get $plan shapes] poly]]
-}
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
 }
 
 # ----------------------------------------------------------------------------

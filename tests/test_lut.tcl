@@ -3,32 +3,14 @@
 # ----------------------------------------------------------------------------
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# A listed miss is a case that fails and stays in, printed and counted
-# apart, so that it does not fail the run.
-set listed_missed 0
-proc listed_miss {reason body} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 $body
-    set missed [expr {$::tcltest::numTests(Failed) - $before}]
-    if {$missed > 0} {
-        incr ::listed_missed $missed
-        puts "MISS (listed) $reason"
-    }
-}
 namespace import ::tcltest::*
 configure -verbose {}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases lut]
 source [file join $root sizing lut.tcl]
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
 
 proc use {folder} {
     lut::load [file join $::cases $folder]

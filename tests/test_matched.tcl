@@ -5,19 +5,8 @@
 # from the painted shapes of each plan.
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# A listed miss is a case that fails and stays in, printed and counted
-# apart, so that it does not fail the run.
-set listed_missed 0
-proc listed_miss {reason body} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 $body
-    set missed [expr {$::tcltest::numTests(Failed) - $before}]
-    if {$missed > 0} {
-        incr ::listed_missed $missed
-        puts "MISS (listed) $reason"
-    }
-}
 namespace import ::tcltest::*
 configure -verbose {}
 
@@ -25,19 +14,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root aartil]
 package require aartil
 
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
 # ----------------------------------------------------------------------------
 # Geometry of the shapes
 # ----------------------------------------------------------------------------
 
-# Gate areas of the plan's fingers, as poly over diffusion. The device of
-# each gate is the one the plan lists for the finger that covers it.
+# Gate areas as poly over diffusion. The device of each gate area is the
+# one that the generator's gates list gives for the finger covering it.
 proc gate_boxes {plan} {
     set shapes [dict get $plan shapes]
     set diff [concat [aartil::on_layer $shapes mvndiff] [aartil::on_layer $shapes mvpdiff]]
@@ -131,20 +113,22 @@ proc vias_on {plan layer net} {
     return $count
 }
 
-# met1 risers of a net: met1 shapes holding a via1 on one of its tracks
-proc risers {plan net} {
-    set found {}
-    set vias {}
+# Shapes on layer that hold the centre of a via1 on one of the net's met2
+# shapes: the met1 risers of a net, or on locali the gate straps under the
+# pads of its gate track.
+proc under_vias {plan net layer} {
+    set points {}
     foreach via [aartil::on_layer [dict get $plan shapes] via1] {
         lassign [centre_of $via] cx cy
         foreach shape [net_met2 $plan $net] {
-            if {[inside $cx $cy $shape]} { lappend vias [list $cx $cy] }
+            if {[inside $cx $cy $shape]} { lappend points [list $cx $cy] }
         }
     }
-    foreach strip [aartil::on_layer [dict get $plan shapes] metal1] {
-        foreach point $vias {
-            if {[inside {*}$point $strip]} {
-                lappend found $strip
+    set found {}
+    foreach candidate [aartil::on_layer [dict get $plan shapes] $layer] {
+        foreach point $points {
+            if {[inside {*}$point $candidate]} {
+                lappend found $candidate
                 break
             }
         }
@@ -152,26 +136,12 @@ proc risers {plan net} {
     return $found
 }
 
-# li gate straps of a net: li shapes holding the mcon under a via1 on its
-# gate track
+proc risers {plan net} {
+    return [under_vias $plan $net metal1]
+}
+
 proc gate_straps {plan net} {
-    set pads {}
-    foreach via [aartil::on_layer [dict get $plan shapes] via1] {
-        lassign [centre_of $via] cx cy
-        foreach shape [net_met2 $plan $net] {
-            if {[inside $cx $cy $shape]} { lappend pads [list $cx $cy] }
-        }
-    }
-    set found {}
-    foreach strap [aartil::on_layer [dict get $plan shapes] locali] {
-        foreach point $pads {
-            if {[inside {*}$point $strap]} {
-                lappend found $strap
-                break
-            }
-        }
-    }
-    return $found
+    return [under_vias $plan $net locali]
 }
 
 # Gate and drain nets of every gate area, read from the drawn shapes alone:

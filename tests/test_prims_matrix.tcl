@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace import ::tcltest::*
 configure -verbose {}
 
@@ -16,13 +17,6 @@ file mkdir $work
 set base [file join $cases base.tcl]
 set test_sizes [list [file join $cases sizes.tcl]]
 set real_sizes $prims::sizes_files
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
 
 # copy FROM NAME WITH: base.tcl, or FROM, with the line FROM_LINE replaced
 # by WITH, written to NAME.tcl in the work folder

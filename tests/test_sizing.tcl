@@ -5,6 +5,7 @@
 # replaced by stubs, so no device table is read.
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 namespace import ::tcltest::*
 configure -verbose {}
 
@@ -40,13 +41,6 @@ set case_point [design_of [read_sizes $sizes_files]]
 set adopted_files [list [file join $project cells aartil_ota sizes.tcl] \
                         [file join $project cells aartil_ota overrides.tcl]]
 set adopted [design_of [read_sizes $adopted_files]]
-
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
 
 proc rounded {value {digits 6}} {
     return [format "%.${digits}f" $value]

@@ -282,13 +282,13 @@ The mirror's error is of opposite sign on its two sides, −0.027 % on side a (M
 
 ## 4 Tests
 
-`make test` runs the tests below before the sign-off run, except make settling-hand and make step-error-hand, which read that run. Each prints one line per case and fails on any failed case.
+`make test` runs the tests below before the sign-off run, except make settling-hand and make step-error-hand, which read that run. Each prints one line per case and fails on any failed case. The tcltest files share error_of and listed_miss from tests/lib.tcl.
 
 | Test | Checks |
 |---|---|
 | tests/test_aartil.tcl | gate area W x L x nf of both types, shared drains, every out-of-rule parameter, ring continuity (closed, a 5 nm gap, a missing side), trunk joins, port labels with a direction or use out of their lists |
 | tests/test_prims_matrix.tcl | the primitive cell table reader on a small table (tests/cases/prims/base.tcl): cell names and port orders, the test cells' sizes read from a sizes file and moved with it, finger widths from unit widths, the schematic lines (W as finger width times fingers), each row, pair and mirror entry with a column missing, surplus or garbled or just past its limit (0 fingers, 3 rows, dummies 2, a unit that does not split into its fingers), rows that leave out a value of the spread, and missing or garbled tables and sizes, each of which must stop with the parameter named, and the committed table's test cells against cells/aartil_ota/sizes.tcl |
-| tests/test_matched.tcl | the pair's centroids within 1 nm of each other in x and y for both types, 2 to 12 units and 2 and 4 rows, with each finger's device taken once from the plan and once from the drawn shapes (the li strap over its poly contact and the riser of its drain region), so that a finger strapped to the wrong gate fails, equal gate and drain track lengths and via1 and via2 counts of the two sides, no gate strap under the other side's drain risers (a one-row pair with every drain run up must show the crossing), the mirror's device centroids within 1 nm of the group centre for eight unit lists, both ways, the 2:3 example slot by slot, dummies, straps, the source tie, the row options -gates and -below, inner dummies, and every bad input, each of which must stop with its parameter named |
+| tests/test_matched.tcl | the pair's centroids within 1 nm of each other in x and y for both types, 2 to 12 units and 2 and 4 rows, with each finger's device taken once from the generator's list of fingers and once from the drawn shapes (the li strap over its poly contact and the riser of its drain region), so that a finger strapped to the wrong gate fails, equal gate and drain track lengths and via1 and via2 counts of the two sides, no gate strap under the other side's drain risers (a one-row pair with every drain run up must show the crossing), the mirror's device centroids within 1 nm of the group centre for eight unit lists, both ways, the 2:3 example slot by slot, dummies, straps, the source tie, the row options -gates and -below, inner dummies, and every bad input, each of which must stop with its parameter named |
 | tests/test_mos_magic.tcl | rows of both types, two pairs and two mirrors drawn in Magic are clean in its full DRC and extract with the requested W, L and finger count per device; a planted poly spacing error is found |
 | tests/test_netlist.sh | the netlister on the cell's schematic and on copies with swapped ports, a misspelled size, a dangling label and no file |
 | tests/test_symbol.sh | a testbench that places the symbol, netlisted with the command of Section 2.1 and through scripts/netlist.sh, within 30 mV of inp at tt; copies without the sizes file, with one size missing, with an error in the sizes, with a garbled or missing port table, without PDK_ROOT or the kit, each of which must fail with the device or file named |
