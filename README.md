@@ -12,7 +12,7 @@ The ports are listed in the table below, in the order of the subcircuit. The dir
 
 | Position | Port | Direction | Use | Description |
 |---|---|---|---|---|
-| 1 | inp | input | signal | non-inverting input, gate of M2 |
+| 1 | inp | input | signal | non-inverting input, gate of M2, driven from a voltage source of low resistance |
 | 2 | inn | input | signal | inverting input, gate of M1, tied to out in unity gain |
 | 3 | out | output | signal | output |
 | 4 | ibias | input | signal | bias current of 2 µA into the diode M9 |
@@ -76,7 +76,7 @@ The outline lies 0.3 µm beyond every drawn shape, with its lower left corner at
 
 ### 1.4 Figures
 
-The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 02efee0 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`), with the RC netlist that signoff extracts, at all 21 corners of the specification. The gain, ugf, pm, idd, psrr and noise rows hold at vcm 1.3, 1.65 and 2.3 V, so each of them is judged at 63 points. Each figure is the worst value over its points. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
+The figures below come from `signoff run signoff/ota.toml` in the CI run of commit 02efee0 (`bash .ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`), with the RC netlist that signoff extracts, at all 21 corners of the specification. The gain, ugf, pm, idd, psrr and noise rows hold at vcm 1.3, 1.65 and 2.3 V, so each of them is judged at 63 points. Each figure is the worst value over its points. The benches drive inp from an ideal voltage source, and the figures hold for that drive. A resistance in series with inp lowers the phase margin, because the gate-source capacitance of M2 then lets the tail move inp. The offset is the sigma of 40 mismatch samples, and the yield the share of those samples that meet gain, ugf, pm, idd and settling.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
@@ -94,9 +94,9 @@ The figures below come from `signoff run signoff/ota.toml` in the CI run of comm
 
 The run ends in SIGNOFF PASS for the ota configuration, so aartil_ota is signed off at that commit. The CI run of commit ac2a119 (same conditions) gave every figure of the table above to the digits printed in report.json and also ended in SIGNOFF PASS for ota. Its rows are drawn through the extended aartil::mos of Section 3, and the OTA's Magic cell written at c67ca77 equals that of 6048b7b line for line but the timestamp. Lock, drc, lvs, pex, lef, rebuilt, spec and faults pass, with all ten faults caught, and goals is not applicable. Every binding row holds at all of its points. The worst points at each level are 40.33, 41.85 and 44.93 dB of gain (ss_3v6_125 at 1.3, 1.65 and 2.3 V), 10.50, 10.95 and 11.33 MHz of unity-gain frequency and 62.40, 61.64 and 60.67 degrees of phase margin (ss_3v6_m40). The margins on gain (0.33 dB), phase margin (0.67 degrees) and offset (0.13 mV) are thin, and doc/design_review.rst, Section 6, gives the trade that sets them. The psrr, noise, yield and area stretch rows are unmet, which gates nothing, and they stand in signoff/pending with their figures. The one sample of 40 that misses at tt_3v0_125 has 9.93 MHz of unity-gain frequency. The area grew from 2884 µm² because the pmos row is drawn with 4 µm fingers.
 
-signoff/pending held 28 rows after the run of 02efee0 and 21 after that of ac2a119, when the rows of the primitive cells left it. Besides the four stretch rows above it lists the capacitor array, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
+signoff/pending holds 58 rows. Besides the four stretch rows above it lists the capacitor array, the guard check, a tool row on signoff's lef check, the views still to be generated, the crossings, one fault still to be planted, every check and row of the DAC and the comparator, whose limits are locked in signoff/cdac10.limits.toml and signoff/comp.limits.toml, and the next-release blocks, and the project holds no release while it holds a row. A yield of 40 of 40 would bound the true yield only at 92.8 % (one-sided 95 %), and 200 samples at each corner are in Section 2.3.
 
-The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). The locked row still describes the swing as the range with the output within 10 mV of the input, which is the definition of the runs before commit 3a3b6ce. Over the 21 corners the low end of the swing lies between 0.86 V (sf_3v0_m40) and 1.18 V (ss_3v6_125), and the high end between 2.64 V (sf_3v0_125) and 3.37 V (fs_3v6_m40).
+The supply rejection is the worse of the two rails, and vss is the worse at every point of the run. The swing is the input range over which the follower's slope is at least 1 − 1/101 and its unity-gain frequency at least 10 MHz (benches/README.md, Section 5.1). Over the 21 corners the low end of the swing lies between 0.86 V (sf_3v0_m40) and 1.18 V (ss_3v6_125), and the high end between 2.64 V (sf_3v0_125) and 3.37 V (fs_3v6_m40).
 
 signoff notes that an operating point of the large bench converged only through ngspice's transient fallback. In the run logs that is the first point of the swing's DC sweep (input at 0 V, where the buffer is off) at fs_3v6_m40, sf_3v6_m40, ss_3v0_m40 and tt_3v6_m40, and no ac or mc run needed it. The swing is read from vcm outwards, and the bench sets it to 0 when the sweep point at vcm lies more than 10 mV from the operating point, which happened at no corner.
 
