@@ -130,7 +130,7 @@ A testbench places cells/aartil_ota/aartil_ota.sym as aartil_ota/aartil_ota.sym 
     xschem --rcfile xschemrc tests/cases/symbol_tb/buffer_tb.sch
     xschem -n -s -q -x --rcfile xschemrc -o build/symbol_tb -N buffer_tb.spice tests/cases/symbol_tb/buffer_tb.sch
 
-The first opens the testbench, and the second writes its netlist in batch. xschem in batch needs ~/.xschem. A value that xschem cannot resolve is written as `?` and xschem still exits 0, so scripts/netlist.sh, which runs the same command, refuses such a netlist and names each device. tests/cases/symbol_tb/buffer_tb.sch holds the OTA in unity gain at tt, and its operating point gives v(out) − v(inp) = −2.24 mV (tests/test_symbol.sh).
+The first opens the testbench, and the second writes its netlist in batch. xschem in batch needs ~/.xschem. A value that xschem cannot resolve is written as `?` and xschem still exits 0, so scripts/netlist.sh, which runs the same command, refuses such a netlist and names each device. tests/cases/symbol_tb/buffer_tb.sch holds the OTA in unity gain at tt, and its operating point gives v(out) − v(inp) = −1.38 mV in tests/test_symbol.sh in the CI run of commit 8daa7d8 (`bash .ci/run` on a clean clone with an empty HOME, all cores), where the test holds it within 30 mV of inp.
 
 ### 2.2 The layout in Magic
 
